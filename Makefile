@@ -1,0 +1,42 @@
+# ----------------------------------------------------------------------------
+# Makefile: tests, sign-off and datasheet plots of Aarhop
+# ----------------------------------------------------------------------------
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+EYE_RUN := build/signoff/aarhop.sim.eye/spec/eye
+
+.PHONY: test pytest signoff pending eye stimulus clean
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole; SIGNOFF OPEN (exit 0) leaves only pending rows
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# typical PRBS7 eyes, both modes, and their plots
+eye:
+	$(SIGNOFF) sim signoff/aarhop.toml eye --corner tt --at speed=1
+	$(PYTHON) -m aarhop.plot $(EYE_RUN)/tt_speed_1.0/eye.txt doc/eye_tt_fast.png \
+	  --title "tt, 1.25 Gb/s, 10 mVppd PRBS7 (schematic)"
+	$(SIGNOFF) sim signoff/aarhop.toml eye --corner tt --at speed=0
+	$(PYTHON) -m aarhop.plot $(EYE_RUN)/tt_speed_0.0/eye.txt doc/eye_tt_slow.png \
+	  --title "tt, 622 Mb/s, 10 mVppd PRBS7 (schematic)"
+
+# the PWL stimulus is generated; this rewrites it
+stimulus:
+	$(PYTHON) -m aarhop.prbs
+
+clean:
+	rm -rf build

@@ -1,0 +1,95 @@
+* ----------------------------------------------------------------------------
+* ch_stage.spice: modified Cherry-Hooper gain stage
+* ----------------------------------------------------------------------------
+.subckt ch_stage INP INN OUTP OUTN SPEED NB NBS VDD VSS
+
+* ----------------------------------------------------------------------------
+* Half A (INP to OUTP)
+* ----------------------------------------------------------------------------
+* input transconductor, 19 uA/um: gm/Id 13 at tt, keeps the tail out of triode at ss_cold
+XM1A xa INP s1 VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=0.15 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* transimpedance device, 9.4 uA/um: low Vgs for the MT3 headroom at ss_cold
+XM3A OUTP xa s3 VSS sky130_fd_pr__nfet_01v8_lvt W=90 L=0.15 nf=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+* feedback follower, near weak inversion; body on source (isolated p-well) saves 80 mV of Vgs
+XM5A VDD ta fa fa sky130_fd_pr__nfet_01v8_lvt W=100 L=0.15 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+* Rf 43 ohm: three 130 ohm pieces, kept small so 1/gm5 dominates and slow-mode gain holds
+XRFA1 fa xa VSS sky130_fd_pr__res_high_po w=5.73 l=1.01
+XRFA2 fa xa VSS sky130_fd_pr__res_high_po w=5.73 l=1.01
+XRFA3 fa xa VSS sky130_fd_pr__res_high_po w=5.73 l=1.01
+* R1 100 ohm: two 200 ohm pieces, gm3 R1 near 1.5
+XR1A1 VDD ta VSS sky130_fd_pr__res_high_po w=5.73 l=2.24
+XR1A2 VDD ta VSS sky130_fd_pr__res_high_po w=5.73 l=2.24
+* R2 680 ohm: I3 (R1 + R2) = 0.66 V sets the output common mode
+XR2A ta OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=1.74
+
+* ----------------------------------------------------------------------------
+* Half B (INN to OUTN)
+* ----------------------------------------------------------------------------
+XM1B xb INN s1 VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=0.15 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM3B OUTN xb s3 VSS sky130_fd_pr__nfet_01v8_lvt W=90 L=0.15 nf=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XM5B VDD tb fb fb sky130_fd_pr__nfet_01v8_lvt W=100 L=0.15 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XRFB1 fb xb VSS sky130_fd_pr__res_high_po w=5.73 l=1.01
+XRFB2 fb xb VSS sky130_fd_pr__res_high_po w=5.73 l=1.01
+XRFB3 fb xb VSS sky130_fd_pr__res_high_po w=5.73 l=1.01
+XR1B1 VDD tb VSS sky130_fd_pr__res_high_po w=5.73 l=2.24
+XR1B2 VDD tb VSS sky130_fd_pr__res_high_po w=5.73 l=2.24
+XR2B tb OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=1.74
+
+* ----------------------------------------------------------------------------
+* Gain-setting shunt
+* ----------------------------------------------------------------------------
+* 2 kohm in the fast mode, open in the slow mode. The switch sits at the
+* midpoint, a virtual ground, so it carries no DC current and adds no
+* capacitance to the outputs in the fast mode.
+XRSWA OUTP shp VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
+* Ron near 300 ohm at tt, small against the 2 kohm branch
+XSSH shp SPEED shn shp sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRSWB shn OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
+
+* ----------------------------------------------------------------------------
+* Tails
+* ----------------------------------------------------------------------------
+* Unit mirrors of the bias master (W 50, L 0.5, 2 uA/um): vdsat 70 mV at
+* ss_cold. MT1 is 5 + 5 units (1.0 mA), MT3 9 + 9 units (1.8 mA); the NBS
+* half is off in the slow mode.
+XT1A1 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1A2 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1A3 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1A4 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1A5 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1B1 s1 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1B2 s1 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1B3 s1 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1B4 s1 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1B5 s1 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT3A1 s3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT3A2 s3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT3A3 s3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT3A4 s3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT3A5 s3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT3A6 s3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT3A7 s3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT3A8 s3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT3A9 s3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT3B1 s3 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT3B2 s3 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT3B3 s3 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT3B4 s3 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT3B5 s3 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT3B6 s3 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT3B7 s3 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT3B8 s3 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT3B9 s3 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads (dropped once the stage is drawn)
+* ----------------------------------------------------------------------------
+CWXA xa VSS 5f
+CWXB xb VSS 5f
+CWTA ta VSS 5f
+CWTB tb VSS 5f
+CWFA fa VSS 5f
+CWFB fb VSS 5f
+CWS1 s1 VSS 5f
+CWS3 s3 VSS 5f
+.ends ch_stage

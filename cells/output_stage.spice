@@ -1,0 +1,45 @@
+* ----------------------------------------------------------------------------
+* output_stage.spice: output pair driving the sampler
+* ----------------------------------------------------------------------------
+.subckt output_stage INP INN OUTP OUTN NB NBS VDD VSS
+
+* ----------------------------------------------------------------------------
+* Output pair
+* ----------------------------------------------------------------------------
+* 33 uA/um (gm/Id 10); small, so its gate loads CH3 no more than an M1
+XMOP OUTN INP s1 VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMON OUTP INN s1 VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* ----------------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------------
+* 400 ohm: 0.64 V a side when switched, 1.28 Vppd fast and 0.64 Vppd slow
+XRLP VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=2.25
+XRLN VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=2.25
+
+* ----------------------------------------------------------------------------
+* Tail
+* ----------------------------------------------------------------------------
+* 8 + 8 units (1.6 mA)
+XT1A1 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1A2 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1A3 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1A4 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1A5 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1A6 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1A7 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1A8 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1B1 s1 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1B2 s1 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1B3 s1 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1B4 s1 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1B5 s1 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1B6 s1 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1B7 s1 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1B8 s1 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+CWS1 s1 VSS 5f
+.ends output_stage

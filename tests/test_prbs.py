@@ -1,0 +1,115 @@
+# ----------------------------------------------------------------------------
+# test_prbs.py: PRBS7 sequence and generated stimulus file
+# ----------------------------------------------------------------------------
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from aarhop.prbs import (LEAD_IN_BITS, PERIOD_BITS, SOURCE_FILE, TRANSMITTED_BITS,
+                         differential_pwl, prbs7_period, render_source, transmitted_bits)
+
+ROOT = Path(__file__).resolve().parents[1]
+UI   = 800e-12
+AMP  = 10e-3
+TR   = 125e-12
+
+
+def run_prbs(*args):
+    return subprocess.run([sys.executable, "-m", "aarhop.prbs", *args],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def pwl_points(text, source):
+    """Numeric (time, value) pairs of one PWL source at the default parameters."""
+    body = re.search(rf"^{source} \S+ cm pwl\((.*?)\)", text, re.S | re.M).group(1)
+    tokens = re.sub(r"^\+", " ", body, flags=re.M).split()
+    assert all(re.fullmatch(r"0|\{[-0-9a-z*/+]+\}", token) for token in tokens)
+    names = {"__builtins__": {}, "ui": UI, "amp": AMP, "tr": TR}
+    values = [eval(token.strip("{}"), names) for token in tokens]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+# ----------------------------------------------------------------------------
+# Sequence
+# ----------------------------------------------------------------------------
+
+def test_period_is_127_with_64_ones():
+    bits = prbs7_period()
+    assert len(bits) == PERIOD_BITS == 127
+    assert sum(bits) == 64
+
+
+def test_period_follows_the_polynomial():
+    bits = prbs7_period()
+    extended = bits + bits[:7]
+    assert all(extended[n] == extended[n - 6] ^ extended[n - 7] for n in range(7, len(extended)))
+
+    windows = {tuple((bits + bits)[n:n + 7]) for n in range(PERIOD_BITS)}
+    assert len(windows) == 127
+
+
+def test_period_ends_with_the_seed():
+    assert prbs7_period()[-7:] == [1] * 7
+
+
+def test_transmitted_bits_are_lead_in_then_period():
+    bits = prbs7_period()
+    sent = transmitted_bits()
+    assert len(sent) == TRANSMITTED_BITS == 143
+    assert list(sent[:LEAD_IN_BITS]) == bits[-16:]
+    assert list(sent[LEAD_IN_BITS:]) == bits
+
+
+# ----------------------------------------------------------------------------
+# Stimulus file
+# ----------------------------------------------------------------------------
+
+def test_committed_file_is_current():
+    result = run_prbs("--check")
+    assert result.returncode == 0, result.stderr
+    assert SOURCE_FILE.read_text() == render_source()
+
+
+def test_check_fails_on_edited_or_missing_file(tmp_path):
+    edited = tmp_path / "prbs7_source.spice"
+    edited.write_text(render_source().replace("{amp/4}", "{amp/2}", 1))
+    result = run_prbs("--check", "--file", str(edited))
+    assert result.returncode == 1
+    assert "stale" in result.stderr
+
+    result = run_prbs("--check", "--file", str(tmp_path / "absent.spice"))
+    assert result.returncode == 1
+
+
+def test_pwl_starts_at_zero_with_a_half_step():
+    lines = render_source().splitlines()
+    first = 1 if transmitted_bits()[0] else -1
+    for source, sign in (("vp", 1), ("vn", -1)):
+        opening = lines[lines.index(f"{source} {source[1]} cm pwl(") + 1].split()
+        assert opening == ["+", "0", "0", "{tr}", "{amp/4}" if sign * first > 0 else "{-amp/4}"]
+
+    times, values = differential_pwl(UI, AMP, TR)
+    assert (times[0], values[0]) == (0.0, 0.0)
+    assert times[1] == TR
+    assert values[1] == first * AMP / 2
+    assert np.all(np.abs(np.diff(values[1:])[1::2]) == AMP)
+
+
+def test_file_matches_pattern():
+    text = render_source()
+    p_times, p_values = pwl_points(text, "vp")
+    n_times, n_values = pwl_points(text, "vn")
+    times, values = differential_pwl(UI, AMP, TR)
+    assert len(times) == 2 + 2 * np.count_nonzero(np.diff(transmitted_bits()))
+    assert np.allclose(p_times, times, rtol=0, atol=1e-18)
+    assert np.allclose(n_times, times, rtol=0, atol=1e-18)
+    assert np.allclose(p_values - n_values, values, rtol=0, atol=1e-12)
+
+    centres = (np.arange(TRANSMITTED_BITS) + 0.5) * UI
+    levels = np.interp(centres, times, values)
+    assert np.array_equal(levels > 0, transmitted_bits() == 1)
+    assert np.allclose(np.abs(levels), AMP / 2)
