@@ -23,7 +23,7 @@ op
 let in_drain = abs(@m.xdut.xin.xmin.msky130_fd_pr__nfet_01v8_lvt[cgd]) + @m.xdut.xin.xmin.msky130_fd_pr__nfet_01v8_lvt[capbd]
 let fb_drain = abs(@m.xdut.xin.xmfp.msky130_fd_pr__nfet_01v8_lvt[cgd]) + @m.xdut.xin.xmfp.msky130_fd_pr__nfet_01v8_lvt[capbd]
 let ch1_gate = @m.xdut.xch.xch1.xm1a.msky130_fd_pr__nfet_01v8_lvt[cgg]
-let resistors = 0.106e-15 * 0.5 * (1.41 * (1.66 + 2.08) + 2.85 * (1.375 + 2.08))
+let resistors = 0.106e-15 * 0.5 * 2.85 * (1.96 + 2.08)
 let c_i1_ff = (in_drain + fb_drain + ch1_gate + resistors + 15e-15) * 1e15
 echo "c_input_out_ff = $&c_i1_ff"
 
@@ -50,15 +50,14 @@ echo "c_ch_f_ff = $&c_f_ff"
 * Cherry-Hooper stage outputs
 * ----------------------------------------------------------------------------
 let m3_drain = abs(@m.xdut.xch.xch1.xm3a.msky130_fd_pr__nfet_01v8_lvt[cgd]) + @m.xdut.xch.xch1.xm3a.msky130_fd_pr__nfet_01v8_lvt[capbd]
-let shunt_end = 0.106e-15 * 0.5 * 1.41 * (3.13 + 2.08)
 let next_gate = @m.xdut.xch.xch2.xm1a.msky130_fd_pr__nfet_01v8_lvt[cgg]
-let c_o1_ff = (m3_drain + r2_end + shunt_end + next_gate + 15e-15) * 1e15
+let c_o1_ff = (m3_drain + r2_end + next_gate + 15e-15) * 1e15
 echo "c_ch_out_ff = $&c_o1_ff"
 
 let out_gate = @m.xdut.xout.xmop.msky130_fd_pr__nfet_01v8_lvt[cgg]
 let loop_end = 0.106e-15 * 0.5 * 0.35 * (1075.94 + 2.08)
 let m3_drain3 = abs(@m.xdut.xch.xch3.xm3a.msky130_fd_pr__nfet_01v8_lvt[cgd]) + @m.xdut.xch.xch3.xm3a.msky130_fd_pr__nfet_01v8_lvt[capbd]
-let c_c3_ff = (m3_drain3 + r2_end + shunt_end + out_gate + loop_end + 15e-15) * 1e15
+let c_c3_ff = (m3_drain3 + r2_end + out_gate + loop_end + 15e-15) * 1e15
 echo "c_ch3_out_ff = $&c_c3_ff"
 
 * ----------------------------------------------------------------------------

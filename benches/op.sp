@@ -28,7 +28,7 @@ foreach dev xin.xmip xin.xmin xin.xmfp xin.xmfn xch.xch1.xm1a xch.xch1.xm1b xch.
     set worst = $dev
   end
 end
-foreach dev xbias.xmb xin.xt1a1 xin.xt1b1 xin.xt2a1 xin.xt2b1 xch.xch1.xt1a1 xch.xch1.xt1b1 xch.xch1.xt3a1 xch.xch1.xt3b1 xch.xch2.xt1a1 xch.xch2.xt1b1 xch.xch2.xt3a1 xch.xch2.xt3b1 xch.xch3.xt1a1 xch.xch3.xt1b1 xch.xch3.xt3a1 xch.xch3.xt3b1 xout.xt1a1 xout.xt1b1
+foreach dev xbias.xmb xin.xt1an1 xin.xt1as1 xin.xt1bn1 xin.xt1bs1 xin.xt2n1 xin.xt2s1 xch.xch1.xt1a1 xch.xch1.xt1b1 xch.xch1.xt3a1 xch.xch1.xt3b1 xch.xch2.xt1a1 xch.xch2.xt1b1 xch.xch2.xt3a1 xch.xch2.xt3b1 xch.xch3.xt1a1 xch.xch3.xt1b1 xch.xch3.xt3a1 xch.xch3.xt3b1 xout.xt1a1 xout.xt1b1
   set pvds = "@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds]"
   set pvdsat = "@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]"
   let margin = $pvds - $pvdsat
@@ -45,10 +45,8 @@ echo "sat_margin_mv = $&sat_margin_mv"
 * Tail currents
 * ----------------------------------------------------------------------------
 * each tail is n units on NB plus n units on the switched line NBS
-let unit_on = @m.xdut.xin.xt1a1.msky130_fd_pr__nfet_01v8[id]
-let unit_sw = @m.xdut.xin.xt1b1.msky130_fd_pr__nfet_01v8[id]
-let tail_in_ua = 8 * (unit_on + unit_sw) * 1e6
-let tail_fb_ua = 2 * (@m.xdut.xin.xt2a1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xin.xt2b1.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let tail_in_ua = 8 * (@m.xdut.xin.xt1an1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xin.xt1as1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xin.xt1bn1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xin.xt1bs1.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let tail_fb_ua = 2 * (@m.xdut.xin.xt2n1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xin.xt2s1.msky130_fd_pr__nfet_01v8[id]) * 1e6
 let tail_ch1_m1_ua = 5 * (@m.xdut.xch.xch1.xt1a1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xch.xch1.xt1b1.msky130_fd_pr__nfet_01v8[id]) * 1e6
 let tail_ch1_m3_ua = 9 * (@m.xdut.xch.xch1.xt3a1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xch.xch1.xt3b1.msky130_fd_pr__nfet_01v8[id]) * 1e6
 let tail_ch2_m1_ua = 5 * (@m.xdut.xch.xch2.xt1a1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xch.xch2.xt1b1.msky130_fd_pr__nfet_01v8[id]) * 1e6
@@ -69,7 +67,7 @@ echo "tail_out_ua = $&tail_out_ua"
 * ----------------------------------------------------------------------------
 * Levels
 * ----------------------------------------------------------------------------
-let level_in_tail = v(xdut.xin.s1)
+let level_in_tail = v(xdut.xin.sa)
 let level_in_out = v(xdut.i1p)
 let level_ch_t = v(xdut.xch.xch1.ta)
 let level_ch_f = v(xdut.xch.xch1.fa)

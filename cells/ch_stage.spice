@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * ch_stage.spice: modified Cherry-Hooper gain stage
 * ----------------------------------------------------------------------------
-.subckt ch_stage INP INN OUTP OUTN SPEED NB NBS VDD VSS
+.subckt ch_stage INP INN OUTP OUTN NB NBS VDD VSS
 
 * ----------------------------------------------------------------------------
 * Half A (INP to OUTP)
@@ -34,17 +34,6 @@ XRFB3 fb xb VSS sky130_fd_pr__res_high_po w=5.73 l=1.01
 XR1B1 VDD tb VSS sky130_fd_pr__res_high_po w=5.73 l=2.24
 XR1B2 VDD tb VSS sky130_fd_pr__res_high_po w=5.73 l=2.24
 XR2B tb OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=1.74
-
-* ----------------------------------------------------------------------------
-* Gain-setting shunt
-* ----------------------------------------------------------------------------
-* 2 kohm in the fast mode, open in the slow mode. The switch sits at the
-* midpoint, a virtual ground, so it carries no DC current and adds no
-* capacitance to the outputs in the fast mode.
-XRSWA OUTP shp VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
-* Ron near 300 ohm at tt, small against the 2 kohm branch
-XSSH shp SPEED shn shp sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRSWB shn OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
 
 * ----------------------------------------------------------------------------
 * Tails

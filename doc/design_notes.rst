@@ -1,0 +1,164 @@
+Aarhop design notes
+===================
+
+1. Level plan
+-------------
+
+Every stage output sits 0.66 V below VDD, set by I R products that stay
+fixed over the resistor corners because IREF tracks res_high_po. The
+Cherry-Hooper stage splits its drop into I3 R1 = 0.085 V and I3 R2 = 0.58 V,
+with I1 Rf = 0.02 V. The follower M5 has its body on its source, which
+requires an isolated p-well in the layout. The binding headroom is the M3
+tail at ss_cold, 51 mV in the fast mode.
+
+The DC levels of the first Cherry-Hooper stage and its neighbours at ss_cold
+(ss, 1.62 V, -40 C, high resistors and capacitors) are given in the following
+table, from ``signoff sim signoff/aarhop.toml op --corner ss_cold`` on the
+schematic.
+
+.. list-table:: DC levels at ss_cold
+   :header-rows: 1
+
+   * - Node
+     - Fast mode (V)
+     - Slow mode (V)
+   * - Input-stage tail (sa)
+     - 0.138
+     - 0.179
+   * - Input-stage output
+     - 1.080
+     - 1.339
+   * - CH tap T
+     - 1.548
+     - 1.582
+   * - CH follower source F
+     - 0.859
+     - 0.914
+   * - CH node X (M3 gate)
+     - 0.840
+     - 0.904
+   * - CH M1 tail
+     - 0.277
+     - 0.535
+   * - CH M3 tail
+     - 0.118
+     - 0.208
+   * - CH output
+     - 1.062
+     - 1.322
+   * - Output-stage tail
+     - 0.255
+     - 0.524
+   * - OUTP
+     - 1.344
+     - 1.472
+   * - Bias line NB (IREF)
+     - 0.729
+     - 0.729
+
+The loads are not switched, so each output common mode rises by half its drop
+in the slow mode, which only widens every margin.
+
+2. Node capacitance
+-------------------
+
+The capacitance of each signal node at tt in the fast mode is given in the
+following table, from ``signoff sim signoff/aarhop.toml nodecap --corner tt
+--at speed=1`` on the schematic. Each figure sums cgg of the gates on the
+node, |cgd| and the bottom junction of the drains, the res_high_po bodies'
+share of their substrate capacitance and the estimated wire load. Miller
+multiplication is not included.
+
+.. list-table:: Node capacitance, tt, fast mode
+   :header-rows: 1
+
+   * - Node
+     - Capacitance (fF)
+     - Resistance to AC ground
+   * - Input-stage output (CH1 input)
+     - 65.4
+     - 367 ohm load
+   * - CH node X
+     - 77.3
+     - 1/gm5 + Rf, near 140 ohm
+   * - CH tap T
+     - 73.9
+     - R1, 100 ohm, lowered by the loop
+   * - CH follower source F
+     - 60.9
+     - 1/gm5
+   * - CH output driving the next stage
+     - 67.1
+     - R2 + R1, 780 ohm, lowered by the loop
+   * - CH3 output (output stage and offset loop)
+     - 86.8
+     - as above
+   * - OUTP, with the 50 fF sampler load
+     - 59.4
+     - 400 ohm
+
+3. Design failures
+------------------
+
+3.1 Gate-source voltages of the plan
+   The plan took Vgs near 0.58 V for the pairs at ss_cold. nfet_01v8_lvt at
+   L = 0.15 um needs 0.83 V at gm/Id 10 (35 uA/um) and 0.74 V at 10 uA/um at
+   ss, -40 C. With the plan's 0.88 V drop a stage output sits at 0.74 V at
+   1.62 V and the next M1 tail has no Vds left. Fix: a 0.66 V drop, pairs at
+   10 to 20 uA/um, M3 at 9 uA/um, tails at 2 uA/um, and M5's body on its
+   source.
+
+3.2 Speed switch in the load path
+   Attempt 1, the plan's switched 2R branch of R2: the switch sees
+   Vgs = VDD - V(OUT), the stage drop, and carries I3/2. A single stage at tt
+   with a 10 um switch saturated (0.26 V across it, 2.4 kohm) and moved the
+   output common mode 0.1 V; 40 um still dropped 0.1 V and added about
+   50 fF to the output. Attempt 2 moved the switch into the midpoint of each
+   differential shunt, where it carries no DC current. Its Vgs is capped the
+   same way, and the review of the first cut measured Ron of 5.4 kohm at tt and
+   345 kohm at ss_cold, against the 100 to 300 ohm the cell comments claimed.
+   The gain then spread from 42.9 to 56.4 dB over the corners and T0 reached
+   57.6. Attempt 3, the present design, puts no switch at a load or shunt
+   node. SPEED acts on the switched bias line alone, and the gain is held by
+   degenerating the input pair and by the Cherry-Hooper stages' ratio-set
+   gain. Cause: with NMOS switches driven from VDD a switch needs its
+   channel at least 0.85 V below VDD at ss_cold, while the next pair needs its
+   gate at least 0.95 V above ground. The specification's switched
+   load-resistor segments therefore stay open in the pending list.
+
+3.3 Low-value poly resistors
+   Rf of 40 ohm asked for a negative length, because the res_high_po head
+   alone is 115 ohm at w = 2.85 um; ngspice set the body to 1 mohm with only a
+   warning. Fix: parallel pieces at w = 5.73 um (Rf three 130 ohm pieces, R1
+   two 200 ohm pieces, Rdeg one 125 ohm piece).
+
+3.4 Offset in the slow mode
+   With a 0.2 mA feedback pair T0 was 3.4 in the slow mode at tt and the
+   offset |mean| + 3 sigma 3.46 mV against 3 mV. Fix: 0.4 mA in the feedback
+   pair; with the final W = 6 um, T0 is 7.7 slow and 17.9 fast at tt, 4.7 to 30
+   over corners and modes, and the offset 1.40 mV slow and 0.72 mV fast.
+
+3.5 Slow-mode gain at ss_hot_lowrc
+   With fixed loads and shunts the slow mode gave 28.3 dB at ss_hot_lowrc, and
+   the output did not limit (249.5 mVppd against 300). Fix: the input pair
+   degenerated by 125 ohm (about 2.5/gm) instead of shunted, and the
+   Cherry-Hooper shunt removed. The slow mode gives 32.2 dB and 373 mVppd
+   there. The fast gain at tt is 46.0 dB, above the 42 dB target, because the
+   slow mode still loses about 9 dB to the output stage and the halved gm of
+   the Cherry-Hooper stages.
+
+3.6 AC bench voided by the planted fault
+   Under the swapped R1 and R2 the lower cutoff had no crossing, the failed
+   measure voided the run and the gain row saw no figure, which is no catch.
+   Fix: each corner frequency is printed only when its measure succeeded,
+   and those measures are listed in ``may_fail``.
+
+3.7 Noise with the degenerated input pair
+   Degeneration at 0.8 mA a side raised the noise to 236 and 269 uVrms at
+   ss_hot. Fix: the input pair doubled to 1.6 mA a side with halved
+   resistors, 183 and 219 uVrms.
+
+3.8 Mirror deficit
+   The tails carry 0.86 of their unit ratio at tt, because a tail's Vds of
+   0.2 to 0.4 V is well below the master's 0.68 V at L = 0.5 um. Not fixed; the
+   drops were set from the measured currents.

@@ -1,0 +1,141 @@
+Aarhop design review
+====================
+
+1. Findings
+-----------
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan, and the first cut was reviewed again once it ran,
+because it changes the plan's level plan and speed switching. A third set of
+cases was worked from the plan and the specification by hand. Every finding
+that held is listed below with its failing case, severity, fix and the test or
+run that covers it. Figures are from ``signoff run signoff/aarhop.toml`` on the
+schematic unless a row names another run.
+
+.. list-table:: Review findings
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The offset loop sensed OUTP/OUTN (common mode VDD - 0.3 V), so the
+       feedback pair's source rose above its drain at ss_cold in the slow mode.
+     - high
+     - The loop senses CH3's outputs, whose common mode equals the feedback
+       pair's drains, so Vgd is near zero in both modes.
+     - ``op`` (the feedback pair is in the saturation rows) and T0 printed by
+       ``loop`` at every corner.
+   * - P2
+     - Stage gain taken as single-ended: 15.7 dB a stage, 62 dB in all, T0 near
+       126 and a lower cutoff near 4.5 MHz.
+     - high
+     - Budgets use the differential gain gm1 (R1 + R2)(1/gm5 + Rf)/(1/gm3 + R1).
+     - ``ac.lf_cutoff_khz`` at every corner (worst 384 kHz). The half-circuit
+       module's known-answer test is not built yet (``halfcircuit_module`` in
+       the pending list).
+   * - P3
+     - The bandwidth budget did not multiply out (1.27 to 1.50 GHz, not
+       1.6 GHz), and the slow mode had no budget.
+     - high
+     - Typical schematic targets of 1.7 GHz fast and 0.76 GHz slow, the chain
+       taken from the product of real stage responses.
+     - ``ac.bw_mhz`` at every corner in both modes (worst 1506 and 962 MHz)
+       and the node capacitance table in the design notes.
+   * - P4
+     - Series speed switches and the input node overloaded: 80 to 100 fF on
+       each output, input-stage pole near 2.5 GHz.
+     - high
+     - Superseded by R3: no speed switch sits at a signal node.
+     - ``ac`` at tt in both modes and the node capacitance table.
+   * - P5
+     - The pairs could not hold their tails at the budgeted gains (input pair
+       at gm/Id 5, output pair 400 to 500 um wide).
+     - medium
+     - Pairs at 10 to 20 uA/um, the input pair degenerated, the output stage at
+       1.6 mA and 400 ohm.
+     - ``op`` at ss_cold (51 and 112 mV) and ``ac.bw_mhz``.
+   * - P6
+     - The lower cutoff reached 1.0 to 1.4 MHz at ff_cold with 2RC = 4.5 us.
+     - high
+     - 2RC near 10 us (1 Mohm a side, 5 pF), T0 held between 4.7 and 30.
+     - ``ac.lf_cutoff_khz`` at every corner and T0 printed by ``loop``.
+   * - P7
+     - Resistor pull-downs on the switched bias line took a quarter of IREF.
+     - high
+     - One weak nfet_01v8 sink of about 0.2 uA mirrored from the master.
+     - ``supply`` rows and each tail current printed by ``op`` in both modes.
+   * - P8
+     - The eye started from an operating point holding the first bit, which
+       skewed the threshold of a 10 mVppd eye.
+     - medium
+     - The pattern starts at zero differential with a half step; the run
+       fails if the filtered nodes start more than 2 mV apart or the operating
+       point fell back to a transient.
+     - ``eye`` start check (``aarhop.start``) and ``tests/test_start.py``,
+       which feeds it an unsettled start.
+   * - P9
+     - The CPU budget was undercounted (10 against 60 to 80 CPU-minutes).
+     - medium
+     - Recounted; every run is one ngspice thread.
+     - The whole ``signoff run`` took 12.6 CPU-minutes and 2 min 5 s on
+       8 cores; the CI wall time is in the README.
+   * - P10
+     - Offset and noise bases: sigma(Vos) 3.15 mV for a 6 um2 pair, flicker
+       noise negligible.
+     - medium
+     - Offset sets the input area (12 um2 a device).
+     - ``offset`` rows, 30 samples (0.72 and 1.40 mV), and ``noise`` rows
+       (worst 183 and 219 uVrms at ss_hot).
+   * - H1
+     - M3 of each stage leaves saturation at ff, 85 C, 1.62 V, where
+       Vds(M3) = Vgs3 + Vgs5 + I1 Rf - I3 R2 nears zero with I3 R2 = 0.80 V.
+     - high
+     - I3 R2 is 0.58 V in the as-built level plan; the case holds 160 mV
+       (fast) and 227 mV (slow).
+     - Rows ``saturation_fast_ff_hot`` and ``saturation_slow_ff_hot``.
+   * - H2
+     - Saturation judged only at ss_cold, whose high resistors give the
+       lowest currents; ss, 1.62 V, -40 C with low resistors carries 35% more
+       current.
+     - high
+     - Budgeted at both; the case holds 25 mV (fast) and 93 mV (slow).
+     - Rows ``saturation_fast_ss_cold_lowrc`` and
+       ``saturation_slow_ss_cold_lowrc``.
+   * - H3
+     - Fixed gain-setting shunts leave the slow mode near 26 dB at tt and
+       17 dB at ss_hot.
+     - high
+     - No shunt: the input pair is degenerated and the Cherry-Hooper gain is
+       set by resistor and gm ratios, so the gain follows the halved tails
+       weakly; 37.0 dB slow at tt, 32.2 dB at ss_hot_lowrc.
+     - ``gain_slow`` at every corner.
+   * - R1
+     - Lower cutoff 1034 kHz at ss, -40 C, 1.98 V with high resistors and low
+       capacitors, fast mode (T0 near 65).
+     - high
+     - Follows from R2. With the switches gone and the feedback pair at
+       W = 6 um the same crossing gives 570 kHz fast and 252 kHz slow, and T0
+       spans 4.7 to 30 over the corners.
+     - Crossing run by hand from the ``ac`` deck of ss_cold with the
+       capacitor corner and supply changed; ``ac.lf_cutoff_khz`` rows.
+   * - R2
+     - SPEED-gated shunt switches barely conduct: Vgs is capped at the stage
+       drop (0.56 to 0.67 V) against a threshold of 0.61 to 0.71 V; Ron
+       5.4 kohm at tt, 345 kohm at ss_cold, a 13.5 dB gain spread.
+     - medium
+     - Every switch at a load or shunt node is removed; SPEED acts only on
+       the switched bias line. The switched load-resistor segments of the
+       specification stay open (``speed_load_segments`` in the pending list).
+     - Gain spread now 41.8 to 51.3 dB fast; ``gain_*`` and ``bw_*`` rows.
+   * - R3
+     - The input-stage tail drops into triode with the input common mode at
+       0.8 V: -3.2 mV at ss_cold, -18.6 mV at ss, -40 C, low resistors
+       (fast mode).
+     - low
+     - None yet; the specification gives no input common-mode range and the
+       datasheet states 0.9 V.
+     - Listed under ``crossings`` in the pending list.
