@@ -6,13 +6,13 @@
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-* 12 um2 a device for offset; 10 uA/um (gm/Id 16) keeps the split tails
+* 12 um2 a device for offset; 20 uA/um (gm/Id 13) keeps the split tails
 * saturated with the input common mode at 0.9 V at ss_cold
 XMIP OUTN INP sa VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMIN OUTP INN sb VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* Rdeg 125 ohm, near 2.5/gm: sets 8 dB and keeps the gain when the slow mode
-* halves gm; the split tails carry no DC current through it
+* Rdeg 125 ohm, near 2.5/gm: sets the stage gain and holds it when the slow
+* mode halves gm; the split tails carry no DC current through it
 XRDEG sa sb VSS sky130_fd_pr__res_high_po w=5.73 l=0.92
 
 * ----------------------------------------------------------------------------

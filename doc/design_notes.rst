@@ -115,7 +115,7 @@ multiplication is not included.
    output common mode 0.1 V; 40 um still dropped 0.1 V and added about
    50 fF to the output. Attempt 2 moved the switch into the midpoint of each
    differential shunt, where it carries no DC current. Its Vgs is capped the
-   same way, and the review of the first cut measured Ron of 5.4 kohm at tt and
+   same way, and the review of the first cut found Ron of 5.4 kohm at tt and
    345 kohm at ss_cold, against the 100 to 300 ohm the cell comments claimed.
    The gain then spread from 42.9 to 56.4 dB over the corners and T0 reached
    57.6. Attempt 3, the present design, puts no switch at a load or shunt

@@ -4,12 +4,12 @@ Aarhop design review
 1. Findings
 -----------
 
-The plan was reviewed before design work by reviewers who had only the
-requirements and the plan, and the first cut was reviewed again once it ran,
-because it changes the plan's level plan and speed switching. A third set of
-cases was worked from the plan and the specification by hand. Every finding
-that held is listed below with its failing case, severity, fix and the test or
-run that covers it. Figures are from ``signoff run signoff/aarhop.toml`` on the
+The plan was reviewed before design work against the requirements alone
+(findings P1 to P10), and a second set of cases was worked from the plan and
+the specification by hand (H1 to H3). The first cut was reviewed again once
+it ran, because it changes the plan's level plan and speed switching (R1 to
+R3). Every finding that held is listed below with its failing case, severity,
+fix and the test or run that covers it. Figures are from ``signoff run signoff/aarhop.toml`` on the
 schematic unless a row names another run.
 
 .. list-table:: Review findings

@@ -61,9 +61,9 @@ make test    # pytest, then signoff run on every configuration, then the pending
 ```
 
 `make eye` needs matplotlib for the plots. `make test` is what CI runs
-(`.ci/run`, which also installs the packages it uses); on 8 cores it takes
-about 4 minutes of wall time, of which `signoff run` is about 2 minutes and
-13 CPU-minutes.
+(`.ci/run`, which also installs the packages it uses). The clean-clone run of
+`.ci/run` on 2026-12-22 took 156 s of wall time on 8 cores and 14 CPU-minutes,
+of which `signoff run` took 139 s.
 
 ## Tools
 
