@@ -182,6 +182,9 @@ table, from the same run, on the schematic.
    * - Saturation margin, ff, 1.62 V, 85 C (mV)
      - 160 / 227
      - crossing
+   * - Gain, ff, 1.62 V, 85 C (dB)
+     - 36.3 / 27.9, slow mode below its 30 dB limit
+     - crossing
 
 The offset-loop gain T0 spans 4.7 (ss_hot_lowrc, slow) to 30.0 (ss_cold,
 fast).

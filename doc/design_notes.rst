@@ -162,3 +162,76 @@ multiplication is not included.
    The tails carry 0.86 of their unit ratio at tt, because a tail's Vds of
    0.2 to 0.4 V is well below the master's 0.68 V at L = 0.5 um. Not fixed; the
    drops were set from the measured currents.
+
+3.9 Slow-mode gain at the fast, hot crossing
+   At ff, 85 C the slow mode gives 27.9 dB at 1.62 V and 29.4 dB at 1.98 V
+   against 30 dB, and the 10 mVppd eye swings 240 mVppd against 300 at
+   1.62 V. Cause: gm/Id falls with the fast process and the heat together,
+   and the slow mode loses 8 to 9 dB to the output stage and the halved gm of
+   the Cherry-Hooper stages. Attempt 1 is the present design, whose slow gain
+   is 37.0 dB at tt. Not fixed yet; the case is kept as the rows
+   ``gain_fast_ff_hot`` (36.3 dB, met) and ``gain_slow_ff_hot`` (listed in
+   the pending list).
+
+4. Crossings
+------------
+
+The crossings outside the locked corners that have been run are given in the
+following table, on the schematic. The ff, 85 C, 1.62 V and ss, -40 C, low
+resistor cases are rows of the configuration; the others were run once from
+the ``ac`` and ``op`` decks of the neighbouring corner with its supply,
+temperature or resistor and capacitor corner changed.
+
+.. list-table:: Crossings, fast / slow mode
+   :header-rows: 1
+
+   * - Crossing
+     - Gain (dB)
+     - Bandwidth (MHz)
+     - Lower cutoff (kHz)
+     - Saturation margin (mV)
+   * - ff, 1.62 V, 85 C
+     - 36.3 / 27.9
+     - 2151 / 1395
+     - 140 / 70
+     - 160 / 227
+   * - ff, 1.98 V, 85 C
+     - 37.9 / 29.4
+     - 2261 / 1451
+     - 164 / 81
+     - 190 / 258
+   * - tt, high resistors and capacitors
+     - 47.8 / 38.3
+     - 1854 / 1192
+     - 266 / 113
+     - 133 / 185
+   * - tt, low resistors and capacitors
+     - 43.6 / 35.3
+     - 2371 / 1554
+     - 289 / 142
+     - 107 / 162
+   * - ss, 1.62 V, -40 C, low resistors and capacitors
+     -
+     -
+     -
+     - 25 / 93
+   * - ss, 1.98 V, -40 C, high resistors, low capacitors
+     - 52.7 / 43.8
+     - 2256 / 1433
+     - 570 / 252
+     -
+   * - Input common mode 0.8 V, ss_cold
+     -
+     -
+     -
+     - -3.2 (fast)
+   * - Input common mode 0.8 V, ss, -40 C, low resistors
+     -
+     -
+     -
+     - -18.6 (fast)
+
+The input common mode of 1.0 V at ff, 85 C, 1.98 V was run only on the first
+cut, before the shunt switches were removed (at least 272 mV of margin). The
+eye, noise and offset benches have not been run at any crossing, except the
+slow-mode eye at ff, 1.62 V, 85 C quoted in 3.9.

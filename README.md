@@ -44,7 +44,9 @@ signoff/aarhop.toml` as run by `.ci/run` on 2026-12-22. Every figure is
 | Supply current | 12.2 mA (schematic) | 6.3 mA (schematic) | at most 25 / 12 mA |
 
 Every locked row that has its bench is met on the schematic at all five
-corners; the half-circuit and model rows wait for their models. The worst
+corners; the half-circuit and model rows wait for their models. At the
+fast, hot crossing (ff, 1.62 V, 85 C), outside the locked corners, the slow
+mode gives 27.9 dB and stands in the pending list. The worst
 cases are in the datasheet, `doc/datasheet.rst`. The design notes
 (`doc/design_notes.rst`) hold the level plan, node capacitances and the design
 failures met, and `doc/design_review.rst` the review findings.
