@@ -64,8 +64,8 @@ make test    # pytest, then signoff run on every configuration, then the pending
 
 `make eye` needs matplotlib for the plots. `make test` is what CI runs
 (`.ci/run`, which also installs the packages it uses). The clean-clone run of
-`.ci/run` on 2026-12-22 took 156 s of wall time on 8 cores and 14 CPU-minutes,
-of which `signoff run` took 139 s.
+`.ci/run` on 2026-12-22 took 116 s of wall time on 8 cores and 11 CPU-minutes,
+of which `signoff run` took 103 s.
 
 ## Tools
 
