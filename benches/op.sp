@@ -15,8 +15,8 @@ op
 * ----------------------------------------------------------------------------
 * Saturation margin, vds - vdsat
 * ----------------------------------------------------------------------------
-* The speed switches (xbias.xsp, xbias.xsk and each block's xssh) are left
-* out: they work in triode or cut off by design.
+* The speed switches xbias.xsp and xbias.xsk are left out: they work in
+* triode or cut off by design.
 let sat_margin = 10
 set worst = none
 foreach dev xin.xmip xin.xmin xin.xmfp xin.xmfn xch.xch1.xm1a xch.xch1.xm1b xch.xch1.xm3a xch.xch1.xm3b xch.xch1.xm5a xch.xch1.xm5b xch.xch2.xm1a xch.xch2.xm1b xch.xch2.xm3a xch.xch2.xm3b xch.xch2.xm5a xch.xch2.xm5b xch.xch3.xm1a xch.xch3.xm1b xch.xch3.xm3a xch.xch3.xm3b xch.xch3.xm5a xch.xch3.xm5b xout.xmop xout.xmon
