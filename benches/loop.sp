@@ -7,7 +7,7 @@
 * ----------------------------------------------------------------------------
 XBIAS iref speed nbs vdd 0 bias
 XIN inp inn i1p i1n fbp fbn iref nbs vdd 0 input_stage
-XCH i1p i1n c3p c3n iref nbs vdd 0 ch_chain
+XCH i1p i1n c3p c3n speed iref nbs vdd 0 ch_chain
 XOUT c3p c3n outp outn iref nbs vdd 0 output_stage
 XOS c3p c3n fbp_lpf fbn_lpf 0 offset_loop
 CWI1P i1p 0 15f

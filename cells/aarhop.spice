@@ -4,7 +4,7 @@
 .subckt aarhop INP INN OUTP OUTN SPEED IREF VDD VSS
 XBIAS IREF SPEED NBS VDD VSS bias
 XIN INP INN i1p i1n fbp fbn IREF NBS VDD VSS input_stage
-XCH i1p i1n c3p c3n IREF NBS VDD VSS ch_chain
+XCH i1p i1n c3p c3n SPEED IREF NBS VDD VSS ch_chain
 XOUT c3p c3n OUTP OUTN IREF NBS VDD VSS output_stage
 XOS c3p c3n fbp fbn VSS offset_loop
 

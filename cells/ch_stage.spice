@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * ch_stage.spice: modified Cherry-Hooper gain stage
 * ----------------------------------------------------------------------------
-.subckt ch_stage INP INN OUTP OUTN NB NBS VDD VSS
+.subckt ch_stage INP INN OUTP OUTN SPEED NB NBS VDD VSS
 
 * ----------------------------------------------------------------------------
 * Half A (INP to OUTP)
@@ -12,10 +12,16 @@ XM1A xa INP s1 VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=0.15 nf=1 ad=7.25 as=7.25 
 XM3A OUTP xa s3 VSS sky130_fd_pr__nfet_01v8_lvt W=90 L=0.15 nf=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
 * feedback follower, near weak inversion; body on source (isolated p-well) saves 80 mV of Vgs
 XM5A VDD ta fa fa sky130_fd_pr__nfet_01v8_lvt W=100 L=0.15 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-* Rf 43 ohm: three 130 ohm pieces, kept small so 1/gm5 dominates and slow-mode gain holds
-XRFA1 fa xa VSS sky130_fd_pr__res_high_po w=5.73 l=1.01
-XRFA2 fa xa VSS sky130_fd_pr__res_high_po w=5.73 l=1.01
-XRFA3 fa xa VSS sky130_fd_pr__res_high_po w=5.73 l=1.01
+* Rf0 25 ohm, four 101 ohm pieces: sets the fast-mode load with the switch on
+XRF0A1 ma xa VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRF0A2 ma xa VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRF0A3 ma xa VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRF0A4 ma xa VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+* Rf1 50 ohm, two pieces at the F end: adds 1.2 dB a stage in the slow mode
+XRF1A1 fa ma VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRF1A2 fa ma VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+* Rf1 short, on in the fast mode; body in M5's well, Ron 120 ohm at ss, 1.62 V, -40 C
+XSWA fa SPEED ma fa sky130_fd_pr__nfet_01v8_lvt W=50 L=0.15 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * R1 100 ohm: two 200 ohm pieces, gm3 R1 near 1.5
 XR1A1 VDD ta VSS sky130_fd_pr__res_high_po w=5.73 l=2.24
 XR1A2 VDD ta VSS sky130_fd_pr__res_high_po w=5.73 l=2.24
@@ -28,9 +34,13 @@ XR2A ta OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=1.74
 XM1B xb INN s1 VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=0.15 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XM3B OUTN xb s3 VSS sky130_fd_pr__nfet_01v8_lvt W=90 L=0.15 nf=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
 XM5B VDD tb fb fb sky130_fd_pr__nfet_01v8_lvt W=100 L=0.15 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XRFB1 fb xb VSS sky130_fd_pr__res_high_po w=5.73 l=1.01
-XRFB2 fb xb VSS sky130_fd_pr__res_high_po w=5.73 l=1.01
-XRFB3 fb xb VSS sky130_fd_pr__res_high_po w=5.73 l=1.01
+XRF0B1 mb xb VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRF0B2 mb xb VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRF0B3 mb xb VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRF0B4 mb xb VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRF1B1 fb mb VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRF1B2 fb mb VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XSWB fb SPEED mb fb sky130_fd_pr__nfet_01v8_lvt W=50 L=0.15 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XR1B1 VDD tb VSS sky130_fd_pr__res_high_po w=5.73 l=2.24
 XR1B2 VDD tb VSS sky130_fd_pr__res_high_po w=5.73 l=2.24
 XR2B tb OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=1.74
@@ -71,7 +81,7 @@ XT3B8 s3 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=
 XT3B9 s3 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * ----------------------------------------------------------------------------
-* Estimated wire loads (dropped once the stage is drawn)
+* Estimated wire loads and well junctions (dropped once the stage is drawn)
 * ----------------------------------------------------------------------------
 CWXA xa VSS 5f
 CWXB xb VSS 5f
@@ -81,4 +91,11 @@ CWFA fa VSS 5f
 CWFB fb VSS 5f
 CWS1 s1 VSS 5f
 CWS3 s3 VSS 5f
+
+* Junction of the isolated p-well under M5 and its switch to the deep n-well
+* (VDD), as a fixed capacitor: 225 um2 and 60 um of edge at 0.9 V reverse
+* bias with the kit's sw_pw_dnw_cj. The kit's diode element stalls the
+* transient at its first step.
+CJFA fa VDD 90f
+CJFB fb VDD 90f
 .ends ch_stage
