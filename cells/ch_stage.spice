@@ -17,9 +17,9 @@ XRF0A1 ma xa VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
 XRF0A2 ma xa VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
 XRF0A3 ma xa VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
 XRF0A4 ma xa VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
-* Rf1 50 ohm, two pieces at the F end: adds 1.2 dB a stage in the slow mode
-XRF1A1 fa ma VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRF1A2 fa ma VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+* Rf1 59 ohm, two 118 ohm pieces at the F end: adds 1.1 dB a stage in the slow mode
+XRF1A1 fa ma VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
+XRF1A2 fa ma VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
 * Rf1 short, on in the fast mode; body in M5's well, Ron 120 ohm at ss, 1.62 V, -40 C
 XSWA fa SPEED ma fa sky130_fd_pr__nfet_01v8_lvt W=50 L=0.15 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * R1 100 ohm: two 200 ohm pieces, gm3 R1 near 1.5
@@ -38,8 +38,8 @@ XRF0B1 mb xb VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
 XRF0B2 mb xb VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
 XRF0B3 mb xb VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
 XRF0B4 mb xb VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRF1B1 fb mb VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRF1B2 fb mb VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRF1B1 fb mb VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
+XRF1B2 fb mb VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
 XSWB fb SPEED mb fb sky130_fd_pr__nfet_01v8_lvt W=50 L=0.15 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XR1B1 VDD tb VSS sky130_fd_pr__res_high_po w=5.73 l=2.24
 XR1B2 VDD tb VSS sky130_fd_pr__res_high_po w=5.73 l=2.24
