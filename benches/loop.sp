@@ -1,21 +1,13 @@
 * loop: offset-loop gain and phase margin, broken at the feedback pair's gates
 .include ../cells/ch_chain.spice
+.include ../cells/aarhop_core.spice
 .include fixture.spice
 
 * ----------------------------------------------------------------------------
-* Top level as in aarhop.spice, with the loop opened
+* Top level with the loop opened
 * ----------------------------------------------------------------------------
-XBIAS iref speed nbs vdd 0 bias
-XIN inp inn i1p i1n fbp fbn iref nbs vdd 0 input_stage
-XCH i1p i1n c3p c3n iref nbs vdd 0 ch_chain
-XOUT c3p c3n outp outn iref nbs vdd 0 output_stage
+XCORE inp inn outp outn c3p c3n fbp fbn speed iref vdd 0 aarhop_core
 XOS c3p c3n fbp_lpf fbn_lpf 0 offset_loop
-CWI1P i1p 0 15f
-CWI1N i1n 0 15f
-CWC3P c3p 0 15f
-CWC3N c3n 0 15f
-CWFBP fbp 0 5f
-CWFBN fbn 0 5f
 
 * ----------------------------------------------------------------------------
 * Loop break

@@ -65,9 +65,11 @@ in the slow mode, which only widens every margin.
 The capacitance of each signal node at tt in the fast mode is given in the
 following table, from ``signoff sim signoff/aarhop.toml nodecap --corner tt
 --at speed=1`` on the schematic. Each figure sums cgg of the gates on the
-node, |cgd| and the bottom junction of the drains, the res_high_po bodies'
-share of their substrate capacitance and the estimated wire load. Miller
-multiplication is not included.
+node, |cgd| and the bottom junction of the drains, the substrate
+capacitance that the res_high_po model places at each resistor end on the
+node and the estimated wire loads. Miller multiplication is not included.
+The model uses the effective width, 0.326 um for the 0.35 um loop resistors,
+so a hand figure from the drawn width reads 1.4 fF high at the CH3 output.
 
 .. list-table:: Node capacitance, tt, fast mode
    :header-rows: 1
@@ -91,7 +93,7 @@ multiplication is not included.
      - 67.1
      - R2 + R1, 780 ohm, lowered by the loop
    * - CH3 output (output stage and offset loop)
-     - 86.8
+     - 85.4
      - as above
    * - OUTP, with the 50 fF sampler load
      - 59.4

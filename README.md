@@ -17,7 +17,8 @@ res_high_po and cap_mim_m3_1 and simulated in ngspice 45.
 
 | Cell | File | Function |
 |---|---|---|
-| `aarhop` | `cells/aarhop.spice` | top level (INP INN OUTP OUTN SPEED IREF VDD VSS) |
+| `aarhop` | `cells/aarhop.spice` | top level, the core closed by the offset loop (INP INN OUTP OUTN SPEED IREF VDD VSS) |
+| `aarhop_core` | `cells/aarhop_core.spice` | every block but the offset loop, with the wire loads between blocks (adds C3P C3N FBP FBN) |
 | `bias` | `cells/bias.spice` | mirror master, SPEED pass switch and weak sink |
 | `input_stage` | `cells/input_stage.spice` | degenerated lvt pair and the offset loop's feedback pair |
 | `ch_stage`, `ch_chain` | `cells/ch_stage.spice`, `cells/ch_chain.spice` | three modified Cherry-Hooper stages |
