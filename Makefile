@@ -6,12 +6,26 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 EYE_RUN := build/signoff/aarhop.sim.eye/spec/eye
+PIP     := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 
-.PHONY: test pytest signoff pending eye stimulus clean
+.PHONY: test pytest signoff pending eye stimulus clean test-packages plot-packages
 
 test: pytest signoff pending
 
-pytest:
+# ----------------------------------------------------------------------------
+# Python packages
+# ----------------------------------------------------------------------------
+# installed for $(PYTHON) only when an import fails
+test-packages:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PIP) numpy pytest
+
+plot-packages:
+	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || $(PIP) numpy matplotlib
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+pytest: test-packages
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; SIGNOFF OPEN (exit 0) leaves only pending rows
@@ -25,8 +39,11 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# typical PRBS7 eyes, both modes, and their plots
-eye:
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+# typical PRBS7 eyes, both modes
+eye: plot-packages
 	$(SIGNOFF) sim signoff/aarhop.toml eye --corner tt --at speed=1
 	$(PYTHON) -m aarhop.plot $(EYE_RUN)/tt_speed_1.0/eye.txt doc/eye_tt_fast.png \
 	  --title "tt, 1.25 Gb/s, 10 mVppd PRBS7 (schematic)"

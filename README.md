@@ -63,10 +63,12 @@ make eye     # typical PRBS7 eyes in both modes, plotted to doc/eye_tt_*.png
 make test    # pytest, then signoff run on every configuration, then the pending list
 ```
 
-`make eye` needs matplotlib for the plots. `make test` is what CI runs
-(`.ci/run`, which also installs the packages it uses). The clean-clone run of
-`.ci/run` on 2026-12-22 took 116 s of wall time on 8 cores and 11 CPU-minutes,
-of which `signoff run` took 103 s.
+Each command installs the Python packages it imports with pip when an import
+fails, for the interpreter in `PYTHON` (default `python3`): numpy and
+matplotlib for `make eye`, numpy and pytest for `make test`. `make test` is
+what CI runs (`.ci/run`, which also installs make and patch). The clean-clone
+run of `.ci/run` on 2026-12-22 took 116 s of wall time on 8 cores and 11
+CPU-minutes, of which `signoff run` took 103 s.
 
 ## Tools
 
