@@ -17,7 +17,8 @@ res_high_po and cap_mim_m3_1 and simulated in ngspice 45.
 
 | Cell | File | Function |
 |---|---|---|
-| `aarhop` | `cells/aarhop.spice` | top level (INP INN OUTP OUTN SPEED IREF VDD VSS) |
+| `aarhop` | `cells/aarhop.spice` | top level, the core closed by the offset loop (INP INN OUTP OUTN SPEED IREF VDD VSS) |
+| `aarhop_core` | `cells/aarhop_core.spice` | every block but the offset loop, with the wire loads between blocks (adds C3P C3N FBP FBN) |
 | `bias` | `cells/bias.spice` | mirror master, SPEED pass switch and weak sink |
 | `input_stage` | `cells/input_stage.spice` | degenerated lvt pair and the offset loop's feedback pair |
 | `ch_stage`, `ch_chain` | `cells/ch_stage.spice`, `cells/ch_chain.spice` | three modified Cherry-Hooper stages |
@@ -62,10 +63,12 @@ make eye     # typical PRBS7 eyes in both modes, plotted to doc/eye_tt_*.png
 make test    # pytest, then signoff run on every configuration, then the pending list
 ```
 
-`make eye` needs matplotlib for the plots. `make test` is what CI runs
-(`.ci/run`, which also installs the packages it uses). The clean-clone run of
-`.ci/run` on 2026-12-22 took 116 s of wall time on 8 cores and 11 CPU-minutes,
-of which `signoff run` took 103 s.
+Each command installs the Python packages it imports with pip when an import
+fails, for the interpreter in `PYTHON` (default `python3`): numpy and
+matplotlib for `make eye`, numpy and pytest for `make test`. `make test` is
+what CI runs (`.ci/run`, which also installs make and patch). The clean-clone
+run of `.ci/run` on 2026-12-22 took 116 s of wall time on 8 cores and 11
+CPU-minutes, of which `signoff run` took 103 s.
 
 ## Tools
 
