@@ -37,7 +37,7 @@ echo "c_input_out_ff = $&c_i1_ff"
 * ----------------------------------------------------------------------------
 let m1_drain = abs(@m.xdut.xcore.xch.xch1.xm1a.msky130_fd_pr__nfet_01v8_lvt[cgd]) + @m.xdut.xcore.xch.xch1.xm1a.msky130_fd_pr__nfet_01v8_lvt[capbd]
 let m3_gate  = @m.xdut.xcore.xch.xch1.xm3a.msky130_fd_pr__nfet_01v8_lvt[cgg]
-let rf_x_end = @c.xdut.xcore.xch.xch1.xrfa1.xc1.c0[capacitance] + @c.xdut.xcore.xch.xch1.xrfa2.xc1.c0[capacitance] + @c.xdut.xcore.xch.xch1.xrfa3.xc1.c0[capacitance]
+let rf_x_end = @c.xdut.xcore.xch.xch1.xrf0a1.xc1.c0[capacitance] + @c.xdut.xcore.xch.xch1.xrf0a2.xc1.c0[capacitance] + @c.xdut.xcore.xch.xch1.xrf0a3.xc1.c0[capacitance] + @c.xdut.xcore.xch.xch1.xrf0a4.xc1.c0[capacitance]
 let wire     = @c.xdut.xcore.xch.xch1.cwxa[capacitance]
 let c_x_ff   = (m1_drain + m3_gate + rf_x_end + wire) * 1e15
 echo "c_ch_x_ff = $&c_x_ff"
@@ -49,10 +49,20 @@ let wire     = @c.xdut.xcore.xch.xch1.cwta[capacitance]
 let c_t_ff   = (m5_gate + r1_end + r2_t_end + wire) * 1e15
 echo "c_ch_t_ff = $&c_t_ff"
 
+* The Rf1 switch is on in the fast mode with its gate at AC ground, so half
+* of its cgg is counted on F and half on M; off, it adds only its overlap.
+let switch_half = 0.5 * @m.xdut.xcore.xch.xch1.xswa.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let switch_drain = @m.xdut.xcore.xch.xch1.xswa.msky130_fd_pr__nfet_01v8_lvt[capbd]
+let rf0_m_end = @c.xdut.xcore.xch.xch1.xrf0a1.xc0.c0[capacitance] + @c.xdut.xcore.xch.xch1.xrf0a2.xc0.c0[capacitance] + @c.xdut.xcore.xch.xch1.xrf0a3.xc0.c0[capacitance] + @c.xdut.xcore.xch.xch1.xrf0a4.xc0.c0[capacitance]
+let rf1_m_end = @c.xdut.xcore.xch.xch1.xrf1a1.xc1.c0[capacitance] + @c.xdut.xcore.xch.xch1.xrf1a2.xc1.c0[capacitance]
+let c_m_ff    = (switch_half + switch_drain + rf0_m_end + rf1_m_end) * 1e15
+echo "c_ch_m_ff = $&c_m_ff"
+
 let m5_source = abs(@m.xdut.xcore.xch.xch1.xm5a.msky130_fd_pr__nfet_01v8_lvt[cgs])
-let rf_f_end  = @c.xdut.xcore.xch.xch1.xrfa1.xc0.c0[capacitance] + @c.xdut.xcore.xch.xch1.xrfa2.xc0.c0[capacitance] + @c.xdut.xcore.xch.xch1.xrfa3.xc0.c0[capacitance]
+let rf1_f_end = @c.xdut.xcore.xch.xch1.xrf1a1.xc0.c0[capacitance] + @c.xdut.xcore.xch.xch1.xrf1a2.xc0.c0[capacitance]
+let well      = @c.xdut.xcore.xch.xch1.cjfa[capacitance]
 let wire      = @c.xdut.xcore.xch.xch1.cwfa[capacitance]
-let c_f_ff    = (m5_source + rf_f_end + wire) * 1e15
+let c_f_ff    = (m5_source + switch_half + rf1_f_end + well + wire) * 1e15
 echo "c_ch_f_ff = $&c_f_ff"
 
 * ----------------------------------------------------------------------------
