@@ -7,9 +7,11 @@ Aarhop design notes
 Every stage output sits 0.66 V below VDD, set by I R products that stay
 fixed over the resistor corners because IREF tracks res_high_po. The
 Cherry-Hooper stage splits its drop into I3 R1 = 0.085 V and I3 R2 = 0.58 V,
-with I1 Rf = 0.02 V. The follower M5 has its body on its source, which
-requires an isolated p-well in the layout. The binding headroom is the M3
-tail at ss_cold, 51 mV in the fast mode.
+with I1 Rf = 0.03 V in the fast mode, where Rf is Rf0 plus Rf1 shunted by its
+switch. The follower M5 has its body on its source, which requires an
+isolated p-well in the layout. The binding headroom is the M3 tail, 44 mV at
+ss_cold and 18.5 mV at ss, 1.62 V, -40 C with low resistors, in the fast
+mode.
 
 The DC levels of the first Cherry-Hooper stage and its neighbours at ss_cold
 (ss, 1.62 V, -40 C, high resistors and capacitors) are given in the following
@@ -26,29 +28,29 @@ schematic.
      - 0.138
      - 0.179
    * - Input-stage output
-     - 1.080
+     - 1.079
      - 1.339
    * - CH tap T
-     - 1.548
+     - 1.549
      - 1.582
    * - CH follower source F
      - 0.859
      - 0.914
    * - CH node X (M3 gate)
-     - 0.840
-     - 0.904
+     - 0.831
+     - 0.895
    * - CH M1 tail
      - 0.277
      - 0.535
    * - CH M3 tail
-     - 0.118
-     - 0.208
+     - 0.111
+     - 0.200
    * - CH output
-     - 1.062
-     - 1.322
+     - 1.067
+     - 1.323
    * - Output-stage tail
-     - 0.255
-     - 0.524
+     - 0.259
+     - 0.525
    * - OUTP
      - 1.344
      - 1.472
@@ -67,7 +69,10 @@ following table, from ``signoff sim signoff/aarhop.toml nodecap --corner tt
 --at speed=1`` on the schematic. Each figure sums cgg of the gates on the
 node, |cgd| and the bottom junction of the drains, the substrate
 capacitance that the res_high_po model places at each resistor end on the
-node and the estimated wire loads. Miller multiplication is not included.
+node and the estimated wire loads. The Rf1 switch is on, so half of its
+gate capacitance is counted on F and half on M, and F carries the 90 fF
+estimate of its well's junction (3.11). Miller multiplication is not
+included.
 The model uses the effective width, 0.326 um for the 0.35 um loop resistors,
 so a hand figure from the drawn width reads 1.4 fF high at the CH3 output.
 
@@ -81,13 +86,16 @@ so a hand figure from the drawn width reads 1.4 fF high at the CH3 output.
      - 65.4
      - 367 ohm load
    * - CH node X
-     - 77.3
-     - 1/gm5 + Rf, near 140 ohm
+     - 77.7
+     - 1/gm5 + Rf, near 150 ohm
+   * - CH node M, between Rf0 and Rf1
+     - 53.7
+     - 1/gm5 + Rf1 || Ron
    * - CH tap T
      - 73.9
      - R1, 100 ohm, lowered by the loop
    * - CH follower source F
-     - 60.9
+     - 170.5
      - 1/gm5
    * - CH output driving the next stage
      - 67.1
@@ -125,8 +133,8 @@ so a hand figure from the drawn width reads 1.4 fF high at the CH3 output.
    degenerating the input pair and by the Cherry-Hooper stages' ratio-set
    gain. Cause: with NMOS switches driven from VDD a switch needs its
    channel at least 0.85 V below VDD at ss_cold, while the next pair needs its
-   gate at least 0.95 V above ground. The specification's switched
-   load-resistor segments therefore stay open in the pending list.
+   gate at least 0.95 V above ground. Attempt 4 (3.10) switches a segment
+   of M1's load, where the channel sits near 0.85 V.
 
 3.3 Low-value poly resistors
    Rf of 40 ohm asked for a negative length, because the res_high_po head
@@ -166,14 +174,84 @@ so a hand figure from the drawn width reads 1.4 fF high at the CH3 output.
    drops were set from the measured currents.
 
 3.9 Slow-mode gain at the fast, hot crossing
-   At ff, 85 C the slow mode gives 27.9 dB at 1.62 V and 29.4 dB at 1.98 V
-   against 30 dB, and the 10 mVppd eye swings 240 mVppd against 300 at
+   At ff, 85 C the slow mode gave 27.9 dB at 1.62 V and 29.4 dB at 1.98 V
+   against 30 dB, and the 10 mVppd eye swung 240 mVppd against 300 at
    1.62 V. Cause: gm/Id falls with the fast process and the heat together,
    and the slow mode loses 8 to 9 dB to the output stage and the halved gm of
-   the Cherry-Hooper stages. Attempt 1 is the present design, whose slow gain
-   is 37.0 dB at tt. Not fixed yet; the case is kept as the rows
-   ``gain_fast_ff_hot`` (36.3 dB, met) and ``gain_slow_ff_hot`` (listed in
-   the pending list).
+   the Cherry-Hooper stages. Attempt 1 was the first cut, whose slow gain was
+   37.0 dB at tt. Attempt 2, the present design, adds the switched Rf1 of
+   3.10: 31.3 dB at the crossing (row ``gain_slow_ff_hot``, met) and 41.0 dB
+   slow at tt. An Rf1 of 50 ohm gave 30.6 dB, too little margin, so it was
+   lengthened to 59 ohm.
+
+3.10 Switched Rf1 in M1's load
+   Attempt 4 of the speed segments (3.2). Rf is split into Rf0 (25 ohm, four
+   pieces, next to X) and Rf1 (59 ohm, two pieces, next to F), and an lvt
+   switch (W = 50 um, L = 0.15 um, gate SPEED, body in M5's isolated p-well)
+   shorts Rf1 in the fast mode. F sits near 0.85 V at ss_cold, so the switch
+   gets about 0.75 V of Vgs where a load node gets none. The slow mode then
+   sees Rf0 + Rf1 + 1/gm5 and gains 1.1 dB a stage. The fast mode sees
+   Rf0 + Rf1 || Ron, about 64 ohm at tt against the first cut's 43 ohm, so
+   the fast gain rose from 46.0 to 49.1 dB at tt and T0 with it. The switch's
+   gate capacitance (about 42 fF on) and drain junction sit on F and on the
+   node M between the two resistors, both driven by 1/gm5, and are in the
+   transistor model. The switch's Ron, from the ``op`` deck of each corner in
+   the fast mode, is given in the following table.
+
+   .. list-table:: Rf1 switch, fast mode
+      :header-rows: 1
+
+      * - Condition
+        - V(F) (V)
+        - Vgs (V)
+        - Ron (ohm)
+      * - tt
+        - 1.072
+        - 0.745
+        - 119
+      * - ss_cold
+        - 0.859
+        - 0.777
+        - 131
+      * - ss_hot
+        - 0.920
+        - 0.719
+        - 204
+      * - ss_hot_lowrc
+        - 0.905
+        - 0.735
+        - 174
+      * - ff_cold
+        - 1.304
+        - 0.696
+        - 131
+      * - ss, 1.62 V, -40 C, low resistors
+        - 0.850
+        - 0.788
+        - 115
+      * - ff, 1.62 V, 85 C
+        - 1.008
+        - 0.633
+        - 213
+
+   Ron is largest hot, not cold. With the switch narrowed to W = 30 um, so
+   that Ron reaches 191 ohm at ss, 1.62 V, -40 C with low resistors, MT3
+   still holds 16.9 mV there against 18.5 mV as built.
+
+3.11 Junction element of the isolated p-well
+   The kit's pw2dn diode, placed at F as the well's estimated junction,
+   stalled every transient at its first step (timestep too small in the
+   output-stage tail). Fix: the estimate is a fixed 90 fF capacitor from F to
+   VDD, 225 um2 and 60 um of edge at 0.9 V of reverse bias. The diode also
+   read 0.8 dB more slow gain at ff, 1.62 V, 85 C than the capacitor, which
+   was not explained. Neither element is in the drawn chain's schematic.
+
+3.12 Lower cutoff at the cold, fast-supply crossing
+   With Rf1 the fast gain and T0 rose, and ss, 1.98 V, -40 C with high
+   resistors and low capacitors reached T0 of 49 and a lower cutoff of
+   781 kHz in the fast mode (428 kHz slow). Fix: the loop capacitor raised
+   from 5 to 7.5 pF, 2RC = 15 us, which gives 521 and 285 kHz there. The
+   capacitor hangs on the filtered nodes, off the signal path.
 
 4. Crossings
 ------------
