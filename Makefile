@@ -1,21 +1,30 @@
 # ----------------------------------------------------------------------------
-# Makefile: tests, sign-off and datasheet plots of Aarhop
+# Makefile: tests, layout, sign-off and datasheet plots of Aarhop
 # ----------------------------------------------------------------------------
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-EYE_RUN := build/signoff/aarhop.sim.eye/spec/eye
+PYTHON         ?= python3
+SIGNOFF        ?= signoff
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CHAIN_GDS      := build/gds/ch_chain.gds
+CONFIGS        := $(wildcard signoff/*.toml)
+CONFIGS        := $(filter-out %.limits.toml,$(CONFIGS))
+EYE_RUN        := build/signoff/aarhop.sim.eye/spec/eye
 
-.PHONY: test pytest signoff pending eye stimulus clean
+.PHONY: test pytest layout layout-png signoff pending eye stimulus clean
 
 test: pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# drawn Cherry-Hooper chain and its picture; the Python must import klayout
+layout:
+	$(KLAYOUT_PYTHON) layout/ch_chain.py $(CHAIN_GDS)
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/plot.py $(CHAIN_GDS) doc/ch_chain_layout.png
+
 # every configuration, whole; SIGNOFF OPEN (exit 0) leaves only pending rows
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -80,22 +80,4 @@ XT3B7 s3 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=
 XT3B8 s3 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XT3B9 s3 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads and well junctions (dropped once the stage is drawn)
-* ----------------------------------------------------------------------------
-CWXA xa VSS 5f
-CWXB xb VSS 5f
-CWTA ta VSS 5f
-CWTB tb VSS 5f
-CWFA fa VSS 5f
-CWFB fb VSS 5f
-CWS1 s1 VSS 5f
-CWS3 s3 VSS 5f
-
-* Junction of the isolated p-well under M5 and its switch to the deep n-well
-* (VDD), as a fixed capacitor: 225 um2 and 60 um of edge at 0.9 V reverse
-* bias with the kit's sw_pw_dnw_cj. The kit's diode element stalls the
-* transient at its first step.
-CJFA fa VDD 90f
-CJFB fb VDD 90f
 .ends ch_stage
