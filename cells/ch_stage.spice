@@ -12,11 +12,11 @@ XM1A xa INP s1 VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=0.15 nf=1 ad=7.25 as=7.25 
 XM3A OUTP xa s3 VSS sky130_fd_pr__nfet_01v8_lvt W=90 L=0.15 nf=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
 * feedback follower, near weak inversion; body on source (isolated p-well) saves 80 mV of Vgs
 XM5A VDD ta fa fa sky130_fd_pr__nfet_01v8_lvt W=100 L=0.15 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-* Rf0 25 ohm, four 101 ohm pieces: sets the fast-mode load with the switch on
-XRF0A1 ma xa VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRF0A2 ma xa VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRF0A3 ma xa VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRF0A4 ma xa VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+* Rf0 26 ohm, four 104 ohm pieces: sets the fast-mode load with the switch on
+XRF0A1 ma xa VSS sky130_fd_pr__res_high_po w=5.73 l=0.55
+XRF0A2 ma xa VSS sky130_fd_pr__res_high_po w=5.73 l=0.55
+XRF0A3 ma xa VSS sky130_fd_pr__res_high_po w=5.73 l=0.55
+XRF0A4 ma xa VSS sky130_fd_pr__res_high_po w=5.73 l=0.55
 * Rf1 59 ohm, two 118 ohm pieces at the F end: adds 1.1 dB a stage in the slow mode
 XRF1A1 fa ma VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
 XRF1A2 fa ma VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
@@ -34,10 +34,10 @@ XR2A ta OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=1.74
 XM1B xb INN s1 VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=0.15 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XM3B OUTN xb s3 VSS sky130_fd_pr__nfet_01v8_lvt W=90 L=0.15 nf=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
 XM5B VDD tb fb fb sky130_fd_pr__nfet_01v8_lvt W=100 L=0.15 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XRF0B1 mb xb VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRF0B2 mb xb VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRF0B3 mb xb VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRF0B4 mb xb VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRF0B1 mb xb VSS sky130_fd_pr__res_high_po w=5.73 l=0.55
+XRF0B2 mb xb VSS sky130_fd_pr__res_high_po w=5.73 l=0.55
+XRF0B3 mb xb VSS sky130_fd_pr__res_high_po w=5.73 l=0.55
+XRF0B4 mb xb VSS sky130_fd_pr__res_high_po w=5.73 l=0.55
 XRF1B1 fb mb VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
 XRF1B2 fb mb VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
 XSWB fb SPEED mb fb sky130_fd_pr__nfet_01v8_lvt W=50 L=0.15 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
@@ -80,22 +80,4 @@ XT3B7 s3 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=
 XT3B8 s3 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XT3B9 s3 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads and well junctions (dropped once the stage is drawn)
-* ----------------------------------------------------------------------------
-CWXA xa VSS 5f
-CWXB xb VSS 5f
-CWTA ta VSS 5f
-CWTB tb VSS 5f
-CWFA fa VSS 5f
-CWFB fb VSS 5f
-CWS1 s1 VSS 5f
-CWS3 s3 VSS 5f
-
-* Junction of the isolated p-well under M5 and its switch to the deep n-well
-* (VDD), as a fixed capacitor: 225 um2 and 60 um of edge at 0.9 V reverse
-* bias with the kit's sw_pw_dnw_cj. The kit's diode element stalls the
-* transient at its first step.
-CJFA fa VDD 90f
-CJFB fb VDD 90f
 .ends ch_stage
