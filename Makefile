@@ -5,12 +5,14 @@ PYTHON         ?= python3
 SIGNOFF        ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CHAIN_GDS      := build/gds/ch_chain.gds
+CHAIN_MAGIC    := build/extracted/ch_chain.spice
+CHAIN_OWN      := build/extracted/ch_chain.own.spice
 CONFIGS        := $(wildcard signoff/*.toml)
 CONFIGS        := $(filter-out %.limits.toml,$(CONFIGS))
 EYE_RUN        := build/signoff/aarhop.sim.eye/spec/eye
 PIP            := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 
-.PHONY: test pytest layout layout-png signoff pending eye stimulus clean test-packages plot-packages
+.PHONY: test pytest layout layout-png extract signoff pending eye stimulus clean test-packages plot-packages
 
 test: pytest signoff pending
 
@@ -34,11 +36,16 @@ pytest: test-packages
 layout:
 	$(KLAYOUT_PYTHON) layout/ch_chain.py $(CHAIN_GDS)
 
+# Magic's netlist of the chain, then the well junctions and device names
+extract: layout
+	$(SIGNOFF) extract signoff/ch_chain.toml ch_chain
+	$(KLAYOUT_PYTHON) layout/extract.py $(CHAIN_GDS) $(CHAIN_MAGIC) $(CHAIN_OWN)
+
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(CHAIN_GDS) doc/ch_chain_layout.png
 
 # every configuration, whole; SIGNOFF OPEN (exit 0) leaves only pending rows
-signoff: layout
+signoff: extract
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -1,5 +1,4 @@
 * ac: small-signal response with the offset loop closed
-.include ../cells/ch_chain.spice
 .include ../cells/aarhop_core.spice
 .include ../cells/aarhop.spice
 .include fixture.spice

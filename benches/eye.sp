@@ -1,5 +1,4 @@
 * eye: PRBS7 at 10 mVppd through the whole amplifier
-.include ../cells/ch_chain.spice
 .include ../cells/aarhop_core.spice
 .include ../cells/aarhop.spice
 .include fixture.spice

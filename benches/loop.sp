@@ -1,5 +1,4 @@
 * loop: offset-loop gain and phase margin, broken at the feedback pair's gates
-.include ../cells/ch_chain.spice
 .include ../cells/aarhop_core.spice
 .include fixture.spice
 

@@ -1,5 +1,4 @@
 * noise: input-referred noise from .noise, 10 kHz to 1 GHz
-.include ../cells/ch_chain.spice
 .include ../cells/aarhop_core.spice
 .include ../cells/aarhop.spice
 .include fixture.spice

@@ -1,5 +1,4 @@
 * offset: output DC offset over midband gain, loop closed
-.include ../cells/ch_chain.spice
 .include ../cells/aarhop_core.spice
 .include ../cells/aarhop.spice
 .include fixture.spice

@@ -1,5 +1,4 @@
 * op: saturation margin of every amplifying and bias device, tail currents
-.include ../cells/ch_chain.spice
 .include ../cells/aarhop_core.spice
 .include ../cells/aarhop.spice
 .include fixture.spice
@@ -16,11 +15,13 @@ op
 * ----------------------------------------------------------------------------
 * Saturation margin, vds - vdsat
 * ----------------------------------------------------------------------------
-* The speed switches xbias.xsp and xbias.xsk are left out: they work in
-* triode or cut off by design.
+* The speed switches xbias.xsp and xbias.xsk and the Rf1 switches of the
+* chain are left out: they work in triode or cut off by design. The chain is
+* the extracted one, whose devices are named by role (layout/extract.py), and
+* its first finger stands for every finger on the same nets.
 let sat_margin = 10
 set worst = none
-foreach dev xin.xmip xin.xmin xin.xmfp xin.xmfn xch.xch1.xm1a xch.xch1.xm1b xch.xch1.xm3a xch.xch1.xm3b xch.xch1.xm5a xch.xch1.xm5b xch.xch2.xm1a xch.xch2.xm1b xch.xch2.xm3a xch.xch2.xm3b xch.xch2.xm5a xch.xch2.xm5b xch.xch3.xm1a xch.xch3.xm1b xch.xch3.xm3a xch.xch3.xm3b xch.xch3.xm5a xch.xch3.xm5b xout.xmop xout.xmon
+foreach dev xin.xmip xin.xmin xin.xmfp xin.xmfn xch.xxch1_m1a_1 xch.xxch1_m1b_1 xch.xxch1_m3a_1 xch.xxch1_m3b_1 xch.xxch1_m5a_1 xch.xxch1_m5b_1 xch.xxch2_m1a_1 xch.xxch2_m1b_1 xch.xxch2_m3a_1 xch.xxch2_m3b_1 xch.xxch2_m5a_1 xch.xxch2_m5b_1 xch.xxch3_m1a_1 xch.xxch3_m1b_1 xch.xxch3_m3a_1 xch.xxch3_m3b_1 xch.xxch3_m5a_1 xch.xxch3_m5b_1 xout.xmop xout.xmon
   set pvds = "@m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]"
   set pvdsat = "@m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
   let margin = $pvds - $pvdsat
@@ -29,7 +30,7 @@ foreach dev xin.xmip xin.xmin xin.xmfp xin.xmfn xch.xch1.xm1a xch.xch1.xm1b xch.
     set worst = $dev
   end
 end
-foreach dev xbias.xmb xin.xt1an1 xin.xt1as1 xin.xt1bn1 xin.xt1bs1 xin.xt2n1 xin.xt2s1 xch.xch1.xt1a1 xch.xch1.xt1b1 xch.xch1.xt3a1 xch.xch1.xt3b1 xch.xch2.xt1a1 xch.xch2.xt1b1 xch.xch2.xt3a1 xch.xch2.xt3b1 xch.xch3.xt1a1 xch.xch3.xt1b1 xch.xch3.xt3a1 xch.xch3.xt3b1 xout.xt1a1 xout.xt1b1
+foreach dev xbias.xmb xin.xt1an1 xin.xt1as1 xin.xt1bn1 xin.xt1bs1 xin.xt2n1 xin.xt2s1 xch.xxch1_t1n_1 xch.xxch1_t1s_1 xch.xxch1_t3n_1 xch.xxch1_t3s_1 xch.xxch2_t1n_1 xch.xxch2_t1s_1 xch.xxch2_t3n_1 xch.xxch2_t3s_1 xch.xxch3_t1n_1 xch.xxch3_t1s_1 xch.xxch3_t3n_1 xch.xxch3_t3s_1 xout.xt1a1 xout.xt1b1
   set pvds = "@m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8[vds]"
   set pvdsat = "@m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]"
   let margin = $pvds - $pvdsat
@@ -45,15 +46,16 @@ echo "sat_margin_mv = $&sat_margin_mv"
 * ----------------------------------------------------------------------------
 * Tail currents
 * ----------------------------------------------------------------------------
-* each tail is n units on NB plus n units on the switched line NBS
+* each tail is n units on NB plus n units on the switched line NBS; in the
+* drawn chain a unit is four fingers of 12.5 um
 let tail_in_ua = 8 * (@m.xdut.xcore.xin.xt1an1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xin.xt1as1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xin.xt1bn1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xin.xt1bs1.msky130_fd_pr__nfet_01v8[id]) * 1e6
 let tail_fb_ua = 2 * (@m.xdut.xcore.xin.xt2n1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xin.xt2s1.msky130_fd_pr__nfet_01v8[id]) * 1e6
-let tail_ch1_m1_ua = 5 * (@m.xdut.xcore.xch.xch1.xt1a1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xch.xch1.xt1b1.msky130_fd_pr__nfet_01v8[id]) * 1e6
-let tail_ch1_m3_ua = 9 * (@m.xdut.xcore.xch.xch1.xt3a1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xch.xch1.xt3b1.msky130_fd_pr__nfet_01v8[id]) * 1e6
-let tail_ch2_m1_ua = 5 * (@m.xdut.xcore.xch.xch2.xt1a1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xch.xch2.xt1b1.msky130_fd_pr__nfet_01v8[id]) * 1e6
-let tail_ch2_m3_ua = 9 * (@m.xdut.xcore.xch.xch2.xt3a1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xch.xch2.xt3b1.msky130_fd_pr__nfet_01v8[id]) * 1e6
-let tail_ch3_m1_ua = 5 * (@m.xdut.xcore.xch.xch3.xt1a1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xch.xch3.xt1b1.msky130_fd_pr__nfet_01v8[id]) * 1e6
-let tail_ch3_m3_ua = 9 * (@m.xdut.xcore.xch.xch3.xt3a1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xch.xch3.xt3b1.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let tail_ch1_m1_ua = 20 * (@m.xdut.xcore.xch.xxch1_t1n_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xch.xxch1_t1s_1.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let tail_ch1_m3_ua = 36 * (@m.xdut.xcore.xch.xxch1_t3n_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xch.xxch1_t3s_1.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let tail_ch2_m1_ua = 20 * (@m.xdut.xcore.xch.xxch2_t1n_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xch.xxch2_t1s_1.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let tail_ch2_m3_ua = 36 * (@m.xdut.xcore.xch.xxch2_t3n_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xch.xxch2_t3s_1.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let tail_ch3_m1_ua = 20 * (@m.xdut.xcore.xch.xxch3_t1n_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xch.xxch3_t1s_1.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let tail_ch3_m3_ua = 36 * (@m.xdut.xcore.xch.xxch3_t3n_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xch.xxch3_t3s_1.msky130_fd_pr__nfet_01v8[id]) * 1e6
 let tail_out_ua = 8 * (@m.xdut.xcore.xout.xt1a1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xout.xt1b1.msky130_fd_pr__nfet_01v8[id]) * 1e6
 echo "tail_in_ua = $&tail_in_ua"
 echo "tail_fb_ua = $&tail_fb_ua"
@@ -70,11 +72,11 @@ echo "tail_out_ua = $&tail_out_ua"
 * ----------------------------------------------------------------------------
 let level_in_tail = v(xdut.xcore.xin.sa)
 let level_in_out = v(xdut.xcore.i1p)
-let level_ch_t = v(xdut.xcore.xch.xch1.ta)
-let level_ch_f = v(xdut.xcore.xch.xch1.fa)
-let level_ch_x = v(xdut.xcore.xch.xch1.xa)
-let level_ch_m1_tail = v(xdut.xcore.xch.xch1.s1)
-let level_ch_m3_tail = v(xdut.xcore.xch.xch1.s3)
+let level_ch_t = v(xdut.xcore.xch.xch1_ta)
+let level_ch_f = v(xdut.xcore.xch.xch1_fa)
+let level_ch_x = v(xdut.xcore.xch.xch1_xa)
+let level_ch_m1_tail = v(xdut.xcore.xch.xch1_s1)
+let level_ch_m3_tail = v(xdut.xcore.xch.xch1_s3)
 let level_ch_out = v(xdut.xcore.xch.o1p)
 let level_out_tail = v(xdut.xcore.xout.s1)
 let level_out = v(outp)

@@ -1,5 +1,4 @@
 * supply: supply current averaged over a transient
-.include ../cells/ch_chain.spice
 .include ../cells/aarhop_core.spice
 .include ../cells/aarhop.spice
 .include fixture.spice

@@ -18,7 +18,7 @@ XRDEG sa sb VSS sky130_fd_pr__res_high_po w=5.73 l=0.92
 * ----------------------------------------------------------------------------
 * Offset-loop feedback pair
 * ----------------------------------------------------------------------------
-* 0.4 mA on the same loads: loop gain T0 18 fast and 8 slow at tt, 4.7 to 30
+* 0.4 mA on the same loads: loop gain T0 26 fast and 12 slow at tt, 7 to 42
 * over corners and modes
 XMFP OUTP FBP s2 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMFN OUTN FBN s2 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
