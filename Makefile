@@ -3,16 +3,16 @@
 # ----------------------------------------------------------------------------
 PYTHON         ?= python3
 SIGNOFF        ?= signoff
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CHAIN_GDS      := build/gds/ch_chain.gds
-CHAIN_MAGIC    := build/extracted/ch_chain.spice
+CHAIN_MAGIC    := build/extracted/ch_chain.magic.spice
 CHAIN_OWN      := build/extracted/ch_chain.own.spice
 CONFIGS        := $(wildcard signoff/*.toml)
 CONFIGS        := $(filter-out %.limits.toml,$(CONFIGS))
 EYE_RUN        := build/signoff/aarhop.sim.eye/spec/eye
 PIP            := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 
-.PHONY: test pytest layout layout-png extract signoff pending eye stimulus clean test-packages plot-packages
+.PHONY: test pytest layout layout-png extract signoff pending eye stimulus clean test-packages plot-packages layout-packages
 
 test: pytest signoff pending
 
@@ -26,6 +26,10 @@ test-packages:
 plot-packages:
 	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || $(PIP) numpy matplotlib
 
+layout-packages:
+	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || \
+	  $(KLAYOUT_PYTHON) -m pip install --quiet --disable-pip-version-check klayout
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
@@ -33,12 +37,14 @@ pytest: test-packages
 	$(PYTHON) -m pytest -q tests
 
 # drawn Cherry-Hooper chain and its picture; the Python must import klayout
-layout:
+layout: layout-packages
 	$(KLAYOUT_PYTHON) layout/ch_chain.py $(CHAIN_GDS)
 
-# Magic's netlist of the chain, then the well junctions and device names
+# Magic's netlist of the chain, then the well junctions and device names;
+# "own" left empty makes signoff write Magic's netlist, not the project's
 extract: layout
-	$(SIGNOFF) extract signoff/ch_chain.toml ch_chain
+	$(SIGNOFF) extract signoff/ch_chain.toml ch_chain -D own=
+	cp build/extracted/ch_chain.spice $(CHAIN_MAGIC)
 	$(KLAYOUT_PYTHON) layout/extract.py $(CHAIN_GDS) $(CHAIN_MAGIC) $(CHAIN_OWN)
 
 layout-png: layout
@@ -58,14 +64,14 @@ pending:
 # ----------------------------------------------------------------------------
 # Datasheet plots
 # ----------------------------------------------------------------------------
-# typical PRBS7 eyes, both modes
-eye: plot-packages
+# typical PRBS7 eyes, both modes, with the extracted chain
+eye: plot-packages extract
 	$(SIGNOFF) sim signoff/aarhop.toml eye --corner tt --at speed=1
 	$(PYTHON) -m aarhop.plot $(EYE_RUN)/tt_speed_1.0/eye.txt doc/eye_tt_fast.png \
-	  --title "tt, 1.25 Gb/s, 10 mVppd PRBS7 (schematic)"
+	  --title "tt, 1.25 Gb/s, 10 mVppd PRBS7 (extracted chain)"
 	$(SIGNOFF) sim signoff/aarhop.toml eye --corner tt --at speed=0
 	$(PYTHON) -m aarhop.plot $(EYE_RUN)/tt_speed_0.0/eye.txt doc/eye_tt_slow.png \
-	  --title "tt, 622 Mb/s, 10 mVppd PRBS7 (schematic)"
+	  --title "tt, 622 Mb/s, 10 mVppd PRBS7 (extracted chain)"
 
 # the PWL stimulus is generated; this rewrites it
 stimulus:
