@@ -21,7 +21,7 @@ test: pytest signoff pending
 # ----------------------------------------------------------------------------
 # installed for $(PYTHON) only when an import fails
 test-packages:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PIP) numpy pytest
+	@$(PYTHON) -c "import numpy, pytest, klayout.db" 2>/dev/null || $(PIP) numpy pytest klayout
 
 plot-packages:
 	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || $(PIP) numpy matplotlib
