@@ -14,8 +14,11 @@ section 2), between a degenerated input pair and an output pair. An RC
 low-pass around the chain cancels the offset. The circuit uses nfet_01v8,
 nfet_01v8_lvt, res_high_po and cap_mim_m3_1 only, with no PMOS and no logic.
 
-Every figure here is marked with its source. All are schematic figures until
-the Cherry-Hooper chain is drawn and extracted; no model figure exists yet.
+Every figure here is marked with its source. Figures marked extracted come
+from the whole amplifier with the Cherry-Hooper chain as drawn: Magic's
+capacitance extraction plus the isolated wells' junctions, the netlist that
+every row of ``signoff/aarhop.toml`` judges. The other blocks are simulated
+from their schematics. No model figure exists yet.
 
 2. Ports
 --------
@@ -65,9 +68,10 @@ The source is 100 ohm a side with 100 ps (10 to 90%) edges and the load
 ----------------------
 
 The figures at tt (1.8 V, 27 C) are given in the following table, from
-``signoff run signoff/aarhop.toml`` as run by ``.ci/run`` on 2026-12-22.
+``signoff run signoff/aarhop.toml`` run on 2026-12-22 with the extracted
+chain (extracted).
 
-.. list-table:: Typical performance, schematic
+.. list-table:: Typical performance, extracted
    :header-rows: 1
 
    * - Parameter
@@ -75,57 +79,62 @@ The figures at tt (1.8 V, 27 C) are given in the following table, from
      - 622 Mb/s
      - Limit
    * - Differential gain (dB)
-     - 46.0
-     - 37.0
+     - 48.8
+     - 40.6
      - 30 min
    * - Upper -3 dB frequency (MHz)
-     - 2075
-     - 1345
+     - 1718
+     - 1071
      - 1000 / 450 min
    * - Lower -3 dB frequency (kHz)
-     - 279
-     - 127
+     - 254
+     - 124
      - 1000 max
    * - Peaking (dB)
-     - 0.0002
-     - 0.0002
+     - below 0.001
+     - below 0.001
      - 1 max
    * - Offset-loop phase margin (deg)
-     - 93.2
-     - 97.5
+     - 92.3
+     - 94.9
      - 60 min
    * - Offset-loop gain T0
-     - 17.9
-     - 7.7
+     - 24.6
+     - 11.6
      -
    * - Output swing, 10 mVppd PRBS7 (mVppd)
-     - 1182
-     - 543
+     - 1216
+     - 610
      - 300 min
    * - Vertical eye opening (%)
-     - 99.0
+     - 98.2
      - 99.6
      - 70 min
    * - Peak-to-peak jitter (UI)
-     - 0.003
-     - 0.001
+     - 0.004
+     - 0.002
      - 0.2 max
    * - Bit errors over one PRBS7 period
      - 0
      - 0
      - 0
    * - Input-referred noise, 10 kHz to 1 GHz (uVrms)
-     - 157
-     - 177
+     - 155
+     - 172
      - 300 max
-   * - Offset, abs(mean) + 3 sigma, 30 samples (mV)
-     - 0.72
-     - 1.40
-     - 3 max
+   * - Offset, mean +/- 3 sigma, 30 samples (mV)
+     - -0.54 to 0.49
+     - -0.92 to 0.84
+     - +/-3 max
    * - Supply current (mA)
-     - 12.2
+     - 12.1
      - 6.3
      - 25 / 12 max
+
+The drawn chain alone, driven by the input stage and loaded by the output
+stage and the offset loop, has an upper -3 dB frequency of 1800 MHz at tt and
+at least 1280 MHz (ss_hot) over the corners in the fast mode, from ``signoff
+run signoff/ch_chain.toml`` (extracted).
 
 .. image:: eye_tt_fast.png
 
@@ -135,63 +144,64 @@ The figures at tt (1.8 V, 27 C) are given in the following table, from
 ---------------------------
 
 The worst figure of each row over the five corners is given in the following
-table, from the same run, on the schematic.
+table, from the same run (extracted).
 
-.. list-table:: Worst case over corners, schematic
+.. list-table:: Worst case over corners, extracted
    :header-rows: 1
 
    * - Row
      - Worst, fast / slow
      - At
    * - Gain (dB)
-     - 41.8 / 32.2
+     - 44.6 / 35.2
      - ss_hot_lowrc
    * - Upper -3 dB frequency (MHz)
-     - 1506 / 962
+     - 1262 / 766
      - ss_hot
    * - Lower -3 dB frequency (kHz)
-     - 384 / 169
+     - 332 / 171
      - ss_cold
    * - Peaking (dB)
-     - 0.0006 / 0.0008
+     - 0.0002 / 0.0014
      - ss_cold, ss_hot
    * - Offset-loop phase margin (deg)
-     - 91.9 / 94.5
+     - 91.4 / 92.9
      - ss_cold
    * - Output swing (mVppd)
-     - 997 / 373
+     - 1123 / 476
      - ss_hot_lowrc
    * - Eye opening (%)
-     - 97.2 / 99.4
-     - ss_cold, ss_hot_lowrc
+     - 97.4 / 98.8
+     - ss_hot, ss_cold
    * - Jitter (UI)
-     - 0.005 / 0.002
+     - 0.012 / 0.004
      - ss_cold
    * - Bit errors
      - 0 / 0
      - every corner
    * - Noise (uVrms)
-     - 183 / 219
+     - 180 / 214
      - ss_hot
    * - Saturation margin (mV)
-     - 51 / 112
+     - 44 / 112
      - ss_cold
    * - Saturation margin, ss, 1.62 V, -40 C, low resistors (mV)
-     - 25 / 93
+     - 18 / 93
      - crossing
    * - Saturation margin, ff, 1.62 V, 85 C (mV)
      - 160 / 227
      - crossing
    * - Gain, ff, 1.62 V, 85 C (dB)
-     - 36.3 / 27.9, slow mode below its 30 dB limit
+     - 39.7 / 31.4
      - crossing
 
-The offset-loop gain T0 spans 4.7 (ss_hot_lowrc, slow) to 30.0 (ss_cold,
-fast).
+The offset-loop gain T0 spans 6.7 (ss_hot_lowrc, slow) to 39.2 (ss_cold,
+fast). The input common mode of 0.9 V is the one run at every corner; at
+0.8 V the input-stage tail leaves saturation at ss_cold (-3.2 mV) and at ss,
+-40 C with low resistors (-18.6 mV), so 0.9 V is the stated level.
 
 6. Not yet characterized
 ------------------------
 
-The half-circuit model, the Verilog-A model and the drawn Cherry-Hooper chain
-do not exist yet, so no model or extracted figure is given. The list of open
-items is ``signoff/pending``.
+The half-circuit module and the Verilog-A model do not exist yet, so no
+model figure is given. The list of open items is ``signoff/pending``.
