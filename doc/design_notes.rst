@@ -107,6 +107,43 @@ so a hand figure from the drawn width reads 1.4 fF high at the CH3 output.
      - 59.4
      - 400 ohm
 
+The table above is the schematic before the chain was drawn, from the
+``nodecap`` deck of that time, which was retired with the drawing as
+failure 3.14 explains. The capacitance that the own extraction of the drawn
+chain adds to the first stage's nets is given in the following table, as
+printed by
+``make extract``. Each figure sums every extracted capacitor on the net,
+couplings counted in full, and on F the added junction of its well at tt.
+Device capacitances come from the transistor models in both cases.
+
+.. list-table:: Extracted capacitance, first stage, half A
+   :header-rows: 1
+
+   * - Net
+     - Extracted (fF)
+     - Estimate removed (fF)
+   * - X (xch1_xa)
+     - 26.7
+     - 5
+   * - M (xch1_ma)
+     - 23.5
+     - none
+   * - F (xch1_fa)
+     - 77.2
+     - 5 and 90 of junction
+   * - T (xch1_ta)
+     - 13.2
+     - 5
+   * - Stage output (o1p)
+     - 32.6
+     - 15
+   * - M1 tail (xch1_s1)
+     - 103.6
+     - 5
+   * - M3 tail (xch1_s3)
+     - 192.8
+     - 5
+
 3. Design failures
 ------------------
 
@@ -253,16 +290,50 @@ so a hand figure from the drawn width reads 1.4 fF high at the CH3 output.
    from 5 to 7.5 pF, 2RC = 15 us, which gives 521 and 285 kHz there. The
    capacitor hangs on the filtered nodes, off the signal path.
 
+3.13 Shortest poly resistor in Magic's rules
+   Rf0 and Rf1 were first drawn at l = 0.5 um, the kit's least length. Magic
+   measures a res_high_po body after its contact heads grow 0.08 um into it,
+   so each piece read 0.34 um and failed P+ poly.1a, while the KLayout deck
+   passed it. Magic's own generator draws the same. Fix: Rf0 pieces at
+   0.55 um (four 104 ohm pieces, 26 ohm) and Rf1 pieces at 0.8 um, with the
+   schematic changed to match.
+
+3.14 Device names lost in extraction
+   Magic names every finger X0, X1 and so on, so the ``op`` bench's probes of
+   the chain (xch1.xm3a) found nothing, and the ``nodecap`` deck, which reads
+   each device and resistor of the chain by name, could not run on the
+   extracted chain at all. Fix: the own extraction names each transistor by
+   its nets (xch1_m3a_1 and so on, with drain and source in their usual
+   order), and the ``op`` bench reads the first finger of each device. The
+   ``nodecap`` deck was retired and the extracted capacitances are printed by
+   ``make extract`` instead.
+
+3.15 Circuit fault hidden by the layout
+   The planted fault that swapped R1 and R2 in ``ch_stage`` changes only the
+   drawn chain's schematic once the chain is judged extracted, so every run
+   stopped on the schematic-to-extraction check and no row went from pass to
+   fail. Fix: the circuit fault moved to the input stage, which is still
+   simulated from its schematic (its load resistors drawn ten times too
+   long), and a layout fault (the followers' wells without their deep
+   n-well) guards the chain.
+
+3.16 Extraction command returning the own netlist
+   With the ``extracted`` key set, ``signoff extract`` writes the project's
+   own netlist, so the junctions were added twice on the next run and the
+   simulator stopped on a repeated device. Fix: the key is a variable that
+   ``make extract`` empties, so Magic's netlist is written and kept apart.
+
 4. Crossings
 ------------
 
 The crossings outside the locked corners that have been run are given in the
-following table, on the schematic. The ff, 85 C, 1.62 V and ss, -40 C, low
-resistor cases are rows of the configuration; the others were run once from
-the ``ac`` and ``op`` decks of the neighbouring corner with its supply,
-temperature or resistor and capacitor corner changed.
+following table, with the extracted chain. The ff, 85 C, 1.62 V and ss,
+-40 C, low resistor cases are rows of the configuration (``signoff run`` of
+2026-12-22). The others were run once by hand from the ``ac``, ``loop`` and
+``op`` decks of the neighbouring corner with its supply, temperature,
+resistor and capacitor corner or input level changed.
 
-.. list-table:: Crossings, fast / slow mode
+.. list-table:: Crossings, fast / slow mode, extracted
    :header-rows: 1
 
    * - Crossing
@@ -271,34 +342,34 @@ temperature or resistor and capacitor corner changed.
      - Lower cutoff (kHz)
      - Saturation margin (mV)
    * - ff, 1.62 V, 85 C
-     - 36.3 / 27.9
-     - 2151 / 1395
-     - 140 / 70
+     - 39.7 / 31.4
+     - 1727 / 1084
+     - 134 / 66
      - 160 / 227
    * - ff, 1.98 V, 85 C
-     - 37.9 / 29.4
-     - 2261 / 1451
-     - 164 / 81
+     - 41.2 / 32.9
+     - 1811 / 1123
+     - 157 / 77
      - 190 / 258
    * - tt, high resistors and capacitors
-     - 47.8 / 38.3
-     - 1854 / 1192
-     - 266 / 113
+     - 50.5 / 41.9
+     - 1536 / 950
+     - 240 / 112
      - 133 / 185
    * - tt, low resistors and capacitors
-     - 43.6 / 35.3
-     - 2371 / 1554
-     - 289 / 142
+     - 46.5 / 38.9
+     - 1964 / 1238
+     - 264 / 138
      - 107 / 162
    * - ss, 1.62 V, -40 C, low resistors and capacitors
      -
      -
      -
-     - 25 / 93
+     - 18 / 93
    * - ss, 1.98 V, -40 C, high resistors, low capacitors
-     - 52.7 / 43.8
-     - 2256 / 1433
-     - 570 / 252
+     - 54.9 / 47.7
+     - 1900 / 1160
+     - 485 / 260
      -
    * - Input common mode 0.8 V, ss_cold
      -
@@ -311,7 +382,73 @@ temperature or resistor and capacitor corner changed.
      -
      - -18.6 (fast)
 
-The input common mode of 1.0 V at ff, 85 C, 1.98 V was run only on the first
-cut, before the shunt switches were removed (at least 272 mV of margin). The
-eye, noise and offset benches have not been run at any crossing, except the
-slow-mode eye at ff, 1.62 V, 85 C quoted in 3.9.
+At ss, 1.98 V, -40 C with high resistors and low capacitors T0 is 45.5 fast
+and 23.9 slow, with 91.2 and 92.4 degrees of phase margin. The eye, noise
+and offset benches have not been run at any crossing.
+
+5. Drawn chain
+--------------
+
+The chain is drawn by ``layout/ch_chain.py`` (``make layout``), 171.0 by
+77.1 um. The three stages sit in a row with the signal running left to
+right, VDD and VSS on straps of metal 1 to 3 along the top and bottom edges.
+The tails are two rows of 12.5 um fingers, four to a unit, the NB row on the
+VSS strap and the NBS row above it, with a dummy at each end of a row. M1
+(four fingers a side) and M3 (twelve a side) are common-centroid pairs in
+ABBA order with a dummy at each end. Each follower M5 (ten fingers) and its
+Rf1 switch (five fingers) share one diffusion in an isolated p-well, ringed
+by n-well over deep n-well and tied to VDD. Each half's resistors mirror the
+other half's. DRC is clean in Magic's full rules and the kit's KLayout deck
+and LVS matches, from ``signoff run signoff/ch_chain.toml``.
+
+Each isolated p-well is 7.79 by 11.34 um, 88.3 um2 with 38.3 um of edge.
+``make extract`` computes its junction from the drawn well with the kit's
+pw2dn coefficients at 0.75 V of reverse bias: 37.2 fF at tt, of which
+Magic's rules already extract 10.6 fF as area overlap, so 26.6 fF is added
+from each F to VDD. The added capacitor scales with the corner's
+sw_pw_dnw_cj. The hand figure from the well's outline agrees (37.2 fF). The
+estimate carried before the drawing was 90 fF, for a well of 225 um2.
+
+The upper -3 dB frequency of the whole amplifier at each corner is given in
+the following table. The schematic figures are from ``signoff run
+signoff/aarhop.toml`` before the chain was drawn, with the estimated wire
+loads and well junctions; the extracted figures are from the same command
+with the extracted chain (both 2026-12-22).
+
+.. list-table:: Upper -3 dB frequency, schematic and extracted
+   :header-rows: 1
+
+   * - Corner
+     - Fast, schematic (MHz)
+     - Fast, extracted (MHz)
+     - Slow, schematic (MHz)
+     - Slow, extracted (MHz)
+   * - tt
+     - 1929
+     - 1718
+     - 1159
+     - 1071
+   * - ss_cold
+     - 1964
+     - 1726
+     - 1193
+     - 1077
+   * - ss_hot
+     - 1398
+     - 1262
+     - 820
+     - 766
+   * - ss_hot_lowrc
+     - 1800
+     - 1632
+     - 1068
+     - 1002
+   * - ff_cold
+     - 2822
+     - 2486
+     - 1776
+     - 1617
+
+Extraction costs 10 to 12% in the fast mode and 6 to 9% in the slow mode,
+mostly the wiring on X and the stage outputs. The chain alone (``chain``
+bench) gives 1800 MHz at tt and 1280 MHz at ss_hot extracted.
