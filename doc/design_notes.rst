@@ -449,6 +449,7 @@ with the extracted chain (both 2026-12-22).
      - 1776
      - 1617
 
-Extraction costs 10 to 12% in the fast mode and 6 to 9% in the slow mode,
-mostly the wiring on X and the stage outputs. The chain alone (``chain``
-bench) gives 1800 MHz at tt and 1280 MHz at ss_hot extracted.
+Extraction costs 10 to 12% in the fast mode and 6 to 9% in the slow mode.
+The capacitance it adds to the first stage's nets is in section 2. The chain
+alone (``chain`` bench) gives 1800 MHz at tt and 1280 MHz at ss_hot
+extracted.

@@ -8,9 +8,12 @@ The plan was reviewed before design work against the requirements alone
 (findings P1 to P10), and a second set of cases was worked from the plan and
 the specification by hand (H1 to H3). The first cut was reviewed again once
 it ran, because it changes the plan's level plan and speed switching (R1 to
-R3). Every finding that held is listed below with its failing case, severity,
-fix and the test or run that covers it. Figures are from ``signoff run signoff/aarhop.toml`` on the
-schematic unless a row names another run.
+R3). The changed plan, with switched Rf1 segments, the drawn chain and the
+model, was reviewed once more by hand (C1 to C5). Every finding that held
+is listed below with its failing case, severity, fix and the test or run
+that covers it. Figures are from ``signoff run
+signoff/aarhop.toml`` of 2026-12-22 with the extracted chain unless a row
+names another run.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -34,7 +37,7 @@ schematic unless a row names another run.
        126 and a lower cutoff near 4.5 MHz.
      - high
      - Budgets use the differential gain gm1 (R1 + R2)(1/gm5 + Rf)/(1/gm3 + R1).
-     - ``ac.lf_cutoff_khz`` at every corner (worst 384 kHz). The half-circuit
+     - ``ac.lf_cutoff_khz`` at every corner (worst 332 kHz). The half-circuit
        module's known-answer test is not built yet (``halfcircuit_module`` in
        the pending list).
    * - P3
@@ -43,8 +46,8 @@ schematic unless a row names another run.
      - high
      - Typical schematic targets of 1.7 GHz fast and 0.76 GHz slow, the chain
        taken from the product of real stage responses.
-     - ``ac.bw_mhz`` at every corner in both modes (worst 1506 and 962 MHz)
-       and the node capacitance table in the design notes.
+     - ``ac.bw_mhz`` at every corner in both modes (worst 1262 and 766 MHz
+       extracted) and the node capacitance tables in the design notes.
    * - P4
      - Series speed switches and the input node overloaded: 80 to 100 fF on
        each output, input-stage pole near 2.5 GHz.
@@ -57,11 +60,12 @@ schematic unless a row names another run.
      - medium
      - Pairs at 10 to 20 uA/um, the input pair degenerated, the output stage at
        1.6 mA and 400 ohm.
-     - ``op`` at ss_cold (51 and 112 mV) and ``ac.bw_mhz``.
+     - ``op`` at ss_cold (44 and 112 mV) and ``ac.bw_mhz``.
    * - P6
      - The lower cutoff reached 1.0 to 1.4 MHz at ff_cold with 2RC = 4.5 us.
      - high
-     - 2RC near 10 us (1 Mohm a side, 5 pF), T0 held between 4.7 and 30.
+     - 2RC of 15 us (1 Mohm a side, 7.5 pF since C4), T0 between 6.7 and
+       39.2.
      - ``ac.lf_cutoff_khz`` at every corner and T0 printed by ``loop``.
    * - P7
      - Resistor pull-downs on the switched bias line took a quarter of IREF.
@@ -88,8 +92,8 @@ schematic unless a row names another run.
        noise negligible.
      - medium
      - Offset sets the input area (12 um2 a device).
-     - ``offset`` rows, 30 samples (0.72 and 1.40 mV), and ``noise`` rows
-       (worst 183 and 219 uVrms at ss_hot).
+     - ``offset`` rows, 30 samples (within 0.54 and 0.92 mV), and ``noise``
+       rows (worst 180 and 214 uVrms at ss_hot).
    * - H1
      - M3 of each stage leaves saturation at ff, 85 C, 1.62 V, where
        Vds(M3) = Vgs3 + Vgs5 + I1 Rf - I3 R2 nears zero with I3 R2 = 0.80 V.
@@ -102,7 +106,7 @@ schematic unless a row names another run.
        lowest currents; ss, 1.62 V, -40 C with low resistors carries 35% more
        current.
      - high
-     - Budgeted at both; the case holds 25 mV (fast) and 93 mV (slow).
+     - Budgeted at both; the case holds 18 mV (fast) and 93 mV (slow).
      - Rows ``saturation_fast_ss_cold_lowrc`` and
        ``saturation_slow_ss_cold_lowrc``.
    * - H3
@@ -111,7 +115,8 @@ schematic unless a row names another run.
      - high
      - No shunt: the input pair is degenerated and the Cherry-Hooper gain is
        set by resistor and gm ratios, so the gain follows the halved tails
-       weakly; 37.0 dB slow at tt, 32.2 dB at ss_hot_lowrc.
+       weakly; since C1 the switched Rf1 adds 1.1 dB a stage, 40.6 dB slow
+       at tt, 35.2 dB at ss_hot_lowrc.
      - ``gain_slow`` at every corner.
    * - R1
      - Lower cutoff 1034 kHz at ss, -40 C, 1.98 V with high resistors and low
@@ -128,9 +133,10 @@ schematic unless a row names another run.
        5.4 kohm at tt, 345 kohm at ss_cold, a 13.5 dB gain spread.
      - medium
      - Every switch at a load or shunt node is removed; SPEED acts only on
-       the switched bias line. The switched load-resistor segments of the
-       specification stay open (``speed_load_segments`` in the pending list).
-     - Gain spread now 41.8 to 51.3 dB fast; ``gain_*`` and ``bw_*`` rows.
+       the switched bias line. Since C1 a segment of M1's load is switched
+       where the switch has Vgs; the stage loads stay unswitched
+       (``speed_load_segments`` in the pending list).
+     - Gain spread 44.6 to 53.6 dB fast; ``gain_*`` and ``bw_*`` rows.
    * - R3
      - The input-stage tail drops into triode with the input common mode at
        0.8 V: -3.2 mV at ss_cold, -18.6 mV at ss, -40 C, low resistors
@@ -139,3 +145,47 @@ schematic unless a row names another run.
      - None yet; the specification gives no input common-mode range and the
        datasheet states 0.9 V.
      - Listed under ``crossings`` in the pending list.
+   * - C1
+     - The Rf1 switch's gate capacitance (about 160 fF for 100 um) would load
+       node X and cut the worst fast-mode bandwidth to near 1.07 GHz, below
+       1 GHz extracted.
+     - high
+     - Rf1 and its switch sit at the F end, driven by 1/gm5; the switch is
+       50 um (42 fF of cgg on) and its gate capacitance and drain junction are
+       in the transistor model.
+     - ``bw_fast`` at every corner, extracted (worst 1262 MHz at ss_hot), and
+       the extracted capacitance of X and M in the design notes.
+   * - C2
+     - The isolated p-well's junction at F is lost in Magic's extraction
+       (0.12 fF/um2, no edge term) or fails LVS as a junction element.
+     - high
+     - No junction element in the chain's schematic; the own extraction adds
+       the kit's junction less Magic's share from the drawn well, 26.6 fF on
+       each F, scaled by the corner's sw_pw_dnw_cj.
+     - ``make extract`` prints each F's junction beside the hand figure from
+       the well outline (37.2 fF each); every row is judged on that netlist;
+       ``tests/test_extract.py`` checks the junction against a hand answer.
+   * - C3
+     - A model fitted on schematic stages would sit 11 to 25% above the
+       extracted chain.
+     - high
+     - The chain's inner nets o1p, o1n, o2p and o2n are labelled in the top
+       cell and survive extraction under those names, for the model bench to
+       probe.
+     - Not covered yet: the model and its bench are open
+       (``verilog_a_model`` and ``model_bw_*`` in the pending list).
+   * - C4
+     - Rf1 multiplies the slow-mode T0, so the lower cutoff could pass 1 MHz
+       at the low-capacitor, cold corners.
+     - medium
+     - Rf1 sized for 1.1 dB a stage; the fast gain and T0 rose too, so 2RC
+       was raised from 10 to 15 us (7.5 pF).
+     - ``lf_cutoff_*`` at every corner (worst 332 and 171 kHz) and T0 from
+       ``loop`` (6.7 to 39.2); the ss, 1.98 V, -40 C crossing with high
+       resistors and low capacitors, 485 kHz fast and 260 kHz slow, in the
+       design notes.
+   * - C5
+     - The blocks' nominal currents add to 13.6 mA, not the 12.2 mA stated.
+     - low
+     - The plan states the measured total beside the nominal one.
+     - ``supply`` rows: 12.1 and 6.3 mA at tt.
