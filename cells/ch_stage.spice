@@ -20,7 +20,7 @@ XRF0A4 ma xa VSS sky130_fd_pr__res_high_po w=5.73 l=0.55
 * Rf1 59 ohm, two 118 ohm pieces at the F end: adds 1.1 dB a stage in the slow mode
 XRF1A1 fa ma VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
 XRF1A2 fa ma VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
-* Rf1 short, on in the fast mode; body in M5's well, Ron 120 ohm at ss, 1.62 V, -40 C
+* Rf1 short, on in the fast mode; body in M5's well, Ron 115 to 213 ohm over corners
 XSWA fa SPEED ma fa sky130_fd_pr__nfet_01v8_lvt W=50 L=0.15 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * R1 100 ohm: two 200 ohm pieces, gm3 R1 near 1.5
 XR1A1 VDD ta VSS sky130_fd_pr__res_high_po w=5.73 l=2.24
