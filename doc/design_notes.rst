@@ -272,8 +272,11 @@ Device capacitances come from the transistor models in both cases.
         - 213
 
    Ron is largest hot, not cold. With the switch narrowed to W = 30 um, so
-   that Ron reaches 191 ohm at ss, 1.62 V, -40 C with low resistors, MT3
-   still holds 16.9 mV there against 18.5 mV as built.
+   that Ron at the cold rows reaches about 190 ohm, near the largest Ron of
+   any condition, MT3 still holds 41.8 mV at ss_cold (43.8 mV as built) and
+   16.2 mV at ss, 1.62 V, -40 C with low resistors (17.9 mV as built). This
+   was run once by hand on copies of the two ``op`` decks of the extracted
+   chain with the switch fingers narrowed.
 
 3.11 Junction element of the isolated p-well
    The kit's pw2dn diode, placed at F as the well's estimated junction,

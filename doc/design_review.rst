@@ -85,8 +85,9 @@ names another run.
      - The CPU budget was undercounted (10 against 60 to 80 CPU-minutes).
      - medium
      - Recounted; every run is one ngspice thread.
-     - The whole ``signoff run`` took 12.6 CPU-minutes and 2 min 5 s on
-       8 cores; the CI wall time is in the README.
+     - The whole ``signoff run`` of ``signoff/aarhop.toml`` took 29.8
+       CPU-minutes and 5 min 18 s on 8 cores with the extracted chain; the
+       CI wall time is in the README.
    * - P10
      - Offset and noise bases: sigma(Vos) 3.15 mV for a 6 um2 pair, flicker
        noise negligible.
