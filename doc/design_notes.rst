@@ -9,14 +9,16 @@ fixed over the resistor corners because IREF tracks res_high_po. The
 Cherry-Hooper stage splits its drop into I3 R1 = 0.085 V and I3 R2 = 0.58 V,
 with I1 Rf = 0.03 V in the fast mode, where Rf is Rf0 plus Rf1 shunted by its
 switch. The follower M5 has its body on its source, which requires an
-isolated p-well in the layout. The binding headroom is the M3 tail, 44 mV at
-ss_cold and 18.5 mV at ss, 1.62 V, -40 C with low resistors, in the fast
-mode.
+isolated p-well in the layout. The binding headroom is the M3 tail, 43.8 mV
+at ss_cold and 17.9 mV at ss, 1.62 V, -40 C with low resistors, in the fast
+mode with the extracted chain.
 
 The DC levels of the first Cherry-Hooper stage and its neighbours at ss_cold
 (ss, 1.62 V, -40 C, high resistors and capacitors) are given in the following
 table, from ``signoff sim signoff/aarhop.toml op --corner ss_cold`` on the
-schematic.
+schematic before the chain was drawn. With the extracted chain the levels
+move by 12 mV at most (the stage output), because the drawn tails are
+fingered and carry 2% less current.
 
 .. list-table:: DC levels at ss_cold
    :header-rows: 1
@@ -233,7 +235,8 @@ Device capacitances come from the transistor models in both cases.
    gate capacitance (about 42 fF on) and drain junction sit on F and on the
    node M between the two resistors, both driven by 1/gm5, and are in the
    transistor model. The switch's Ron, from the ``op`` deck of each corner in
-   the fast mode, is given in the following table.
+   the fast mode on the schematic before the chain was drawn, is given in the
+   following table.
 
    .. list-table:: Rf1 switch, fast mode
       :header-rows: 1
