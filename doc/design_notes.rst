@@ -68,7 +68,7 @@ in the slow mode, which only widens every margin.
 
 The capacitance of each signal node at tt in the fast mode is given in the
 following table, from ``signoff sim signoff/aarhop.toml nodecap --corner tt
---at speed=1`` on the schematic. Each figure sums cgg of the gates on the
+--at speed=1`` at commit 7c87495, on the schematic. Each figure sums cgg of the gates on the
 node, |cgd| and the bottom junction of the drains, the substrate
 capacitance that the res_high_po model places at each resistor end on the
 node and the estimated wire loads. The Rf1 switch is on, so half of its
