@@ -78,9 +78,9 @@ fails: numpy and matplotlib for `make eye`, numpy, pytest and klayout for
 `make test`, and klayout for the layout commands. The layout scripts run on
 `PYTHON_EXE` when it is set, otherwise on `PYTHON` (default `python3`).
 `make test` is what CI runs (`.ci/run`, which also installs make and patch).
-The clean-clone run of `.ci/run` on 2026-12-22, with an empty HOME, took
-332 s of wall time on 8 cores, of which the rows of `signoff/aarhop.toml`
-took 296 s. `make eye` on a clean clone with an empty HOME took 4 min 32 s.
+The last clean-clone run of `.ci/run` on 2026-12-22, with an empty HOME,
+took 382 s of wall time on 8 cores, of which the rows of
+`signoff/aarhop.toml` took 348 s (332 s and 296 s in the run before). `make eye` on a clean clone with an empty HOME took 4 min 32 s.
 
 ## Tools
 
