@@ -10,7 +10,8 @@ CHAIN_OWN      := build/extracted/ch_chain.own.spice
 CONFIGS        := $(wildcard signoff/*.toml)
 CONFIGS        := $(filter-out %.limits.toml,$(CONFIGS))
 EYE_RUN        := build/signoff/aarhop.sim.eye/spec/eye
-PIP            := $(PYTHON) -m pip install --quiet --disable-pip-version-check
+PIP_INSTALL    := -m pip install --quiet --disable-pip-version-check
+PIP            := $(PYTHON) $(PIP_INSTALL)
 
 .PHONY: test pytest layout layout-png extract signoff pending eye stimulus clean test-packages plot-packages layout-packages
 
@@ -28,7 +29,7 @@ plot-packages:
 
 layout-packages:
 	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || \
-	  $(KLAYOUT_PYTHON) -m pip install --quiet --disable-pip-version-check klayout
+	  $(KLAYOUT_PYTHON) $(PIP_INSTALL) klayout
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

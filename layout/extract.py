@@ -148,29 +148,23 @@ def main(gds, magic, out):
     for net in sorted(found):
         well = found[net]
         kit = junction_ff(well["area"], well["perimeter"])
-        well["kit"] = kit
         magic_part = MAGIC_CJ * well["area"]
         width, height = well["box"]
         hand = junction_ff(width * height, 2 * (width + height))
-        added = kit - magic_part
+        added = well["added"] = kit - magic_part
         scale = "sw_pw_dnw_cj / 3.824e-4"
         junctions.append(f"CJ{net} {net} VDD {{{kit:.3f}e-15 * {scale} - {magic_part:.3f}e-15}}")
         print(f"{net:8} {well['area']:9.1f} {well['perimeter']:8.2f} {kit:7.1f} {magic_part:8.1f} {added:8.1f} {hand:8.1f}")
 
     # capacitance that extraction puts on the first stage's nets, junctions at tt
-    totals = {}
-    for line in body + junctions:
+    totals = {net: well["added"] for net, well in found.items()}
+    for line in body:
         fields = line.split()
         if fields and fields[0].startswith("C"):
-            if fields[3].startswith("{"):
-                well = found[fields[1]]
-                value = (well["kit"] - MAGIC_CJ * well["area"]) * 1e-15
-            else:
-                value = float(fields[3])
             for net in fields[1:3]:
-                totals[net] = totals.get(net, 0.0) + value
+                totals[net] = totals.get(net, 0.0) + float(fields[3]) * 1e15
     print("extracted capacitance of stage 1 nets (fF): " + ", ".join(
-        f"{net} {totals.get(net, 0.0) * 1e15:.1f}" for net in PROBED))
+        f"{net} {totals.get(net, 0.0):.1f}" for net in PROBED))
 
     end = max(i for i, line in enumerate(body) if line.strip().lower().startswith(".ends"))
     body[end:end] = junctions
