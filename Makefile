@@ -10,10 +10,11 @@ CHAIN_OWN      := build/extracted/ch_chain.own.spice
 CONFIGS        := $(wildcard signoff/*.toml)
 CONFIGS        := $(filter-out %.limits.toml,$(CONFIGS))
 EYE_RUN        := build/signoff/aarhop.sim.eye/spec/eye
+AC_RUN         := build/signoff/aarhop.sim.ac/spec/ac
 PIP_INSTALL    := -m pip install --quiet --disable-pip-version-check
 PIP            := $(PYTHON) $(PIP_INSTALL)
 
-.PHONY: test pytest layout layout-png extract signoff pending eye stimulus clean test-packages plot-packages layout-packages
+.PHONY: test pytest layout layout-png extract signoff pending eye ac-plot stimulus clean test-packages plot-packages layout-packages
 
 test: pytest signoff pending
 
@@ -73,6 +74,14 @@ eye: plot-packages extract
 	$(SIGNOFF) sim signoff/aarhop.toml eye --corner tt --at speed=0
 	$(PYTHON) -m aarhop.plot $(EYE_RUN)/tt_speed_0.0/eye.txt doc/eye_tt_slow.png \
 	  --title "tt, 622 Mb/s, 10 mVppd PRBS7 (extracted chain)"
+
+# typical AC magnitude, both modes, with the extracted chain
+ac-plot: plot-packages extract
+	$(SIGNOFF) sim signoff/aarhop.toml ac --corner tt --at speed=1,0
+	$(PYTHON) -m aarhop.plot_ac doc/ac_tt.png \
+	  --curve "1.25 Gb/s" $(AC_RUN)/tt_speed_1.0/ac.txt \
+	  --curve "622 Mb/s" $(AC_RUN)/tt_speed_0.0/ac.txt \
+	  --title "tt, differential gain (extracted chain)"
 
 # the PWL stimulus is generated; this rewrites it
 stimulus:

@@ -17,6 +17,11 @@ save outp outn
 ac dec 50 1k 20g
 let gain = db(abs(v(outp) - v(outn)))
 
+* magnitude for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt gain
+
 * midband is read at 20 MHz, a decade and more from either corner
 meas ac gain_db find gain at=20e6
 meas ac gain_max max gain

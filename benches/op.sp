@@ -13,37 +13,6 @@ set num_threads=1
 op
 
 * ----------------------------------------------------------------------------
-* Saturation margin, vds - vdsat
-* ----------------------------------------------------------------------------
-* The speed switches xbias.xsp and xbias.xsk and the Rf1 switches of the
-* chain are left out: they work in triode or cut off by design. The chain is
-* the extracted one, whose devices are named by role (layout/extract.py), and
-* its first finger stands for every finger on the same nets.
-let sat_margin = 10
-set worst = none
-foreach dev xin.xmip xin.xmin xin.xmfp xin.xmfn xch.xxch1_m1a_1 xch.xxch1_m1b_1 xch.xxch1_m3a_1 xch.xxch1_m3b_1 xch.xxch1_m5a_1 xch.xxch1_m5b_1 xch.xxch2_m1a_1 xch.xxch2_m1b_1 xch.xxch2_m3a_1 xch.xxch2_m3b_1 xch.xxch2_m5a_1 xch.xxch2_m5b_1 xch.xxch3_m1a_1 xch.xxch3_m1b_1 xch.xxch3_m3a_1 xch.xxch3_m3b_1 xch.xxch3_m5a_1 xch.xxch3_m5b_1 xout.xmop xout.xmon
-  set pvds = "@m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]"
-  set pvdsat = "@m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
-  let margin = $pvds - $pvdsat
-  if margin < sat_margin
-    let sat_margin = margin
-    set worst = $dev
-  end
-end
-foreach dev xbias.xmb xin.xt1an1 xin.xt1as1 xin.xt1bn1 xin.xt1bs1 xin.xt2n1 xin.xt2s1 xch.xxch1_t1n_1 xch.xxch1_t1s_1 xch.xxch1_t3n_1 xch.xxch1_t3s_1 xch.xxch2_t1n_1 xch.xxch2_t1s_1 xch.xxch2_t3n_1 xch.xxch2_t3s_1 xch.xxch3_t1n_1 xch.xxch3_t1s_1 xch.xxch3_t3n_1 xch.xxch3_t3s_1 xout.xt1a1 xout.xt1b1
-  set pvds = "@m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8[vds]"
-  set pvdsat = "@m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]"
-  let margin = $pvds - $pvdsat
-  if margin < sat_margin
-    let sat_margin = margin
-    set worst = $dev
-  end
-end
-let sat_margin_mv = sat_margin * 1e3
-echo "least margin at $worst"
-echo "sat_margin_mv = $&sat_margin_mv"
-
-* ----------------------------------------------------------------------------
 * Tail currents
 * ----------------------------------------------------------------------------
 * each tail is n units on NB plus n units on the switched line NBS; in the
@@ -92,5 +61,56 @@ echo "level_ch_out = $&level_ch_out"
 echo "level_out_tail = $&level_out_tail"
 echo "level_out = $&level_out"
 echo "level_nb = $&level_nb"
+* ----------------------------------------------------------------------------
+* Saturation margin, vds - vdsat
+* ----------------------------------------------------------------------------
+* The speed switches xbias.xsp and xbias.xsk and the Rf1 switches of the
+* chain are left out: they work in triode or cut off by design. The chain is
+* the extracted one, whose devices are named by role (layout/extract.py), and
+* its first finger stands for every finger on the same nets.
+set lvt_devices = ( xin.xmip xin.xmin xin.xmfp xin.xmfn xch.xxch1_m1a_1 xch.xxch1_m1b_1 xch.xxch1_m3a_1 xch.xxch1_m3b_1 xch.xxch1_m5a_1 xch.xxch1_m5b_1 xch.xxch2_m1a_1 xch.xxch2_m1b_1 xch.xxch2_m3a_1 xch.xxch2_m3b_1 xch.xxch2_m5a_1 xch.xxch2_m5b_1 xch.xxch3_m1a_1 xch.xxch3_m1b_1 xch.xxch3_m3a_1 xch.xxch3_m3b_1 xch.xxch3_m5a_1 xch.xxch3_m5b_1 xout.xmop xout.xmon )
+set std_devices = ( xbias.xmb xin.xt1an1 xin.xt1as1 xin.xt1bn1 xin.xt1bs1 xin.xt2n1 xin.xt2s1 xch.xxch1_t1n_1 xch.xxch1_t1s_1 xch.xxch1_t3n_1 xch.xxch1_t3s_1 xch.xxch2_t1n_1 xch.xxch2_t1s_1 xch.xxch2_t3n_1 xch.xxch2_t3s_1 xch.xxch3_t1n_1 xch.xxch3_t1s_1 xch.xxch3_t3n_1 xch.xxch3_t3s_1 xout.xt1a1 xout.xt1b1 )
+
+* The nominal input common mode comes first, then the ends of the stated
+* input common-mode range; the op above at 0.9 V serves the tails and levels.
+set cm_nominal = 0.9
+set cm_low = 0.85
+set cm_high = 1.0
+foreach cm $cm_nominal $cm_low $cm_high
+  alter vinp dc = $cm
+  alter vinn dc = $cm
+  op
+  let sat_margin = 10
+  set worst = none
+  foreach dev $lvt_devices
+    set pvds = "@m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]"
+    set pvdsat = "@m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
+    let margin = $pvds - $pvdsat
+    if margin < sat_margin
+      let sat_margin = margin
+      set worst = $dev
+    end
+  end
+  foreach dev $std_devices
+    set pvds = "@m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8[vds]"
+    set pvdsat = "@m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]"
+    let margin = $pvds - $pvdsat
+    if margin < sat_margin
+      let sat_margin = margin
+      set worst = $dev
+    end
+  end
+  let sat_margin_mv = sat_margin * 1e3
+  echo "least margin at $worst, input common mode $cm V"
+  if $cm = $cm_nominal
+    echo "sat_margin_mv = $&sat_margin_mv"
+  end
+  if $cm = $cm_low
+    echo "sat_margin_cm_low_mv = $&sat_margin_mv"
+  end
+  if $cm = $cm_high
+    echo "sat_margin_cm_high_mv = $&sat_margin_mv"
+  end
+end
 .endc
 .end
