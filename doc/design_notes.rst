@@ -329,6 +329,13 @@ Device capacitances come from the transistor models in both cases.
    simulator stopped on a repeated device. Fix: the key is a variable that
    ``make extract`` empties, so Magic's netlist is written and kept apart.
 
+3.17 Half-circuit bench without its operating point
+   The first run of the ``halfcircuit`` bench stopped with no value for any
+   finger, although its op log held every one. Cause: the name pattern of
+   the value reader did not accept the @ that begins ngspice's device
+   vectors (@m.xdut.xcore.xch.xxch2_m1a_1...[gm]). Fix: the pattern accepts
+   it, and a test reads an excerpt of a real op log.
+
 4. Crossings
 ------------
 
@@ -459,3 +466,66 @@ Extraction costs 10 to 12% in the fast mode and 6 to 9% in the slow mode.
 The capacitance it adds to the first stage's nets is in section 2. The chain
 alone (``chain`` bench) gives 1800 MHz at tt and 1280 MHz at ss_hot
 extracted.
+
+6. Half-circuit module
+----------------------
+
+``aarhop/halfcircuit.py`` evaluates equation (2) of Modified CMOS
+Cherry-Hooper Amplifiers with Source Follower Feedback in 0.35 um Technology
+(section 2) in its differential form. The ``halfcircuit`` bench takes gm, R
+and the node capacitances of CH2 from the operating point of the whole
+amplifier with the extracted chain, folds both halves into one half-circuit
+and compares the module's -3 dB frequency with ngspice's AC of
+v(o2p, o2n)/v(o1p, o1n). Rs is zero because the stage is measured from its
+own input nodes, so C1 takes Cgd1 at its plain value. CL takes the next
+stage's Cgd1 with the Miller factor of that stage's node X.
+
+The results at tt are given in the following table, from ``signoff sim
+signoff/aarhop.toml halfcircuit --corner tt`` at speed=1 and speed=0. The
+ngspice f0 and Q are a second-order fit of the simulated response below its
+-3 dB frequency.
+
+.. list-table:: Half-circuit module against ngspice, tt
+   :header-rows: 1
+
+   * - Figure
+     - Fast
+     - Slow
+   * - gm1 / gm3 / gm5 (mS)
+     - 6.17 / 14.07 / 8.73
+     - 4.05 / 8.30 / 4.95
+   * - Rf (ohm)
+     - 68.7 (Ron 154)
+     - 85.1
+   * - C1 / CL / Cgd3 (fF)
+     - 126.0 / 88.4 / 23.0
+     - 123.7 / 87.1 / 22.7
+   * - Gain, module / ngspice (dB)
+     - 14.2 / 11.0
+     - 12.3 / 9.6
+   * - f0, module / ngspice (MHz)
+     - 5155 / 4280
+     - 3650 / 2841
+   * - Q, module / ngspice
+     - 0.47 / 0.57
+     - 0.48 / 0.54
+   * - -3 dB, module / ngspice (MHz)
+     - 3046 / 3384
+     - 2197 / 2083
+   * - Error (%)
+     - 10.0
+     - 5.5
+
+Both rows hold, but the agreement comes from two omissions of equation (2)
+that cancel in part. The equation has no output conductance. gds3 (0.98 mS
+fast against R1 + R2 = 779 ohm), gds1 and gds5 lower the gain by 3.1 dB
+fast and 2.5 dB slow, and with C1, CL and Cgd3 alone they raise the -3 dB
+frequency to 3496 and 2475 MHz (``bw_with_gds_mhz``). The equation has no
+capacitance at T, F or M either. F carries 121 fF to AC ground fast and
+143 fF slow (the well junction, M5's drain junction, the Rf1 switch and its
+wiring) against 1/gm5 of 115 and 202 ohm. With T, F and M added, the nodal
+solution of the same operating point gives 3444 and 2108 MHz
+(``bw_nodal_mhz``), within 1.8 and 1.2% of ngspice, and 11.2 and 9.7 dB of
+gain. Without F's capacitance alone it gives 3761 and 2479 MHz, so F sets
+most of the loss. The module's gain, w0 and Q are therefore not used for
+the Verilog-A model, whose parameters come from the stage simulations.
