@@ -7,13 +7,17 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CHAIN_GDS      := build/gds/ch_chain.gds
 CHAIN_MAGIC    := build/extracted/ch_chain.magic.spice
 CHAIN_OWN      := build/extracted/ch_chain.own.spice
+MODEL_VA       := model/aarhop.va
+MODEL_OSDI     := build/model/aarhop.osdi
 CONFIGS        := $(wildcard signoff/*.toml)
 CONFIGS        := $(filter-out %.limits.toml,$(CONFIGS))
 EYE_RUN        := build/signoff/aarhop.sim.eye/spec/eye
+MODEL_RUN      := build/signoff/aarhop.sim.model/spec/model
 PIP_INSTALL    := -m pip install --quiet --disable-pip-version-check
 PIP            := $(PYTHON) $(PIP_INSTALL)
 
-.PHONY: test pytest layout layout-png extract signoff pending eye stimulus clean test-packages plot-packages layout-packages
+.PHONY: test pytest layout layout-png extract model signoff pending eye model-eye stimulus clean \
+        test-packages plot-packages layout-packages
 
 test: pytest signoff pending
 
@@ -51,8 +55,15 @@ extract: layout
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(CHAIN_GDS) doc/ch_chain_layout.png
 
+# behavioural model for ngspice
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): $(MODEL_VA)
+	@mkdir -p $(dir $@)
+	openvaf $(MODEL_VA) -o $@
+
 # every configuration, whole; SIGNOFF OPEN (exit 0) leaves only pending rows
-signoff: extract
+signoff: extract model
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -73,6 +84,15 @@ eye: plot-packages extract
 	$(SIGNOFF) sim signoff/aarhop.toml eye --corner tt --at speed=0
 	$(PYTHON) -m aarhop.plot $(EYE_RUN)/tt_speed_0.0/eye.txt doc/eye_tt_slow.png \
 	  --title "tt, 622 Mb/s, 10 mVppd PRBS7 (extracted chain)"
+
+# the model's PRBS 2^11-1 eyes at typical, fitted to the extracted chain
+model-eye: plot-packages extract model
+	$(SIGNOFF) sim signoff/aarhop.toml model --corner tt --at speed=1
+	$(PYTHON) -m aarhop.plot $(MODEL_RUN)/tt_speed_1.0/eye.txt doc/model_eye_tt_fast.png \
+	  --pattern prbs11 --title "tt, 1.25 Gb/s, 10 mVppd PRBS 2^11-1 (model)"
+	$(SIGNOFF) sim signoff/aarhop.toml model --corner tt --at speed=0
+	$(PYTHON) -m aarhop.plot $(MODEL_RUN)/tt_speed_0.0/eye.txt doc/model_eye_tt_slow.png \
+	  --pattern prbs11 --title "tt, 622 Mb/s, 10 mVppd PRBS 2^11-1 (model)"
 
 # the PWL stimulus is generated; this rewrites it
 stimulus:

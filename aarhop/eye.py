@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from aarhop.prbs import LEAD_IN_BITS, TRANSMITTED_BITS, transmitted_bits
+from aarhop.prbs import LEAD_IN_BITS, PATTERNS, PRBS7, transmitted_bits
 
 COLUMNS          = ("time", "vout", "vin", "ui")
 TAIL_BITS        = 4
@@ -188,18 +188,19 @@ def correlation_delay_ui(wave):
 # Eye figures
 # ----------------------------------------------------------------------------
 
-def measure(wave):
-    """Eye figures over the measured bits, LEAD_IN_BITS to TRANSMITTED_BITS - 1."""
+def measure(wave, pattern=PRBS7):
+    """Eye figures over the measured bits, one period after the lead-in."""
     ui = wave.ui
-    bits = transmitted_bits()
-    measured = np.arange(LEAD_IN_BITS, TRANSMITTED_BITS)
+    bits = transmitted_bits(pattern)
+    sent = pattern.transmitted_bits
+    measured = np.arange(LEAD_IN_BITS, sent)
 
-    required_end = (TRANSMITTED_BITS + TAIL_BITS) * ui
+    required_end = (sent + TAIL_BITS) * ui
     if wave.time[0] > UI_TOLERANCE * ui:
         raise EyeError(f"record starts at {wave.time[0] / ui:.3f} UI, not at 0")
     if wave.time[-1] < required_end * (1 - UI_TOLERANCE):
         raise EyeError(f"record ends at {wave.time[-1] / ui:.2f} UI, "
-                       f"before {TRANSMITTED_BITS + TAIL_BITS} UI")
+                       f"before {sent + TAIL_BITS} UI")
 
     # input phase and pattern
     first, last = measured[0] + 0.5, measured[-1] + 0.5
@@ -211,7 +212,7 @@ def measure(wave):
     mismatched = np.count_nonzero((np.interp(input_centres, wave.time, wave.vin) > 0)
                                   != (bits[measured] == 1))
     if mismatched:
-        raise EyeError(f"vin differs from the PRBS7 pattern on {mismatched} measured bits")
+        raise EyeError(f"vin differs from the {pattern.name} pattern on {mismatched} measured bits")
 
     if in_window(zero_crossings(wave.time, wave.vout), LEAD_IN_BITS * ui, wave.time[-1]).size == 0:
         raise EyeError("no vout zero crossing after the lead-in")
@@ -281,10 +282,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m aarhop.eye",
                                      description="Eye figures of an ngspice wrdata file.")
     parser.add_argument("wavefile", help="wrdata file with columns time, vout, vin, ui")
+    parser.add_argument("--pattern", choices=sorted(PATTERNS), default="prbs7",
+                        help="sequence the input carries (default: prbs7)")
     args = parser.parse_args(argv)
 
     try:
-        figures = measure(read_wrdata(args.wavefile))
+        figures = measure(read_wrdata(args.wavefile), PATTERNS[args.pattern])
     except EyeError as exc:
         print(f"aarhop.eye: {exc}", file=sys.stderr)
         return 1

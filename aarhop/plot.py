@@ -7,21 +7,21 @@ import sys
 import numpy as np
 
 from aarhop import eye
-from aarhop.prbs import LEAD_IN_BITS, TRANSMITTED_BITS
+from aarhop.prbs import LEAD_IN_BITS, PATTERNS, PRBS7
 
 
-def plot_eye(wave_path, png_path, title):
+def plot_eye(wave_path, png_path, title, pattern=PRBS7):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     wave = eye.read_wrdata(wave_path)
-    figures = eye.measure(wave)
+    figures = eye.measure(wave, pattern)
     ui = wave.ui
 
     # fold two UI per trace, crossings at 0, 1 and 2 UI
     start = (LEAD_IN_BITS + figures.latency_ui) * ui
-    stop = (TRANSMITTED_BITS + figures.latency_ui) * ui
+    stop = (pattern.transmitted_bits + figures.latency_ui) * ui
     crossings = eye.in_window(eye.zero_crossings(wave.time, wave.vout), start, stop)
     phase = eye.crossing_phase(crossings, ui)
     keep = (wave.time >= start) & (wave.time <= stop)
@@ -49,9 +49,10 @@ def main(argv=None):
     parser.add_argument("wave")
     parser.add_argument("png")
     parser.add_argument("--title", default="PRBS7 eye")
+    parser.add_argument("--pattern", choices=sorted(PATTERNS), default="prbs7")
     args = parser.parse_args(argv)
     try:
-        plot_eye(args.wave, args.png, args.title)
+        plot_eye(args.wave, args.png, args.title, PATTERNS[args.pattern])
     except eye.EyeError as error:
         print(f"aarhop.plot: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_eye.py: eye measurement on synthetic PRBS7 waveforms
+# test_eye.py: eye measurement on synthetic PRBS waveforms
 # ----------------------------------------------------------------------------
 
 import subprocess
@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from aarhop.eye import EyeError, measure, read_wrdata
-from aarhop.prbs import LEAD_IN_BITS, TRANSMITTED_BITS, differential_pwl, transmitted_bits
+from aarhop.prbs import LEAD_IN_BITS, PRBS11, TRANSMITTED_BITS, differential_pwl, transmitted_bits
 
 ROOT     = Path(__file__).resolve().parents[1]
 UI       = 800e-12
@@ -226,3 +226,74 @@ def test_fifty_thousand_rows(tmp_path):
     path = write_wrdata(tmp_path / "big.txt", *waveform(rows=50_000))
     figures = measure(read_wrdata(path))
     assert figures.errors == 0
+
+
+# ----------------------------------------------------------------------------
+# PRBS 2^11-1
+# ----------------------------------------------------------------------------
+
+def prbs11_file(tmp_path, delay_ui=1.3, sign=1.0, shifted_bit=None,
+                end_bits=PRBS11.transmitted_bits + 4):
+    """Input and a delayed, limited copy on a 20-point-a-UI grid; one edge may move 0.08 UI."""
+    bits = transmitted_bits(PRBS11)
+    in_times, in_values = differential_pwl(UI, AMP_IN, TR, bits)
+    times, values, previous = [0.0], [0.0], 0.0
+    for k, bit in enumerate(bits):
+        level = SWING / 2 if bit else -SWING / 2
+        boundary = k + TR / UI / 2 + delay_ui + (0.08 if k == shifted_bit else 0.0)
+        times += [(boundary - RAMP_UI / 2) * UI, (boundary + RAMP_UI / 2) * UI]
+        values += [previous, level]
+        previous = level
+    grid = np.concatenate([np.arange(0, end_bits * 20 + 1) * UI / 20, in_times, times])
+    t = np.unique(np.round(grid, 18))
+    t = t[t <= end_bits * UI]
+    vin = np.interp(t, in_times, in_values)
+    vout = sign * np.interp(t, np.array(times), np.array(values))
+    return write_wrdata(tmp_path / "prbs11.txt", t, vout, vin)
+
+
+def measured_edge(bits, first):
+    """Index of the first bit from first on that starts a new level."""
+    return next(k for k in range(first, len(bits)) if bits[k] != bits[k - 1])
+
+
+def test_prbs11_clean_eye(tmp_path):
+    figures = measure(read_wrdata(prbs11_file(tmp_path)), PRBS11)
+    assert figures.swing_mvppd == pytest.approx(600.0, abs=0.1)
+    assert figures.opening_pct == pytest.approx(100.0, abs=0.1)
+    assert figures.jitter_ui == pytest.approx(0.0, abs=1e-6)
+    assert figures.errors == 0
+    assert figures.latency_ui == pytest.approx(1.3, abs=1e-3)
+
+
+@pytest.mark.parametrize("where", [LEAD_IN_BITS + 40, PRBS11.transmitted_bits - 40])
+def test_prbs11_jitter_of_one_late_edge_early_or_late_in_the_record(tmp_path, where):
+    bits = transmitted_bits(PRBS11)
+    figures = measure(read_wrdata(prbs11_file(tmp_path, shifted_bit=measured_edge(bits, where))),
+                      PRBS11)
+    assert figures.jitter_ui == pytest.approx(0.08, abs=1e-3)
+    assert figures.errors == 0
+
+
+def test_prbs11_inverted_output_is_all_errors(tmp_path):
+    figures = measure(read_wrdata(prbs11_file(tmp_path, sign=-1.0)), PRBS11)
+    assert figures.errors == 2047
+
+
+def test_patterns_are_not_confused(tmp_path):
+    with pytest.raises(EyeError, match="vin differs from the PRBS7 pattern"):
+        measure(read_wrdata(prbs11_file(tmp_path)))
+    with pytest.raises(EyeError, match="before 2067 UI"):
+        measure(read_wrdata(write_wrdata(tmp_path / "eye.txt", *waveform())), PRBS11)
+
+
+def test_prbs11_cli(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "aarhop.eye", "--pattern", "prbs11",
+                             str(prbs11_file(tmp_path))],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[2] == "jitter_ui = 0.000"
+
+    result = run_cli(prbs11_file(tmp_path))
+    assert result.returncode == 1
+    assert "PRBS7 pattern" in result.stderr

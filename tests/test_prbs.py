@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_prbs.py: PRBS7 sequence and generated stimulus file
+# test_prbs.py: PRBS sequences and generated stimulus files
 # ----------------------------------------------------------------------------
 
 import re
@@ -9,8 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from aarhop.prbs import (LEAD_IN_BITS, PERIOD_BITS, SOURCE_FILE, TRANSMITTED_BITS,
-                         differential_pwl, prbs7_period, render_source, transmitted_bits)
+from aarhop.prbs import (LEAD_IN_BITS, PERIOD_BITS, PRBS7, PRBS11, SOURCE_FILE, TRANSMITTED_BITS,
+                         differential_pwl, prbs7_period, prbs_period, render_source,
+                         transmitted_bits)
 
 ROOT = Path(__file__).resolve().parents[1]
 UI   = 800e-12
@@ -113,3 +114,61 @@ def test_file_matches_pattern():
     levels = np.interp(centres, times, values)
     assert np.array_equal(levels > 0, transmitted_bits() == 1)
     assert np.allclose(np.abs(levels), AMP / 2)
+
+
+# ----------------------------------------------------------------------------
+# PRBS 2^11-1
+# ----------------------------------------------------------------------------
+
+def test_prbs11_period_is_2047_with_1024_ones():
+    bits = prbs_period(PRBS11)
+    assert len(bits) == PRBS11.period_bits == 2047
+    assert sum(bits) == 1024
+    assert PRBS11.transmitted_bits == 2063
+
+
+def test_prbs11_follows_its_polynomial():
+    bits = prbs_period(PRBS11)
+    extended = bits + bits[:11]
+    assert all(extended[n] == extended[n - 9] ^ extended[n - 11] for n in range(11, len(extended)))
+    assert bits[-11:] == [1] * 11
+
+    windows = {tuple((bits + bits)[n:n + 11]) for n in range(PRBS11.period_bits)}
+    assert len(windows) == 2047
+
+
+def test_prbs11_runs_are_eleven_ones_and_ten_zeros_at_most():
+    text = "".join(map(str, prbs_period(PRBS11) * 2))
+    assert "1" * 11 in text and "1" * 12 not in text
+    assert "0" * 10 in text and "0" * 11 not in text
+
+
+def test_general_generator_keeps_prbs7():
+    assert prbs_period(PRBS7) == prbs7_period()
+    assert np.array_equal(transmitted_bits(PRBS7), transmitted_bits())
+
+
+def test_prbs11_file_matches_pattern():
+    text = render_source(PRBS11)
+    assert ".subckt prbs11_source p n cm ui=800p amp=10m tr=125p" in text
+    assert "bits 16-2062 one PRBS11 period" in text
+    bits = transmitted_bits(PRBS11)
+    p_times, p_values = pwl_points(text, "vp")
+    n_times, n_values = pwl_points(text, "vn")
+    times, values = differential_pwl(UI, AMP, TR, bits)
+    assert np.allclose(p_times, times, rtol=0, atol=1e-18)
+    assert np.allclose(p_values - n_values, values, rtol=0, atol=1e-12)
+
+    centres = (np.arange(PRBS11.transmitted_bits) + 0.5) * UI
+    assert np.array_equal(np.interp(centres, times, values) > 0, bits == 1)
+
+
+def test_prbs11_check_on_its_own_file(tmp_path):
+    target = tmp_path / "prbs11_source.spice"
+    assert run_prbs("--pattern", "prbs11", "--file", str(target)).returncode == 0
+    assert target.read_text() == render_source(PRBS11)
+    assert run_prbs("--pattern", "prbs11", "--check", "--file", str(target)).returncode == 0
+
+    result = run_prbs("--pattern", "prbs7", "--check", "--file", str(target))
+    assert result.returncode == 1
+    assert "stale" in result.stderr
