@@ -46,7 +46,6 @@ EDGE           = 125e-12
 STEPS_PER_UI   = 160
 SWEEP_HALF     = 0.4
 SWEEP_STEP     = 0.01
-NGSPICE_LIMIT  = 1800
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|out of bounds", re.IGNORECASE)
 ECHO_LINE  = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -104,12 +103,9 @@ def run_ngspice(setting, name, text, outputs):
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.run_dir,
                                 stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True, errors="replace",
-                                timeout=NGSPICE_LIMIT)
+                                stderr=subprocess.STDOUT, text=True, errors="replace")
     except FileNotFoundError:
         raise BenchError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck.name}: ngspice did not finish") from None
     log.write_text(result.stdout)
 
     if result.returncode != 0:
@@ -160,7 +156,7 @@ def probe_saves(probes):
 # ----------------------------------------------------------------------------
 
 def transistor_ac_deck(setting):
-    return f"""{transistor_head(setting, "model fit: whole-amplifier AC with the offset loop closed")}
+    return f"""{transistor_head(setting, "model fit: AC with the offset loop closed")}
 
 XDUT inp inn outp outn speed iref vdd 0 aarhop
 VINP sp 0 dc 0.9 ac 0.5

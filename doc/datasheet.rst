@@ -18,7 +18,8 @@ Every figure here is marked with its source. Figures marked extracted come
 from the whole amplifier with the Cherry-Hooper chain as drawn: Magic's
 capacitance extraction plus the isolated wells' junctions, the netlist that
 every row of ``signoff/aarhop.toml`` judges. The other blocks are simulated
-from their schematics. No model figure exists yet.
+from their schematics. Figures marked model come from the behavioural model
+of section 6, fitted at each corner to that same netlist.
 
 2. Ports
 --------
@@ -200,8 +201,163 @@ fast). The input common mode of 0.9 V is the one run at every corner; at
 0.8 V the input-stage tail leaves saturation at ss_cold (-3.2 mV) and at ss,
 -40 C with low resistors (-18.6 mV), so 0.9 V is the stated level.
 
-6. Not yet characterized
+6. Behavioural model
+--------------------
+
+``model/aarhop.va`` is a Verilog-A model of the whole amplifier (module
+``aarhop_va``), compiled by OpenVAF into ``build/model/aarhop.osdi``
+(``make model``) and loaded in ngspice with ``pre_osdi``. It is differential
+in and out. Each of the five stages is a tanh limiter, with the stage's
+small-signal gain and output level, followed by a second-order section of
+unity gain whose two states are internal nodes written with ``ddt``. The
+input and output stages are second-order sections too, and a Q below 0.5
+stands for two real poles. The offset loop is an internal low-pass node on
+CH3's output, subtracted at the input so that the loop gain is T0. The model
+has no SPEED or IREF pin, because each mode at each corner has its own
+parameter set. Its ports are listed in the following table.
+
+.. list-table:: Model ports
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - inp, inn
+     - differential input, no current drawn
+   * - outp, outn
+     - voltage outputs at VDD - out_drop plus or minus half the output
+   * - vdd, vss
+     - reference of the output common mode
+
+Every parameter is set from a fit at each corner and mode by the ``model``
+bench of ``signoff/aarhop.toml``, on the netlist that the rows judge. The
+whole amplifier's AC with the loop closed is probed at the input-stage
+output (i1), the chain's inner nets (o1, o2), CH3's output (c3) and OUTP -
+OUTN. Each stage's transfer is the ratio of successive probes, the input
+stage's taken over the source, so the 100 ohm source and the 50 fF load sit
+inside the input and output sections. The parameters are listed in the
+following table.
+
+.. list-table:: Model parameters and their fits
+   :header-rows: 1
+
+   * - Parameter
+     - Fit
+   * - gain_X, f0_X, q_X (X is in, ch1, ch2, ch3 or out)
+     - least squares on the relative complex error of the stage's transfer
+       from 20 MHz to twice the whole amplifier's -3 dB frequency
+   * - limit_X
+     - least squares of limit tanh(gain x / limit) against a DC sweep of the
+       source to +/-0.8 V differential, with the loop opened for the
+       difference only
+   * - loop_gain, loop_fc
+     - T0 and the RC corner, from the input stage's transfer below 10 MHz
+       over its fitted section
+   * - out_drop
+     - VDD less the output common mode at the operating point
+
+The model's AC and its PRBS 2^11-1 eye (10 mVppd, 125 ps edges, starting
+from zero differential input) are then simulated with the fitted
+parameters. The results at each corner are given in the following table,
+from ``signoff sim signoff/aarhop.toml model`` at each corner and mode
+(model, fitted to the extracted chain). The 10 % limit of the rows
+``model_bw_fast`` and ``model_bw_slow`` is met at every corner, and so is
+the 0.15 UI stretch limit on jitter.
+
+.. list-table:: Model against the transistors, fast / slow
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, -3 dB (MHz)
+     - Model, -3 dB (MHz)
+     - Error (%)
+     - Model lower cutoff (kHz)
+     - PRBS11 jitter (UI)
+     - PRBS11 swing (mVppd)
+   * - tt
+     - 1718 / 1071
+     - 1723 / 1078
+     - 0.28 / 0.64
+     - 254 / 124
+     - 0.010 / 0.007
+     - 1203 / 584
+   * - ss_cold
+     - 1726 / 1077
+     - 1699 / 1081
+     - 1.56 / 0.38
+     - 333 / 171
+     - 0.012 / 0.009
+     - 1204 / 611
+   * - ss_hot
+     - 1262 / 766
+     - 1258 / 771
+     - 0.30 / 0.58
+     - 196 / 79
+     - 0.010 / 0.006
+     - 1170 / 527
+   * - ss_hot_lowrc
+     - 1631 / 1002
+     - 1622 / 1009
+     - 0.59 / 0.68
+     - 215 / 99
+     - 0.009 / 0.006
+     - 1056 / 446
+   * - ff_cold
+     - 2485 / 1617
+     - 2510 / 1631
+     - 1.00 / 0.89
+     - 255 / 160
+     - 0.008 / 0.007
+     - 1149 / 601
+
+The fitted figures at tt are given in the following table (model).
+
+.. list-table:: Fitted stages at tt, fast / slow
+   :header-rows: 1
+
+   * - Stage
+     - Gain
+     - f0 (GHz)
+     - Q
+     - Output level (mV)
+   * - Input stage
+     - 2.39 / 1.99
+     - 9.99 / 9.53
+     - 0.62 / 0.53
+     - 1144 / 540
+   * - CH1
+     - 3.54 / 3.02
+     - 4.30 / 2.85
+     - 0.57 / 0.54
+     - 1227 / 693
+   * - CH2
+     - 3.55 / 3.03
+     - 4.28 / 2.84
+     - 0.57 / 0.54
+     - 1207 / 689
+   * - CH3
+     - 3.55 / 3.02
+     - 3.86 / 2.54
+     - 0.55 / 0.55
+     - 1204 / 688
+   * - Output stage
+     - 2.57 / 1.94
+     - 27.6 / 22.7
+     - 0.26 / 0.29
+     - 621 / 318
+
+The offset loop fits T0 of 24.7 fast and 11.6 slow at tt with a 9.9 kHz RC
+corner, in line with T0 from the ``loop`` bench (24.6 and 11.6). The tanh
+is softer than the output pair's own limiting, so the model's swing is up to
+about 4 % below the transistors' PRBS7 swing (584 against 610 mVppd at tt,
+slow).
+``make model-eye`` plots the typical eyes.
+
+.. image:: model_eye_tt_fast.png
+
+.. image:: model_eye_tt_slow.png
+
+7. Not yet characterized
 ------------------------
 
-The half-circuit module and the Verilog-A model do not exist yet, so no
-model figure is given. The list of open items is ``signoff/pending``.
+The half-circuit module does not exist yet. The list of open items is
+``signoff/pending``.

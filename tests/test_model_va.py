@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from aarhop import model_fit
+from aarhop.model_bench import echoed
 from aarhop.model_fit import Loop, Section
 
 ROOT     = Path(__file__).resolve().parents[1]
@@ -86,17 +87,16 @@ def tanh_chain(vin):
 
 @pytest.mark.parametrize("vin", [0.3, -0.05, 1e-4])
 def test_dc_limits_stage_by_stage(tmp_path, osdi, vin):
-    log = simulate(tmp_path, osdi, f"VINP inp 0 dc {0.9 + vin / 2}\nVINN inn 0 dc {0.9 - vin / 2}",
+    source = f"VINP inp 0 dc {0.9 + vin / 2}\nVINN inn 0 dc {0.9 - vin / 2}"
+    log = simulate(tmp_path, osdi, source,
                    "op\nlet vd = v(outp) - v(outn)\nlet vc = (v(outp) + v(outn)) / 2\n"
                    "echo \"vd = $&vd\"\necho \"vc = $&vc\"", loop_gain=0)
-    values = dict(line.split(" = ") for line in log.splitlines() if line.startswith(("vd =", "vc =")))
-    assert float(values["vd"]) == pytest.approx(tanh_chain(vin), rel=1e-6, abs=1e-9)
-    assert float(values["vc"]) == pytest.approx(VDD - OUT_DROP, abs=1e-9)
+    assert echoed(log, "vd") == pytest.approx(tanh_chain(vin), rel=1e-6, abs=1e-9)
+    assert echoed(log, "vc") == pytest.approx(VDD - OUT_DROP, abs=1e-9)
 
 
 def test_loop_removes_a_dc_input(tmp_path, osdi):
     log = simulate(tmp_path, osdi, "VINP inp 0 dc 0.9005\nVINN inn 0 dc 0.8995",
                    "op\nlet vd = v(outp) - v(outn)\necho \"vd = $&vd\"")
-    value = float(next(line for line in log.splitlines() if line.startswith("vd =")).split(" = ")[1])
     gain = np.prod([SECTIONS[stage].gain for stage in STAGES])
-    assert value == pytest.approx(1e-3 * gain / (1 + LOOP.t0), rel=1e-3)
+    assert echoed(log, "vd") == pytest.approx(1e-3 * gain / (1 + LOOP.t0), rel=1e-3)

@@ -32,7 +32,9 @@ from `signoff run signoff/aarhop.toml` on 2026-12-22, where the Cherry-Hooper
 chain is the drawn one: Magic's capacitance extraction with the isolated
 wells' junctions added (`make extract`). The **schematic** column is from the
 same command before the chain was drawn (commit 7c87495), with estimated
-wire loads and well junctions. No model figure exists yet.
+wire loads and well junctions. The Verilog-A model, fitted at every corner to
+the extracted netlist, is within 1.6 % of the transistors' upper -3 dB
+frequency in both modes (datasheet, section 6).
 
 | Figure | 1.25 Gb/s schematic | 1.25 Gb/s extracted | 622 Mb/s schematic | 622 Mb/s extracted | Limit |
 |---|---|---|---|---|---|
@@ -70,11 +72,13 @@ make layout      # draw the Cherry-Hooper chain, build/gds/ch_chain.gds
 make extract     # Magic's netlist of the chain plus the well junctions
 make layout-png  # picture of the drawn chain, doc/ch_chain_layout.png
 make eye         # typical PRBS7 eyes in both modes, doc/eye_tt_*.png
+make model       # compile the Verilog-A model, build/model/aarhop.osdi
+make model-eye   # the model's typical PRBS 2^11-1 eyes, doc/model_eye_tt_*.png
 make test        # pytest, then signoff run on every configuration, then the pending list
 ```
 
 Each command installs the Python packages it imports with pip when an import
-fails: numpy and matplotlib for `make eye`, numpy, pytest and klayout for
+fails: numpy and matplotlib for `make eye` and `make model-eye`, numpy, pytest and klayout for
 `make test`, and klayout for the layout commands. The layout scripts run on
 `PYTHON_EXE` when it is set, otherwise on `PYTHON` (default `python3`).
 `make test` is what CI runs (`.ci/run`, which also installs make and patch).
@@ -84,7 +88,7 @@ took 382 s of wall time on 8 cores, of which the rows of
 
 ## Tools
 
-The project needs ngspice 45, Magic and netgen, the sky130A kit under
+The project needs ngspice 45, OpenVAF, Magic and netgen, the sky130A kit under
 `$PDK_ROOT`, Python 3 with numpy, pytest and the klayout module, and
 `signoff`, the sign-off command installed on the machine. `signoff` judges
 every row of the specification over the corners; its last line is the
