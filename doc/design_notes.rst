@@ -336,6 +336,37 @@ Device capacitances come from the transistor models in both cases.
    vectors (@m.xdut.xcore.xch.xxch2_m1a_1...[gm]). Fix: the pattern accepts
    it, and a test reads an excerpt of a real op log.
 
+3.18 Low-pass equation ahead of CH3 in the Verilog-A model
+   The first model read 2728 MHz against the transistors' 1718 MHz at tt in
+   the fast mode (58.8% error), while the product of its fitted sections
+   gave 1723 MHz. With one section active at a time, CH3's section had no
+   dynamics at all: a gain of 2 held to 6 GHz where 0.69 was expected, in AC
+   and in transient alike, while the other four sections were exact. Cause:
+   OpenVAF dropped CH3's ddt terms when the offset loop's low-pass equation,
+   which reads CH3's output, was written ahead of CH3's equations. Fix:
+   every equation follows the sections whose outputs it reads. A test
+   compiles the model and holds its AC to the product of its sections within
+   0.1%, and the bench prints that departure (0.02 to 0.05% at every corner).
+
+3.19 Fit band of the stage sections
+   At tt in the fast mode, fitting each section from 20 MHz up to 1, 1.5, 2,
+   3 and 5 times the whole amplifier's -3 dB frequency gave bandwidth errors
+   of -0.49, -0.21, +0.31, +1.93 and +5.74% for the product of the sections.
+   The excess phase of the higher poles raises the fitted f0 as the band
+   reaches past the corner, so twice the -3 dB frequency is used.
+
+3.20 PWL columns of the PRBS 2^11-1 stimulus
+   Time tokens of 12 characters, such as {2050*ui+tr}, ran into the value
+   after them because the stimulus columns are 12 characters wide. ngspice
+   still read them correctly, since the eye's input check passed. Fix: the
+   columns widen to the longest token plus one, so the PRBS7 file is
+   unchanged.
+
+3.21 Model parameter out of range
+   ngspice prints "Parameter gain_in is out of bounds!" without the word
+   error and then simulates nothing. Fix: the model bench treats that line
+   as a failed run.
+
 4. Crossings
 ------------
 
