@@ -14,12 +14,12 @@ section 2), between a degenerated input pair and an output pair. An RC
 low-pass around the chain cancels the offset. The circuit uses nfet_01v8,
 nfet_01v8_lvt, res_high_po and cap_mim_m3_1 only, with no PMOS and no logic.
 
-Every figure here is marked with its source. Figures marked extracted come
-from the whole amplifier with the Cherry-Hooper chain as drawn: Magic's
-capacitance extraction plus the isolated wells' junctions, the netlist that
-every row of ``signoff/aarhop.toml`` judges. The other blocks are simulated
-from their schematics. Figures marked model come from the behavioural model
-of section 6, fitted at each corner to that same netlist.
+::
+
+   INP/INN --> input stage --> CH1 --> CH2 --> CH3 --+--> output stage --> OUTP/OUTN
+                   ^ feedback pair                  |
+                   +---- RC low-pass, 1 Mohm, 7.5 pF <--+     offset loop
+   IREF --> bias master --> every tail; SPEED low turns off half of each tail
 
 2. Ports
 --------
@@ -35,7 +35,7 @@ The ports of the top cell ``aarhop`` are listed below in netlist order.
      - Function
    * - INP, INN
      - input
-     - common mode 0.9 V, 10 mVppd and up
+     - common mode 0.85 to 1.0 V, 10 to 400 mVppd
      - data from the transimpedance stage
    * - OUTP, OUTN
      - output
@@ -43,7 +43,7 @@ The ports of the top cell ``aarhop`` are listed below in netlist order.
      - data to the sampler, 50 fF a side
    * - SPEED
      - input
-     - 0 or VDD, static
+     - 0 or VDD
      - 1 selects 1.25 Gb/s, 0 selects 622 Mb/s
    * - IREF
      - input
@@ -63,89 +63,163 @@ res_high_po (w = 1.41 um), copied into IREF.
 
 The supply range is 1.62 to 1.98 V and the temperature range -40 to 85 C.
 The source is 100 ohm a side with 100 ps (10 to 90%) edges and the load
-50 fF a side. The corners of section 5 are those of the locked limits.
+50 fF a side. The corners of section 6 are those of the locked limits. The
+input range that has been run is 10 to 400 mVppd differential, and the
+input common mode 0.85 to 1.0 V (section 7).
 
-4. Typical performance
+4. Sources of the figures
+-------------------------
+
+Every figure is marked with its source. The sources and the runs that made
+them are listed in the following table.
+
+.. list-table:: Sources
+   :header-rows: 1
+
+   * - Mark
+     - Netlist
+   * - extracted
+     - the whole amplifier with the Cherry-Hooper chain as drawn: Magic's
+       capacitance extraction plus the isolated wells' junctions
+       (``make extract``), the netlist that every row of
+       ``signoff/aarhop.toml`` judges; the other blocks are simulated from
+       their schematics with estimated wire loads
+   * - schematic
+     - the whole amplifier with every block from its schematic, including
+       the chain with estimated wire loads and well junctions
+   * - model
+     - the Verilog-A model of section 9, fitted at each corner to the
+       extracted netlist, or the half-circuit module of section 10
+
+.. list-table:: Runs
+   :header-rows: 1
+
+   * - Run
+     - Command
+   * - S1
+     - ``make signoff`` (``signoff run signoff/aarhop.toml`` and
+       ``signoff/ch_chain.toml``) at commit 8455afe, 2026-12-23: SIGNOFF PASS
+       on both
+   * - S0
+     - ``signoff run signoff/aarhop.toml`` at commit 7c87495, before the
+       chain was drawn
+   * - T1
+     - ``signoff sim signoff/aarhop.toml speed --corner tt`` (section 8)
+
+5. Typical performance
 ----------------------
 
-The figures at tt (1.8 V, 27 C) are given in the following table, from
-``signoff run signoff/aarhop.toml`` run on 2026-12-22 with the extracted
-chain (extracted).
+The figures at tt (1.8 V, 27 C) are given in the following table, from run
+S1 (extracted unless marked).
 
-.. list-table:: Typical performance, extracted
+.. list-table:: Typical performance
    :header-rows: 1
 
    * - Parameter
      - 1.25 Gb/s
      - 622 Mb/s
      - Limit
+     - Source
    * - Differential gain (dB)
      - 48.8
      - 40.6
      - 30 min
+     - extracted
    * - Upper -3 dB frequency (MHz)
      - 1718
      - 1071
      - 1000 / 450 min
+     - extracted
+   * - Upper -3 dB frequency (MHz)
+     - 1723
+     - 1078
+     - within 10% of extracted
+     - model
    * - Lower -3 dB frequency (kHz)
      - 254
      - 124
      - 1000 max
+     - extracted
    * - Peaking (dB)
      - below 0.001
      - below 0.001
      - 1 max
+     - extracted
    * - Offset-loop phase margin (deg)
      - 92.3
      - 94.9
      - 60 min
+     - extracted
    * - Offset-loop gain T0
      - 24.6
      - 11.6
      -
+     - extracted
    * - Output swing, 10 mVppd PRBS7 (mVppd)
      - 1216
      - 610
      - 300 min
+     - extracted
    * - Vertical eye opening (%)
      - 98.2
      - 99.6
      - 70 min
-   * - Peak-to-peak jitter (UI)
+     - extracted
+   * - Peak-to-peak jitter, PRBS7 (UI)
      - 0.004
      - 0.002
      - 0.2 max
+     - extracted
+   * - Peak-to-peak jitter, PRBS 2^11-1 (UI)
+     - 0.010
+     - 0.007
+     - 0.15 max (stretch)
+     - model
    * - Bit errors over one PRBS7 period
      - 0
      - 0
      - 0
+     - extracted
    * - Input-referred noise, 10 kHz to 1 GHz (uVrms)
      - 155
      - 172
      - 300 max
+     - extracted
    * - Offset, mean +/- 3 sigma, 30 samples (mV)
      - -0.54 to 0.49
      - -0.92 to 0.84
      - +/-3 max
+     - extracted
    * - Supply current (mA)
      - 12.1
      - 6.3
      - 25 / 12 max
+     - extracted
 
-The drawn chain alone, driven by the input stage and loaded by the output
-stage and the offset loop, has an upper -3 dB frequency of 1800 MHz at tt and
-at least 1280 MHz (ss_hot) over the corners in the fast mode, from ``signoff
-run signoff/ch_chain.toml`` (extracted).
+Run S0 gave 49.1 / 41.0 dB, 1929 / 1159 MHz, 264 / 130 kHz and 154 / 172
+uVrms for the same rows (schematic), so extraction costs 10 to 12% of the
+upper -3 dB frequency in the fast mode and 6 to 9% in the slow mode. The
+drawn chain alone, driven by the input stage and loaded by the output stage
+and the offset loop, has an upper -3 dB frequency of 1800 MHz at tt and at
+least 1280 MHz (ss_hot) over the corners in the fast mode (run S1,
+``signoff/ch_chain.toml``, extracted).
+
+The AC magnitude at tt in both modes is plotted below (``make ac-plot``,
+extracted).
+
+.. image:: ac_tt.png
+
+The PRBS7 eyes at tt, 10 mVppd, are plotted below (``make eye``, extracted).
 
 .. image:: eye_tt_fast.png
 
 .. image:: eye_tt_slow.png
 
-5. Performance over corners
+6. Performance over corners
 ---------------------------
 
 The worst figure of each row over the five corners is given in the following
-table, from the same run (extracted).
+table, from run S1 (extracted).
 
 .. list-table:: Worst case over corners, extracted
    :header-rows: 1
@@ -195,13 +269,83 @@ table, from the same run (extracted).
    * - Gain, ff, 1.62 V, 85 C (dB)
      - 39.7 / 31.4
      - crossing
+   * - Model against transistors, -3 dB (%)
+     - 1.56 / 0.89
+     - ss_cold, ff_cold (model)
+   * - PRBS 2^11-1 jitter (UI)
+     - 0.012 / 0.009
+     - ss_cold (model)
 
 The offset-loop gain T0 spans 6.7 (ss_hot_lowrc, slow) to 39.2 (ss_cold,
-fast). The input common mode of 0.9 V is the one run at every corner; at
-0.8 V the input-stage tail leaves saturation at ss_cold (-3.2 mV) and at ss,
--40 C with low resistors (-18.6 mV), so 0.9 V is the stated level.
+fast).
 
-6. Behavioural model
+7. Input range
+--------------
+
+The largest input that has been run is 400 mVppd. A PRBS7 eye at that level
+is kept as a set of project rows at tt (``eye_range`` bench, rows
+``range_*``), and the results are given in the following table, from run S1
+(extracted).
+
+.. list-table:: PRBS7 at 400 mVppd, tt
+   :header-rows: 1
+
+   * - Figure
+     - 1.25 Gb/s
+     - 622 Mb/s
+     - Limit
+   * - Bit errors over one PRBS7 period
+     - 0
+     - 0
+     - 0
+   * - Vertical eye opening (%)
+     - 97.7
+     - 97.4
+     - 70 min
+   * - Peak-to-peak jitter (UI)
+     - 0.082
+     - 0.089
+     - 0.2 max
+
+The jitter is larger than at 10 mVppd because the input stage switches fully
+and the offset loop then sees the largest swing at CH3. The corners other
+than tt were not run at 400 mVppd.
+
+The ``op`` bench repeats its saturation check with the input common mode at
+0.85 V and 1.0 V, at every corner and in both modes (rows ``cm_low_*`` and
+``cm_high_*``), and at ss, 1.62 V, -40 C with low resistors for the low end.
+The least margins are given in the following table, from run S1
+(extracted).
+
+.. list-table:: Least saturation margin over the input common-mode range (mV)
+   :header-rows: 1
+
+   * - Common mode
+     - Five corners, fast / slow
+     - ss, 1.62 V, -40 C, low resistors, fast / slow
+   * - 0.85 V
+     - 9.5 / 61.6 (ss_hot_lowrc)
+     - 12.1 / 52.1
+   * - 0.9 V
+     - 43.8 (ss_cold) / 103.2 (ss_hot_lowrc)
+     - 17.9 / 93.1
+   * - 1.0 V
+     - 43.8 / 132.0 (ss_cold)
+     - 17.9 / 105.2
+
+The figures at corners that no row names, and at 1.0 V on the crossing,
+are printed by the same bench in run S1 and judged by no row. The
+input-stage tail sets the low end. At 0.8 V it leaves saturation at
+ss_cold (-3.2 mV) and at ss, -40 C with low resistors (-18.6 mV) in the
+fast mode, from the ``op`` deck run once by hand at those corners, so the
+stated range is 0.85 to 1.0 V. Above 1.0 V was not run.
+
+8. Speed change
+---------------
+
+SPEED_SECTION
+
+9. Behavioural model
 --------------------
 
 ``model/aarhop.va`` is a Verilog-A model of the whole amplifier (module
@@ -258,8 +402,8 @@ following table.
 The model's AC and its PRBS 2^11-1 eye (10 mVppd, 125 ps edges, starting
 from zero differential input) are then simulated with the fitted
 parameters. The results at each corner are given in the following table,
-from ``signoff sim signoff/aarhop.toml model`` at each corner and mode
-(model, fitted to the extracted chain). The 10 % limit of the rows
+from the ``model`` bench of run S1 (model, fitted to the extracted chain;
+the transistor column is extracted). The 10 % limit of the rows
 ``model_bw_fast`` and ``model_bw_slow`` is met at every corner, and so is
 the 0.15 UI stretch limit on jitter.
 
@@ -309,7 +453,7 @@ the 0.15 UI stretch limit on jitter.
      - 0.008 / 0.007
      - 1149 / 601
 
-The fitted figures at tt are given in the following table (model).
+The fitted figures at tt are given in the following table (model, run S1).
 
 .. list-table:: Fitted stages at tt, fast / slow
    :header-rows: 1
@@ -350,14 +494,56 @@ corner, in line with T0 from the ``loop`` bench (24.6 and 11.6). The tanh
 is softer than the output pair's own limiting, so the model's swing is up to
 about 4 % below the transistors' PRBS7 swing (584 against 610 mVppd at tt,
 slow).
-``make model-eye`` plots the typical eyes.
+``make model-eye`` plots the typical eyes, from the same bench at tt
+(model).
 
 .. image:: model_eye_tt_fast.png
 
 .. image:: model_eye_tt_slow.png
 
-7. Not yet characterized
-------------------------
+10. Half-circuit module
+-----------------------
 
-The half-circuit module does not exist yet. The list of open items is
-``signoff/pending``.
+``aarhop/halfcircuit.py`` evaluates equation (2) of the paper cited in
+section 1 in its differential form. The ``halfcircuit`` bench takes the
+small-signal values of CH2 from the operating point of the whole amplifier
+at tt, with the extracted chain, and compares the module's -3 dB frequency
+with ngspice's AC of that stage, v(o2p, o2n) over v(o1p, o1n). The results
+are given in the following table, from run S1 (model against extracted).
+
+.. list-table:: Half-circuit module against ngspice, CH2 at tt
+   :header-rows: 1
+
+   * - Figure
+     - 1.25 Gb/s
+     - 622 Mb/s
+     - Limit
+   * - Gain, module / ngspice (dB)
+     - 14.2 / 11.0
+     -  12.3 / 9.6
+     -
+   * - -3 dB frequency, module / ngspice (MHz)
+     - 3046 / 3384
+     - 2197 / 2083
+     -
+   * - Error of the -3 dB frequency (%)
+     - 10.0
+     - 5.5
+     - 15 max
+
+Equation (2) leaves out the output conductances and the capacitance at the
+follower's source, F, which carries the isolated well's junction. The two
+omissions cancel in part. With both taken in, a nodal solution of the same
+operating point comes within 1.8 and 1.2% of ngspice (design notes,
+section 6). The module therefore serves sizing, and the Verilog-A model
+takes its parameters from the stage simulations instead.
+
+11. Open items
+--------------
+
+The open items are those of ``signoff/pending``, which CI prints. The eye,
+noise and offset benches have not been run at the supply and temperature
+crossings outside the locked corners. The speed switch changes the
+Cherry-Hooper stages' Rf1 segment only, and the stage loads, the input-stage
+loads and the output-stage loads stay unswitched, for the reasons given in
+that list. No row is out of reach.

@@ -37,9 +37,11 @@ names another run.
        126 and a lower cutoff near 4.5 MHz.
      - high
      - Budgets use the differential gain gm1 (R1 + R2)(1/gm5 + Rf)/(1/gm3 + R1).
-     - ``ac.lf_cutoff_khz`` at every corner (worst 332 kHz). The half-circuit
-       module's known-answer test is not built yet (``halfcircuit_module`` in
-       the pending list).
+     - ``ac.lf_cutoff_khz`` at every corner (worst 332 kHz); the
+       known-answer test of ``aarhop/halfcircuit.py`` in
+       ``tests/test_halfcircuit.py``, worked by hand from equation (2) in the
+       differential form, which a factor of 2 fails; the ``halfcircuit``
+       rows at tt (RUN_HALF).
    * - P3
      - The bandwidth budget did not multiply out (1.27 to 1.50 GHz, not
        1.6 GHz), and the slow mode had no budget.
@@ -171,10 +173,10 @@ names another run.
        extracted chain.
      - high
      - The chain's inner nets o1p, o1n, o2p and o2n are labelled in the top
-       cell and survive extraction under those names, for the model bench to
-       probe.
-     - Not covered yet: the model and its bench are open
-       (``verilog_a_model`` and ``model_bw_*`` in the pending list).
+       cell and survive extraction under those names. The ``model`` bench
+       probes them in the whole amplifier with the extracted chain and fits
+       each stage there.
+     - ``model_bw_fast`` and ``model_bw_slow`` at every corner (RUN_MODEL).
    * - C4
      - Rf1 multiplies the slow-mode T0, so the lower cutoff could pass 1 MHz
        at the low-capacitor, cold corners.

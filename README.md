@@ -15,6 +15,54 @@ res_high_po and cap_mim_m3_1 and simulated in ngspice 45.
  IREF ──► bias master ──► every tail; SPEED low turns off half of each tail
 ```
 
+## Results
+
+The main figures are given below. Each names its source: **extracted** is
+the whole amplifier with the Cherry-Hooper chain as drawn (Magic's
+capacitance extraction plus the isolated wells' junctions, `make extract`),
+the netlist that every row judges; **model** is the Verilog-A model fitted
+to that netlist at each corner, or the half-circuit module. Every figure is
+from run S1, `make signoff` at commit 8455afe on 2026-12-23, which gave
+SIGNOFF PASS on both configurations. Worst is the worst of the five corners.
+
+| Figure | 1.25 Gb/s, tt | 1.25 Gb/s, worst | 622 Mb/s, tt | 622 Mb/s, worst | Limit | Source |
+|---|---|---|---|---|---|---|
+| Differential gain | 48.8 dB | 44.6 dB | 40.6 dB | 35.2 dB | at least 30 dB | extracted |
+| Upper -3 dB frequency | 1718 MHz | 1262 MHz | 1071 MHz | 766 MHz | at least 1000 / 450 MHz | extracted |
+| Lower -3 dB frequency | 254 kHz | 332 kHz | 124 kHz | 171 kHz | at most 1000 kHz | extracted |
+| Output swing, 10 mVppd PRBS7 | 1216 mVppd | 1123 mVppd | 610 mVppd | 476 mVppd | at least 300 mVppd | extracted |
+| Eye opening | 98.2 % | 97.4 % | 99.6 % | 98.8 % | at least 70 % | extracted |
+| Jitter, peak to peak | 0.004 UI | 0.012 UI | 0.002 UI | 0.004 UI | at most 0.2 UI | extracted |
+| Bit errors, one PRBS7 period | 0 | 0 | 0 | 0 | 0 | extracted |
+| Eye at 400 mVppd: errors, opening, jitter | 0, 97.7 %, 0.082 UI | not run | 0, 97.4 %, 0.089 UI | not run | 0, 70 %, 0.2 UI | extracted |
+| Input-referred noise, 10 kHz to 1 GHz | 155 uVrms | 180 uVrms | 172 uVrms | 214 uVrms | at most 300 uVrms | extracted |
+| Offset, mean +/- 3 sigma, 30 samples | -0.54 to 0.49 mV | tt only | -0.92 to 0.84 mV | tt only | within +/-3 mV | extracted |
+| Supply current | 12.1 mA | tt only | 6.3 mA | tt only | at most 25 / 12 mA | extracted |
+| Model -3 dB frequency against transistors | 0.28 % | 1.56 % | 0.64 % | 0.89 % | at most 10 % | model |
+| Model PRBS 2^11-1 jitter | 0.010 UI | 0.012 UI | 0.007 UI | 0.009 UI | at most 0.15 UI (stretch) | model |
+| Half-circuit -3 dB frequency against ngspice, CH2 | 10.0 % | tt only | 5.5 % | tt only | at most 15 % | model |
+
+The input common-mode range that holds every device in saturation at every
+corner is 0.85 to 1.0 V. The drawn chain alone has an upper -3 dB frequency
+of 1800 MHz at tt and 1280 MHz at ss_hot, and is clean in Magic's and
+KLayout's DRC and in LVS. The datasheet, `doc/datasheet.rst`, holds the
+ports, the worst cases, the input range, the speed change, the model and the
+half-circuit module. The design notes (`doc/design_notes.rst`) hold the level
+plan, node capacitances, the drawn chain and the design failures met, and
+`doc/design_review.rst` the review findings.
+
+![AC magnitude at tt, extracted chain](doc/ac_tt.png)
+
+![Typical eye at 1.25 Gb/s, extracted chain](doc/eye_tt_fast.png)
+
+![Model PRBS 2^11-1 eye at 1.25 Gb/s](doc/model_eye_tt_fast.png)
+
+![Cherry-Hooper chain as drawn, 171 x 77 um](doc/ch_chain_layout.png)
+
+## Cells
+
+The cells are listed below.
+
 | Cell | File | Function |
 |---|---|---|
 | `aarhop` | `cells/aarhop.spice` | top level, the core closed by the offset loop (INP INN OUTP OUTN SPEED IREF VDD VSS) |
@@ -24,44 +72,9 @@ res_high_po and cap_mim_m3_1 and simulated in ngspice 45.
 | `ch_stage`, `ch_chain` | `cells/ch_stage.spice`, `cells/ch_chain.spice`, drawn by `layout/ch_chain.py` | three modified Cherry-Hooper stages; SPEED shorts Rf1 in each |
 | `output_stage` | `cells/output_stage.spice` | lvt pair with 400 ohm loads |
 | `offset_loop` | `cells/offset_loop.spice` | differential RC low-pass |
+| `aarhop_va` | `model/aarhop.va` | Verilog-A model of the whole amplifier |
 
-## Results at typical
-
-The figures at tt (1.8 V, 27 C) are given below. The **extracted** column is
-from `signoff run signoff/aarhop.toml` on 2026-12-22, where the Cherry-Hooper
-chain is the drawn one: Magic's capacitance extraction with the isolated
-wells' junctions added (`make extract`). The **schematic** column is from the
-same command before the chain was drawn (commit 7c87495), with estimated
-wire loads and well junctions. The Verilog-A model, fitted at every corner to
-the extracted netlist, is within 1.6 % of the transistors' upper -3 dB
-frequency in both modes (datasheet, section 6).
-
-| Figure | 1.25 Gb/s schematic | 1.25 Gb/s extracted | 622 Mb/s schematic | 622 Mb/s extracted | Limit |
-|---|---|---|---|---|---|
-| Differential gain | 49.1 dB | 48.8 dB | 41.0 dB | 40.6 dB | at least 30 dB |
-| Upper -3 dB frequency | 1929 MHz | 1718 MHz | 1159 MHz | 1071 MHz | at least 1000 / 450 MHz |
-| Lower -3 dB frequency | 264 kHz | 254 kHz | 130 kHz | 124 kHz | at most 1000 kHz |
-| Output swing, 10 mVppd PRBS7 | 1216 mVppd | 1216 mVppd | 614 mVppd | 610 mVppd | at least 300 mVppd |
-| Eye opening | 98.2 % | 98.2 % | 99.6 % | 99.6 % | at least 70 % |
-| Jitter, peak to peak | 0.003 UI | 0.004 UI | 0.002 UI | 0.002 UI | at most 0.2 UI |
-| Bit errors, one PRBS7 period | 0 | 0 | 0 | 0 | 0 |
-| Input-referred noise, 10 kHz to 1 GHz | 154 uVrms | 155 uVrms | 172 uVrms | 172 uVrms | at most 300 uVrms |
-| Offset, mean +/- 3 sigma, 30 samples | -0.51 to 0.38 mV | -0.54 to 0.49 mV | -0.93 to 0.69 mV | -0.92 to 0.84 mV | within +/-3 mV |
-| Supply current | 12.2 mA | 12.1 mA | 6.3 mA | 6.3 mA | at most 25 / 12 mA |
-
-Every locked row that has its bench is met with the extracted chain at all
-five corners, and so are the project's rows at the fast, hot crossing (ff,
-1.62 V, 85 C: 31.4 dB in the slow mode) and at ss, 1.62 V, -40 C with low
-resistors. The drawn chain alone has an upper -3 dB frequency of 1800 MHz at
-tt and 1280 MHz at ss_hot (`signoff run signoff/ch_chain.toml`, extracted),
-and is clean in Magic's and KLayout's DRC and in LVS. The worst cases are in
-the datasheet, `doc/datasheet.rst`. The design notes (`doc/design_notes.rst`)
-hold the level plan, node capacitances, the drawn chain and the design
-failures met, and `doc/design_review.rst` the review findings.
-
-![Typical eye at 1.25 Gb/s, extracted chain](doc/eye_tt_fast.png)
-
-![Cherry-Hooper chain as drawn, 171 x 77 um](doc/ch_chain_layout.png)
+`aarhop/halfcircuit.py` is the half-circuit module of a Cherry-Hooper stage.
 
 ## Use
 
@@ -71,27 +84,26 @@ The commands below cover the work.
 make layout      # draw the Cherry-Hooper chain, build/gds/ch_chain.gds
 make extract     # Magic's netlist of the chain plus the well junctions
 make layout-png  # picture of the drawn chain, doc/ch_chain_layout.png
-make eye         # typical PRBS7 eyes in both modes, doc/eye_tt_*.png
 make model       # compile the Verilog-A model, build/model/aarhop.osdi
+make eye         # typical PRBS7 eyes in both modes, doc/eye_tt_*.png
+make ac-plot     # typical AC magnitude in both modes, doc/ac_tt.png
 make model-eye   # the model's typical PRBS 2^11-1 eyes, doc/model_eye_tt_*.png
 make test        # pytest, then signoff run on every configuration, then the pending list
 ```
 
 Each command installs the Python packages it imports with pip when an import
-fails: numpy and matplotlib for `make eye` and `make model-eye`, numpy, pytest and klayout for
+fails: numpy and matplotlib for the plots, numpy, pytest and klayout for
 `make test`, and klayout for the layout commands. The layout scripts run on
 `PYTHON_EXE` when it is set, otherwise on `PYTHON` (default `python3`).
 `make test` is what CI runs (`.ci/run`, which also installs make and patch).
-The last clean-clone run of `.ci/run` on 2026-12-22, with an empty HOME,
-took 382 s of wall time on 8 cores, of which the rows of
-`signoff/aarhop.toml` took 348 s (332 s and 296 s in the run before). `make eye` on a clean clone with an empty HOME took 4 min 32 s.
+CI_TIME
 
 ## Tools
 
-The project needs ngspice 45, OpenVAF, Magic and netgen, the sky130A kit under
-`$PDK_ROOT`, Python 3 with numpy, pytest and the klayout module, and
+The project needs ngspice 45, OpenVAF, Magic and netgen, the sky130A kit
+under `$PDK_ROOT`, Python 3 with numpy, pytest and the klayout module, and
 `signoff`, the sign-off command installed on the machine. `signoff` judges
 every row of the specification over the corners; its last line is the
-verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
-everything that failed is in `signoff/pending`, which CI prints. The locked limits are copied unchanged in
-`signoff/aarhop.limits.toml` and `signoff/ch_chain.limits.toml`.
+verdict, and only **SIGNOFF PASS** is signed off. The open items that stay
+are in `signoff/pending`, which CI prints. The locked limits are copied
+unchanged in `signoff/aarhop.limits.toml` and `signoff/ch_chain.limits.toml`.
