@@ -10,10 +10,11 @@ CHAIN_OWN      := build/extracted/ch_chain.own.spice
 CONFIGS        := $(wildcard signoff/*.toml)
 CONFIGS        := $(filter-out %.limits.toml,$(CONFIGS))
 EYE_RUN        := build/signoff/aarhop.sim.eye/spec/eye
+SPEED_RUN      := build/signoff/aarhop.sim.speed/spec/speed
 PIP_INSTALL    := -m pip install --quiet --disable-pip-version-check
 PIP            := $(PYTHON) $(PIP_INSTALL)
 
-.PHONY: test pytest layout layout-png extract signoff pending eye stimulus clean test-packages plot-packages layout-packages
+.PHONY: test pytest layout layout-png extract signoff pending eye speed-plot stimulus clean test-packages plot-packages layout-packages
 
 test: pytest signoff pending
 
@@ -73,6 +74,12 @@ eye: plot-packages extract
 	$(SIGNOFF) sim signoff/aarhop.toml eye --corner tt --at speed=0
 	$(PYTHON) -m aarhop.plot $(EYE_RUN)/tt_speed_0.0/eye.txt doc/eye_tt_slow.png \
 	  --title "tt, 622 Mb/s, 10 mVppd PRBS7 (extracted chain)"
+
+# SPEED toggled both ways under live data at tt, with the extracted chain
+speed-plot: plot-packages extract
+	$(SIGNOFF) sim signoff/aarhop.toml speed --corner tt
+	$(PYTHON) -m aarhop.plot --toggle $(SPEED_RUN)/tt/speed.txt doc/speed_toggle_tt.png \
+	  --title "tt, SPEED toggled under 622 Mb/s PRBS7 at 10 mVppd (extracted chain)"
 
 # the PWL stimulus is generated; this rewrites it
 stimulus:

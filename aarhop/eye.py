@@ -49,8 +49,9 @@ class EyeFigures:
 # Reading wrdata
 # ----------------------------------------------------------------------------
 
-def read_wrdata(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, names):
+    """Named columns of an ngspice wrdata file written with wr_singlescale and
+    wr_vecnames, each finite, with time increasing."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -63,7 +64,7 @@ def read_wrdata(path):
 
     header = lines[0].split()
     index = {}
-    for name in COLUMNS:
+    for name in names:
         count = header.count(name)
         if count == 0:
             raise EyeError(f"{path}: no column '{name}' in header")
@@ -93,24 +94,32 @@ def read_wrdata(path):
         raise EyeError(f"{path}: values could not be parsed") from None
     data = data.reshape(len(fields), len(header))
 
-    columns = {name: data[:, index[name]] for name in COLUMNS}
+    columns = {name: data[:, index[name]] for name in names}
     for name, values in columns.items():
         bad = np.flatnonzero(~np.isfinite(values))
         if bad.size:
             raise EyeError(f"{path}: line {bad[0] + 2}: {name} is {values[bad[0]]}")
 
-    # scale and bit period
-    time = columns["time"]
-    backwards = np.flatnonzero(np.diff(time) <= 0)
+    backwards = np.flatnonzero(np.diff(columns["time"]) <= 0)
     if backwards.size:
         raise EyeError(f"{path}: line {backwards[0] + 3}: time does not increase")
-    ui = columns["ui"]
+    return columns
+
+
+def common_ui(path, ui):
+    """The bit period of a ui column that must hold one value."""
     if ui[0] <= 0:
         raise EyeError(f"{path}: ui is {ui[0]}")
     if np.max(np.abs(ui - ui[0])) > UI_TOLERANCE * ui[0]:
         raise EyeError(f"{path}: ui is not the same in every row")
+    return float(ui[0])
 
-    return Waveform(time=time, vout=columns["vout"], vin=columns["vin"], ui=float(ui[0]))
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    columns = read_table(path, COLUMNS)
+    ui = common_ui(Path(path), columns["ui"])
+    return Waveform(time=columns["time"], vout=columns["vout"], vin=columns["vin"], ui=ui)
 
 
 # ----------------------------------------------------------------------------

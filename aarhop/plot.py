@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from aarhop import eye
+from aarhop import eye, toggle
 from aarhop.prbs import LEAD_IN_BITS, TRANSMITTED_BITS
 
 
@@ -44,14 +44,68 @@ def plot_eye(wave_path, png_path, title):
     fig.savefig(png_path)
 
 
+def plot_toggle(wave_path, png_path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    record = toggle.read_record(wave_path)
+    run = toggle.Run(record)
+    results = {edge.direction: run.settling(number) for number, edge in enumerate(run.toggles)}
+    centre_vcm = run.centre_vcm(0, run.samples.size - 1)
+
+    # whole run in us on the left, the change to the fast mode in ns on the right
+    rising = next(edge for edge in run.toggles if edge.direction == "slow_to_fast")
+    views = [(0.0, 1e6, "time (us)", None),
+             (rising.time, 1e9, "time from the slow-to-fast edge (ns)", (-20, 150))]
+
+    fig, axes = plt.subplots(3, 2, figsize=(8.0, 5.6), dpi=110, sharex="col",
+                             gridspec_kw={"width_ratios": [2, 1]})
+    for column, (origin, scale, label, limits) in enumerate(views):
+        time = (record.time - origin) * scale
+        centres = (run.samples - origin) * scale
+        top, middle, bottom = axes[:, column]
+        top.plot(time, record.vout * 1e3, color="tab:blue", linewidth=0.2)
+        middle.plot(centres, centre_vcm, color="tab:green", linewidth=0.8)
+        bottom.plot(time, record.fbp, color="tab:red", linewidth=0.8, label="fbp")
+        bottom.plot(time, record.fbn, color="tab:purple", linewidth=0.8, linestyle="--",
+                    label="fbn")
+        bottom.set_xlabel(label)
+        for edge in run.toggles:
+            settled = edge.time + results[edge.direction].settle
+            for axis in axes[:, column]:
+                axis.axvline((edge.time - origin) * scale, color="black", linewidth=0.6)
+                axis.axvline((settled - origin) * scale, color="gray", linewidth=0.6,
+                             linestyle=":")
+        for axis in axes[:, column]:
+            axis.grid(True, linewidth=0.3)
+            if limits:
+                axis.set_xlim(*limits)
+
+    axes[0, 0].set_ylabel("OUTP - OUTN (mV)")
+    axes[1, 0].set_ylabel("output CM (V)")
+    axes[2, 0].set_ylabel("fbp, fbn (V)")
+    axes[2, 0].legend(fontsize=7, loc="lower right")
+    summary = ", ".join(f"{name.replace('_', ' ')} {results[name].settle * 1e9:.0f} ns"
+                        for name in toggle.DIRECTIONS)
+    fig.suptitle(f"{title}\nswing within 10 % (dotted): {summary}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png_path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="aarhop.plot")
     parser.add_argument("wave")
     parser.add_argument("png")
     parser.add_argument("--title", default="PRBS7 eye")
+    parser.add_argument("--toggle", action="store_true",
+                        help="plot a SPEED toggle record instead of an eye")
     args = parser.parse_args(argv)
     try:
-        plot_eye(args.wave, args.png, args.title)
+        if args.toggle:
+            plot_toggle(args.wave, args.png, args.title)
+        else:
+            plot_eye(args.wave, args.png, args.title)
     except eye.EyeError as error:
         print(f"aarhop.plot: {error}", file=sys.stderr)
         return 1

@@ -200,8 +200,71 @@ fast). The input common mode of 0.9 V is the one run at every corner; at
 0.8 V the input-stage tail leaves saturation at ss_cold (-3.2 mV) and at ss,
 -40 C with low resistors (-18.6 mV), so 0.9 V is the stated level.
 
-6. Not yet characterized
+6. Changing SPEED
+-----------------
+
+SPEED is a static setting, normally changed while the link is idle. A
+change under data was simulated at tt with 10 mVppd PRBS7 at 622 Mb/s, which both modes pass, and
+SPEED driven through 1 kohm with a 1 ns edge. The run holds the fast mode
+for 200 bits, the slow mode for 9500 bits (15.3 us) and the fast mode again
+for 600 bits. The two directions differ by almost two orders of magnitude.
+A change to the slow mode lasts until the weak sink of the bias block has
+drained the switched bias line NBS. A change to the fast mode settles
+within 100 ns, but the bias line takes its charge from IREF and every tail
+current collapses for about 20 ns.
+
+Times are measured from the midpoint of the SPEED edge. The swing is read
+bit by bit as twice the level at the eye centre, and each settled value is
+the mean over the last PRBS7 period before the next change. The figures are
+given in the following table, from ``signoff sim signoff/aarhop.toml speed
+--corner tt`` (extracted).
+
+.. list-table:: SPEED change under data at tt, extracted
+   :header-rows: 1
+
+   * - Parameter
+     - To 622 Mb/s
+     - To 1.25 Gb/s
+   * - Swing within 10 % of its settled value (ns)
+     - 5890
+     - 84
+   * - Bits decided wrongly
+     - 0
+     - 3
+   * - Last wrong decision (ns)
+     - none
+     - 11.6
+   * - fbp and fbn within 2 mV of their settled values (ns)
+     - 9920
+     - 249
+   * - Settled swing, before and after (mVppd)
+     - 1192 and 618
+     - 618 and 1191
+   * - Least and greatest swing during the change (mVppd)
+     - 607 and 1213
+     - -1.4 and 1194
+   * - Output common mode beyond its two settled levels (mV)
+     - 5.3
+     - 129.7
+
+In the change to 622 Mb/s the swing first rises by 2 % as the Rf1 switches
+open, then falls smoothly to the slow-mode swing. It is within 20 % after
+4.2 us and within 5 % after 7.7 us. No bit is lost. The output common mode
+rises by 140 mV to its slow-mode level over the same time, and the feedback
+nodes follow CH3's common mode up by 0.31 V.
+
+In the change to 1.25 Gb/s the swing falls below 300 mVppd from 2 to 26 ns
+after the edge and is near zero from 3.5 to 13 ns, where three bits are
+lost. The output common mode rises to 1.77 V, 30 mV below VDD, and the
+feedback nodes rise by 0.12 V before both settle to the fast-mode levels.
+The loop's differential state moves by less than 0.6 mV in either
+direction, so no offset transient follows a change. The run is shown below.
+
+.. image:: speed_toggle_tt.png
+
+7. Not yet characterized
 ------------------------
 
 The half-circuit module and the Verilog-A model do not exist yet, so no
-model figure is given. The list of open items is ``signoff/pending``.
+model figure is given. The SPEED change of section 6 was simulated at tt
+only, and no row judges it. The list of open items is ``signoff/pending``.

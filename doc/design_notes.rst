@@ -459,3 +459,41 @@ Extraction costs 10 to 12% in the fast mode and 6 to 9% in the slow mode.
 The capacitance it adds to the first stage's nets is in section 2. The chain
 alone (``chain`` bench) gives 1800 MHz at tt and 1280 MHz at ss_hot
 extracted.
+
+6. SPEED changes
+----------------
+
+The ``speed`` bench (``benches/speed.sp``) changes SPEED twice under
+10 mVppd PRBS7 at 622 Mb/s, and ``aarhop/toggle.py`` measures how the output
+and the offset loop settle (datasheet, section 6). Both directions are set
+by the switched bias line NBS, which carries the gates of the 68 switched
+tail units (W = 50 um, L = 0.5 um).
+
+When SPEED falls, the pass switch XSP opens and only the weak sink XSK, near
+0.2 uA, pulls NBS down. In a run by hand at tt with a 20 MHz square wave in
+place of the PRBS and SPEED driven through 200 ohm, NBS fell from 0.680 to
+0.474 V over the first 9 us, about 23 mV/us, which puts about 9 pF on the
+line. The switched halves are nearly off once NBS is 0.25 V down, so the
+swing is within 10 % after 5.9 us. NBS itself goes on falling, to 0.076 V
+after 20 us, and the common modes follow it slowly. By the same estimate a
+sink of 2 uA would bring the change to about 1 us, and would take 2 % of the
+master's current in the fast mode.
+
+When SPEED rises, XSP joins NBS to IREF, which is also the gate line NB of
+every fixed half, so the line's charge comes from the master's diode node.
+In the same run by hand IREF fell from 0.680 to 0.536 V within 7 ns and took
+50 ns to come back within 30 mV. Every tail follows IREF down, and the
+output swing collapses. How deep it goes depends on how far NBS had fallen.
+After 12.9 us in the slow mode (a first run of the bench, with 8000 slow
+bits) the worst bit kept 13.7 mVppd and no bit was lost. After 15.3 us
+three bits were lost. A slower pass switch would trade the dip for a longer
+change, and a diode-connected master of its own would charge NBS without
+touching IREF. Neither is done, because the specification makes SPEED a
+static pin.
+
+The bench holds the slow mode for 9500 bits. After 8000 bits the output
+common mode still drifted by 0.65 mV over the last PRBS7 period, more than
+the quarter of the 2 mV band that ``toggle.py`` accepts in a settled window.
+The run costs 10.1 CPU-minutes with the step held to 200 ps. In runs by hand
+over 1220 bits, limits of 100 and 50 ps moved the settled swings by 0.3 % at
+most and cost 24 % and 87 % more time.

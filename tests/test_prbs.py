@@ -8,9 +8,11 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 from aarhop.prbs import (LEAD_IN_BITS, PERIOD_BITS, SOURCE_FILE, TRANSMITTED_BITS,
-                         differential_pwl, prbs7_period, render_source, transmitted_bits)
+                         differential_pwl, looped_bits, prbs7_period, render_source,
+                         transmitted_bits)
 
 ROOT = Path(__file__).resolve().parents[1]
 UI   = 800e-12
@@ -54,6 +56,13 @@ def test_period_follows_the_polynomial():
 
 def test_period_ends_with_the_seed():
     assert prbs7_period()[-7:] == [1] * 7
+
+
+def test_looped_bits_repeat_the_period_after_the_lead_in():
+    sent = looped_bits(TRANSMITTED_BITS + 2 * PERIOD_BITS + 5)
+    assert np.array_equal(sent[:TRANSMITTED_BITS], transmitted_bits())
+    assert np.array_equal(sent[LEAD_IN_BITS + PERIOD_BITS:], sent[LEAD_IN_BITS:-PERIOD_BITS])
+    assert looped_bits(10).size == 10
 
 
 def test_transmitted_bits_are_lead_in_then_period():
@@ -113,3 +122,32 @@ def test_file_matches_pattern():
     levels = np.interp(centres, times, values)
     assert np.array_equal(levels > 0, transmitted_bits() == 1)
     assert np.allclose(np.abs(levels), AMP / 2)
+
+
+def loop_waveform(text):
+    """Differential corners of prbs7_loop and its repeat time."""
+    section = text[text.index(".subckt prbs7_loop"):]
+    p_times, p_values = pwl_points(section, "vp")
+    n_times, n_values = pwl_points(section, "vn")
+    assert np.array_equal(p_times, n_times)
+    repeats = re.findall(r"^\+ \) r=\{(\d+)\*ui\}$", section, re.M)
+    assert len(repeats) == 2 and repeats[0] == repeats[1]
+    return p_times, p_values - n_values, int(repeats[0]) * UI
+
+
+def test_loop_repeats_the_period():
+    times, values, repeat = loop_waveform(render_source())
+    assert repeat == LEAD_IN_BITS * UI
+    assert times[-1] == pytest.approx(TRANSMITTED_BITS * UI, abs=1e-18)
+
+    # ngspice runs the corners from the repeat time to the last one over and over
+    count = TRANSMITTED_BITS + 3 * PERIOD_BITS
+    centres = (np.arange(count) + 0.5) * UI
+    folded = np.where(centres > times[-1],
+                      repeat + (centres - repeat) % (times[-1] - repeat), centres)
+    levels = np.interp(folded, times, values)
+    assert np.array_equal(levels > 0, looped_bits(count) == 1)
+    assert np.allclose(np.abs(levels), AMP / 2)
+
+    # the wrap joins two equal levels, so the first repeated bit keeps its edge
+    assert values[-1] == np.interp(repeat, times, values)

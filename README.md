@@ -70,11 +70,12 @@ make layout      # draw the Cherry-Hooper chain, build/gds/ch_chain.gds
 make extract     # Magic's netlist of the chain plus the well junctions
 make layout-png  # picture of the drawn chain, doc/ch_chain_layout.png
 make eye         # typical PRBS7 eyes in both modes, doc/eye_tt_*.png
+make speed-plot  # SPEED changed both ways under data at tt, doc/speed_toggle_tt.png
 make test        # pytest, then signoff run on every configuration, then the pending list
 ```
 
 Each command installs the Python packages it imports with pip when an import
-fails: numpy and matplotlib for `make eye`, numpy, pytest and klayout for
+fails: numpy and matplotlib for `make eye` and `make speed-plot`, numpy, pytest and klayout for
 `make test`, and klayout for the layout commands. The layout scripts run on
 `PYTHON_EXE` when it is set, otherwise on `PYTHON` (default `python3`).
 `make test` is what CI runs (`.ci/run`, which also installs make and patch).
