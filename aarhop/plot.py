@@ -52,7 +52,7 @@ def plot_toggle(wave_path, png_path, title):
     record = toggle.read_record(wave_path)
     run = toggle.Run(record)
     results = {edge.direction: run.settling(number) for number, edge in enumerate(run.toggles)}
-    centre_vcm = run.centre_vcm(0, run.samples.size - 1)
+    centre_vcm = run.at_centres("vcm", 0, run.samples.size - 1)
 
     # whole run in us on the left, the change to the fast mode in ns on the right
     rising = next(edge for edge in run.toggles if edge.direction == "slow_to_fast")

@@ -20,9 +20,10 @@ DIRECTIONS       = ("fast_to_slow", "slow_to_fast")
 SWING_BAND       = 0.10
 FB_BAND          = 2e-3
 
-# The settled value of each quantity is its mean over one PRBS7 period that
-# ends LATENCY_BITS before the next toggle. Its two halves must agree to a
-# quarter of the band, or the run was too short to settle.
+# The settled value of each quantity is its mean at the eye centres over one
+# PRBS7 period that ends LATENCY_BITS before the next toggle. It must agree
+# with the mean over the period before to a quarter of the band, or the run
+# was too short to settle. Whole periods keep the pattern out of the means.
 SETTLED_BITS     = 127
 LATENCY_BITS     = 8
 FLATNESS         = 0.25
@@ -167,13 +168,13 @@ def settle_index(outside):
 
 
 def steady(values, what, band):
-    """Mean of a settled window whose halves agree to FLATNESS of the band."""
-    half = values.size // 2
-    drift = abs(values[half:].mean() - values[:half].mean())
+    """Mean of the last SETTLED_BITS values, which must agree with the mean of
+    the SETTLED_BITS before them to FLATNESS of the band."""
+    drift = abs(values[SETTLED_BITS:].mean() - values[:SETTLED_BITS].mean())
     if drift > FLATNESS * band:
         raise ToggleError(f"{what} still drifts by {drift:.3g} in its settled window; "
                           f"the run is too short")
-    return float(values.mean())
+    return float(values[SETTLED_BITS:].mean())
 
 
 class Run:
@@ -193,7 +194,7 @@ class Run:
             index = np.flatnonzero(segment_of == segment)
             last = index[-1] - LATENCY_BITS if index.size else -1
             first_settled = last - SETTLED_BITS + 1
-            if index.size == 0 or first_settled <= index[0]:
+            if index.size == 0 or first_settled - SETTLED_BITS <= index[0]:
                 raise ToggleError(f"segment {segment} holds {index.size} bits, too few to settle")
             self.bounds.append((int(index[0]), int(first_settled), int(last)))
 
@@ -210,25 +211,24 @@ class Run:
             raise ToggleError("the record ends before the last settled window is sampled")
         self.settled = [self.steady_values(segment) for segment in range(len(self.bounds))]
 
-    def window(self, segment):
-        _, first, last = self.bounds[segment]
-        return (self.record.time >= self.samples[first]) & (self.record.time <= self.samples[last])
-
     def steady_values(self, segment):
         _, first, last = self.bounds[segment]
+        first -= SETTLED_BITS
         levels = 2 * self.levels[first:last + 1]
-        swing = steady(levels, f"swing of segment {segment}", SWING_BAND * abs(levels.mean()))
+        band = SWING_BAND * abs(levels[SETTLED_BITS:].mean())
+        swing = steady(levels, f"swing of segment {segment}", band)
         if swing <= 0:
             raise ToggleError(f"segment {segment} settles at {swing * 1e3:.1f} mVppd")
-        vcm = steady(self.centre_vcm(first, last), f"vcm of segment {segment}", FB_BAND)
-        window = self.window(segment)
-        fbp = steady(self.record.fbp[window], f"fbp of segment {segment}", FB_BAND)
-        fbn = steady(self.record.fbn[window], f"fbn of segment {segment}", FB_BAND)
-        return Settled(swing=swing, vcm=vcm, fbp=fbp, fbn=fbn, fbd=fbp - fbn)
+        values = {name: steady(self.at_centres(name, first, last), f"{name} of segment {segment}",
+                               FB_BAND)
+                  for name in ("vcm", "fbp", "fbn")}
+        return Settled(swing=swing, fbd=values["fbp"] - values["fbn"], **values)
 
-    def centre_vcm(self, first, last):
-        """Output common mode at the eye centres, clear of the edges' glitches."""
-        return np.interp(self.samples[first:last + 1], self.record.time, self.record.vcm)
+    def at_centres(self, name, first, last):
+        """A record column at the eye centres of bits first to last, clear of
+        the edges' glitches."""
+        return np.interp(self.samples[first:last + 1], self.record.time,
+                         getattr(self.record, name))
 
     def settling(self, number):
         toggle = self.toggles[number]
@@ -262,7 +262,7 @@ class Run:
         fb_settle = 0.0 if fb_index == 0 else time[fb_index] - toggle.time
 
         # excursions beyond the span between the settled levels
-        vcm = self.centre_vcm(start, last)
+        vcm = self.at_centres("vcm", start, last)
         low, high = min(before.vcm, after.vcm), max(before.vcm, after.vcm)
         cm_excursion = max(float(vcm.max()) - high, low - float(vcm.min()), 0.0)
         fbd = record.fbp[keep] - record.fbn[keep]

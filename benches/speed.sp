@@ -25,7 +25,7 @@ VUI uinode 0 {ui}
 * lines to drain through their weak sink, which takes microseconds. A speed
 * given with --at is placed after this default and replaces it.
 .param speed        = 1
-.param bits_first   = 200
+.param bits_first   = 300
 .param bits_to_slow = 9500
 .param bits_to_fast = 600
 .param edge         = 1n

@@ -204,20 +204,22 @@ fast). The input common mode of 0.9 V is the one run at every corner; at
 -----------------
 
 SPEED is a static setting, normally changed while the link is idle. A
-change under data was simulated at tt with 10 mVppd PRBS7 at 622 Mb/s, which both modes pass, and
-SPEED driven through 1 kohm with a 1 ns edge. The run holds the fast mode
-for 200 bits, the slow mode for 9500 bits (15.3 us) and the fast mode again
-for 600 bits. The two directions differ by almost two orders of magnitude.
-A change to the slow mode lasts until the weak sink of the bias block has
-drained the switched bias line NBS. A change to the fast mode settles
-within 100 ns, but the bias line takes its charge from IREF and every tail
-current collapses for about 20 ns.
+change under data was simulated at tt with 10 mVppd PRBS7 at 622 Mb/s, which
+both modes pass, and SPEED driven through 1 kohm with a 1 ns edge. The run
+holds its first mode for 300 bits, changes SPEED, holds the other mode and
+changes back. The slow mode is held for 9500 bits (15.3 us) and the fast
+mode for 600 bits. A change to the slow mode lasts until the weak sink of
+the bias block has drained the switched bias line NBS. A change to the fast
+mode settles within 100 ns, but NBS takes its charge from IREF, and the
+output swing collapses for 20 to 40 ns.
 
 Times are measured from the midpoint of the SPEED edge. The swing is read
 bit by bit as twice the level at the eye centre, and each settled value is
-the mean over the last PRBS7 period before the next change. The figures are
-given in the following table, from ``signoff sim signoff/aarhop.toml speed
---corner tt`` (extracted).
+the mean at the eye centres over the last PRBS7 period before the next
+change. The figures are given in the following table, from ``signoff sim
+signoff/aarhop.toml speed --corner tt`` (extracted). The last column is the
+same bench with ``--at speed=0``, which starts in the slow mode from its
+operating point, where NBS has drained fully.
 
 .. list-table:: SPEED change under data at tt, extracted
    :header-rows: 1
@@ -225,40 +227,55 @@ given in the following table, from ``signoff sim signoff/aarhop.toml speed
    * - Parameter
      - To 622 Mb/s
      - To 1.25 Gb/s
+     - To 1.25 Gb/s from start-up
    * - Swing within 10 % of its settled value (ns)
-     - 5890
-     - 84
+     - 5886
+     - 82
+     - 97
    * - Bits decided wrongly
      - 0
-     - 3
+     - 0
+     - 8
    * - Last wrong decision (ns)
-     - none
-     - 11.6
+     -
+     -
+     - 26
    * - fbp and fbn within 2 mV of their settled values (ns)
-     - 9920
-     - 249
+     - 9868
+     - 254
+     - 271
    * - Settled swing, before and after (mVppd)
-     - 1192 and 618
+     - 1191 and 618
+     - 618 and 1191
      - 618 and 1191
    * - Least and greatest swing during the change (mVppd)
-     - 607 and 1213
-     - -1.4 and 1194
+     - 607 and 1211
+     - 0.8 and 1195
+     - -1.2 and 1194
    * - Output common mode beyond its two settled levels (mV)
-     - 5.3
+     - 4.8
      - 129.7
+     - 151.5
 
 In the change to 622 Mb/s the swing first rises by 2 % as the Rf1 switches
 open, then falls smoothly to the slow-mode swing. It is within 20 % after
-4.2 us and within 5 % after 7.7 us. No bit is lost. The output common mode
+4.3 us and within 5 % after 7.7 us. No bit is lost. The output common mode
 rises by 140 mV to its slow-mode level over the same time, and the feedback
 nodes follow CH3's common mode up by 0.31 V.
 
 In the change to 1.25 Gb/s the swing falls below 300 mVppd from 2 to 26 ns
-after the edge and is near zero from 3.5 to 13 ns, where three bits are
-lost. The output common mode rises to 1.77 V, 30 mV below VDD, and the
-feedback nodes rise by 0.12 V before both settle to the fast-mode levels.
+after the edge and below 50 mVppd from 3.5 to 16 ns. The worst bit kept
+0.8 mVppd, so whether a bit is lost depends on where the edge falls in the
+data: with the edges 100 bits earlier, three bits were lost. From start-up
+in the slow mode the collapse is deeper and longer, below 50 mVppd from 2
+to 31 ns, and eight bits are lost. The output common mode rises to 1.77 V
+(1.79 V from start-up), within 30 mV of VDD, and the feedback nodes rise by
+0.12 V (0.18 V) before both settle to the fast-mode levels. Bits must
+therefore be expected to be lost when SPEED rises under data.
+
 The loop's differential state moves by less than 0.6 mV in either
-direction, so no offset transient follows a change. The run is shown below.
+direction, so no offset transient follows a change. The default run is
+shown below.
 
 .. image:: speed_toggle_tt.png
 

@@ -473,27 +473,34 @@ When SPEED falls, the pass switch XSP opens and only the weak sink XSK, near
 0.2 uA, pulls NBS down. In a run by hand at tt with a 20 MHz square wave in
 place of the PRBS and SPEED driven through 200 ohm, NBS fell from 0.680 to
 0.474 V over the first 9 us, about 23 mV/us, which puts about 9 pF on the
-line. The switched halves are nearly off once NBS is 0.25 V down, so the
-swing is within 10 % after 5.9 us. NBS itself goes on falling, to 0.076 V
-after 20 us, and the common modes follow it slowly. By the same estimate a
-sink of 2 uA would bring the change to about 1 us, and would take 2 % of the
+line. The swing is within 10 % of the slow-mode swing once NBS is about
+0.14 V down, after 5.9 us. NBS itself goes on falling, to 0.076 V after
+20 us, and the common modes follow it slowly. By the same estimate a sink of
+2 uA would bring the change to about 1 us, and would take 2 % of the
 master's current in the fast mode.
 
 When SPEED rises, XSP joins NBS to IREF, which is also the gate line NB of
 every fixed half, so the line's charge comes from the master's diode node.
 In the same run by hand IREF fell from 0.680 to 0.536 V within 7 ns and took
 50 ns to come back within 30 mV. Every tail follows IREF down, and the
-output swing collapses. How deep it goes depends on how far NBS had fallen.
-After 12.9 us in the slow mode (a first run of the bench, with 8000 slow
-bits) the worst bit kept 13.7 mVppd and no bit was lost. After 15.3 us
-three bits were lost. A slower pass switch would trade the dip for a longer
-change, and a diode-connected master of its own would charge NBS without
-touching IREF. Neither is done, because the specification makes SPEED a
-static pin.
+output swing collapses. How deep it goes depends on how far NBS had fallen,
+and whether a bit is lost depends on where the edge falls in the data. After
+12.9 us in the slow mode (a first run of the bench, with 8000 slow bits) the
+worst bit kept 13.7 mVppd. After 15.3 us the worst bit kept 0.8 mVppd, and
+in a run with the edges 100 bits earlier three bits were lost. From start-up
+in the slow mode, with NBS drained fully, eight bits were lost. A slower
+pass switch would trade the dip for a longer change, and a diode-connected
+master of its own would charge NBS without touching IREF. Neither is done,
+because the specification makes SPEED a static pin.
 
-The bench holds the slow mode for 9500 bits. After 8000 bits the output
-common mode still drifted by 0.65 mV over the last PRBS7 period, more than
-the quarter of the 2 mV band that ``toggle.py`` accepts in a settled window.
-The run costs 10.1 CPU-minutes with the step held to 200 ps. In runs by hand
-over 1220 bits, limits of 100 and 50 ps moved the settled swings by 0.3 % at
-most and cost 24 % and 87 % more time.
+The bench holds the slow mode for 9500 bits (15.3 us). The feedback nodes
+take 9.9 us to settle, and the swing still falls by 0.15 % between 12 and 15
+us as NBS goes on draining, so a shorter hold would move the reference of
+every settle time. ``toggle.py`` compares the means over the last two PRBS7
+periods of each mode. A first version compared the two halves of the last
+period and failed the output common mode of an 8000-bit run by 0.65 mV,
+because the common mode at the eye centres follows the data and the halves
+of a period hold different numbers of ones. A run takes 9.4 to 10.1 minutes
+of CPU time with the step held to 200 ps. In runs by hand over 1220 bits,
+limits of 100 and 50 ps moved the settled swings by 0.3 % at most and cost
+24 % and 87 % more time.

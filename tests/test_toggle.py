@@ -41,7 +41,7 @@ SHORT_BITS = 700
 
 def synthetic(start_fast=True, swing_delay=(3e-6, 200e-9), fb_tau=(400e-9, 60e-9),
               cm_bump=(0.0, 0.0), fb_bump=(0.0, 0.0), flipped_bits=(), still_moving=False,
-              speed_edges=None):
+              cm_pattern=0.0, speed_edges=None):
     """A record with two toggles. Each toggle has its own swing delay, feedback
     time constant and bumps, given in the order of the toggles."""
     hold = (LONG_BITS, SHORT_BITS) if start_fast else (SHORT_BITS, LONG_BITS)
@@ -97,6 +97,7 @@ def synthetic(start_fast=True, swing_delay=(3e-6, 200e-9), fb_tau=(400e-9, 60e-9
         tail = t > end - 300 * UI
         swing[tail] *= 1 + 0.3 * (t[tail] - (end - 300 * UI)) / (300 * UI)
     vout = swing / 2 * shape
+    vcm += cm_pattern * (shape > 0)
 
     # wrong bits on purpose
     for bit in flipped_bits:
@@ -184,6 +185,11 @@ def test_wrong_bits_set_the_error_free_time():
     assert slow.error_free == pytest.approx(sample_time(flipped[-1] + 1) - toggle_time,
                                             abs=0.01 * UI)
     assert results["slow_to_fast"].errors == 0
+
+
+def test_common_mode_that_follows_the_pattern_is_not_drift():
+    results, _ = measure(synthetic(cm_pattern=0.020))
+    assert results["fast_to_slow"].cm_excursion == pytest.approx(0.020 * 63 / 127, abs=2e-4)
 
 
 def test_errors_before_the_first_toggle_count_in_the_total():
