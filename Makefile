@@ -14,11 +14,12 @@ CONFIGS        := $(filter-out %.limits.toml,$(CONFIGS))
 EYE_RUN        := build/signoff/aarhop.sim.eye/spec/eye
 AC_RUN         := build/signoff/aarhop.sim.ac/spec/ac
 MODEL_RUN      := build/signoff/aarhop.sim.model/spec/model
+SPEED_RUN      := build/signoff/aarhop.sim.speed/spec/speed
 PIP_INSTALL    := -m pip install --quiet --disable-pip-version-check
 PIP            := $(PYTHON) $(PIP_INSTALL)
 
 .PHONY: test pytest layout layout-png extract model signoff pending eye ac-plot model-eye \
-        stimulus clean test-packages plot-packages layout-packages
+        speed-plot stimulus clean test-packages plot-packages layout-packages
 
 test: pytest signoff pending
 
@@ -102,6 +103,12 @@ model-eye: plot-packages extract model
 	$(SIGNOFF) sim signoff/aarhop.toml model --corner tt --at speed=0
 	$(PYTHON) -m aarhop.plot $(MODEL_RUN)/tt_speed_0.0/eye.txt doc/model_eye_tt_slow.png \
 	  --pattern prbs11 --title "tt, 622 Mb/s, 10 mVppd PRBS 2^11-1 (model)"
+
+# SPEED toggled both ways under live data at tt, with the extracted chain
+speed-plot: plot-packages extract
+	$(SIGNOFF) sim signoff/aarhop.toml speed --corner tt
+	$(PYTHON) -m aarhop.plot --toggle $(SPEED_RUN)/tt/speed.txt doc/speed_toggle_tt.png \
+	  --title "tt, SPEED toggled under 622 Mb/s PRBS7 at 10 mVppd (extracted chain)"
 
 # the PWL stimulus is generated; this rewrites it
 stimulus:

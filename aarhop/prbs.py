@@ -32,6 +32,10 @@ class Pattern:
     def subckt(self):
         return f"{self.name.lower()}_source"
 
+    @property
+    def loop_subckt(self):
+        return f"{self.name.lower()}_loop"
+
 
 PRBS7  = Pattern("PRBS7", 7, 6)
 PRBS11 = Pattern("PRBS11", 11, 9)
@@ -69,6 +73,14 @@ def transmitted_bits(pattern=PRBS7):
     """The last 16 bits of the period, then the period (143 bits for PRBS7)."""
     period = prbs_period(pattern)
     return np.array(period[-LEAD_IN_BITS:] + period, dtype=np.int8)
+
+
+def looped_bits(count, pattern=PRBS7):
+    """The first count bits of the repeating source: the lead-in, then the period repeated."""
+    period = np.array(prbs_period(pattern), dtype=np.int8)
+    lead_in = period[-LEAD_IN_BITS:]
+    repeats = -(-max(count - LEAD_IN_BITS, 0) // pattern.period_bits)
+    return np.concatenate([lead_in, np.tile(period, repeats)])[:count]
 
 
 # ----------------------------------------------------------------------------
@@ -115,7 +127,7 @@ def _value_token(level):
     return {0: "0", 1: "{amp/4}", -1: "{-amp/4}"}[level]
 
 
-def _pwl_lines(name, node, sign, points):
+def _pwl_lines(name, node, sign, points, repeat=""):
     # columns of 12, wider where the longest time token would touch its value
     width = max(12, max(len(_time_token(k, ramp_end)) for k, ramp_end, _ in points) + 1)
     lines = [f"{name} {node} cm pwl("]
@@ -124,13 +136,25 @@ def _pwl_lines(name, node, sign, points):
         for k, ramp_end, level in points[start:start + 2]:
             fields.append(f"{_time_token(k, ramp_end):<{width}}{_value_token(sign * level):<10}")
         lines.append(("+ " + "".join(fields)).rstrip())
-    lines.append("+ )")
+    lines.append(f"+ ) {repeat}".rstrip())
     return lines
+
+
+def loop_breakpoints(pattern=PRBS7):
+    """Breakpoints of the repeating source: the one-shot ones, held to the period's end.
+
+    ngspice repeats a PWL from its r time to its last corner, so the corner at
+    the last transmitted bit's end makes the repeated stretch exactly one period.
+    """
+    points = breakpoints(transmitted_bits(pattern))
+    return points + [(pattern.transmitted_bits, False, points[-1][2])]
 
 
 def render_source(pattern=PRBS7):
     """Text of the stimulus file, benches/prbs7_source.spice for PRBS7."""
     points = breakpoints(transmitted_bits(pattern))
+    loop_points = loop_breakpoints(pattern)
+    repeat = f"r={{{LEAD_IN_BITS}*ui}}"
     last = pattern.transmitted_bits - 1
     lines = [
         RULE,
@@ -149,6 +173,17 @@ def render_source(pattern=PRBS7):
         *_pwl_lines("vn", "n", -1, points),
         "",
         f".ends {pattern.subckt}",
+        "",
+        f"* the same lead-in, then bits {LEAD_IN_BITS}-{last} repeated for as long as the run lasts",
+        f".subckt {pattern.loop_subckt} p n cm ui=800p amp=10m tr=125p",
+        "",
+        "* positive half",
+        *_pwl_lines("vp", "p", 1, loop_points, repeat),
+        "",
+        "* negative half",
+        *_pwl_lines("vn", "n", -1, loop_points, repeat),
+        "",
+        f".ends {pattern.loop_subckt}",
     ]
     return "\n".join(lines) + "\n"
 

@@ -88,6 +88,7 @@ make model       # compile the Verilog-A model, build/model/aarhop.osdi
 make eye         # typical PRBS7 eyes in both modes, doc/eye_tt_*.png
 make ac-plot     # typical AC magnitude in both modes, doc/ac_tt.png
 make model-eye   # the model's typical PRBS 2^11-1 eyes, doc/model_eye_tt_*.png
+make speed-plot  # SPEED changed both ways under data at tt, doc/speed_toggle_tt.png
 make test        # pytest, then signoff run on every configuration, then the pending list
 ```
 
