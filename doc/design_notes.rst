@@ -367,6 +367,12 @@ Device capacitances come from the transistor models in both cases.
    error and then simulates nothing. Fix: the model bench treats that line
    as a failed run.
 
+3.22 Common-mode loop of the op testbench
+   The first loop over the input common modes counted its passes in a
+   vector, which the next ``op`` left behind in the previous plot, so every
+   pass after the first stopped on an unknown name. Fix: the loop compares
+   the common mode itself with the three values it steps through.
+
 4. Crossings
 ------------
 
@@ -429,6 +435,14 @@ resistor and capacitor corner or input level changed.
 At ss, 1.98 V, -40 C with high resistors and low capacitors T0 is 45.5 fast
 and 23.9 slow, with 91.2 and 92.4 degrees of phase margin. The eye, noise
 and offset benches have not been run at any crossing.
+
+The 0.8 V input common mode is below the range that the datasheet states.
+The ``op`` bench now repeats its saturation check at 0.85 V and 1.0 V, and
+rows of the configuration hold both ends at every corner and the low end at
+ss, 1.62 V, -40 C with low resistors. The least margins in run S1 of the
+datasheet are 9.5 mV (0.85 V, ss_hot_lowrc, fast), 12.1 mV (0.85 V, the
+cold crossing, fast) and 43.8 mV (1.0 V, ss_cold, fast). The input-stage
+tail sets the low end and CH3's M3 tail the high end.
 
 5. Drawn chain
 --------------

@@ -41,7 +41,7 @@ names another run.
        known-answer test of ``aarhop/halfcircuit.py`` in
        ``tests/test_halfcircuit.py``, worked by hand from equation (2) in the
        differential form, which a factor of 2 fails; the ``halfcircuit``
-       rows at tt (RUN_HALF).
+       rows at tt, 10.0 and 5.5% against 15% (datasheet run S1).
    * - P3
      - The bandwidth budget did not multiply out (1.27 to 1.50 GHz, not
        1.6 GHz), and the slow mode had no budget.
@@ -176,7 +176,7 @@ names another run.
        cell and survive extraction under those names. The ``model`` bench
        probes them in the whole amplifier with the extracted chain and fits
        each stage there.
-     - ``model_bw_fast`` and ``model_bw_slow`` at every corner (RUN_MODEL).
+     - ``model_bw_fast`` and ``model_bw_slow`` at every corner, worst 1.56 and 0.89% against 10% (datasheet run S1); the planted fault ``output_pair_width_slip`` moves CH3's fitted f0 and Q.
    * - C4
      - Rf1 multiplies the slow-mode T0, so the lower cutoff could pass 1 MHz
        at the low-capacitor, cold corners.
