@@ -5,7 +5,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from collections import defaultdict
 from dataclasses import dataclass
@@ -15,6 +14,7 @@ import numpy as np
 
 from aarhop.halfcircuit import (HALF_POWER, HalfCircuitError, Stage, crossing_frequency,
                                 feedback_resistance, node_x_gain, predict, read_values, require)
+from aarhop.ngspice import BenchError, run_deck
 
 ROOT            = Path(__file__).resolve().parents[1]
 LEVELS          = ("cells/aarhop_core.spice", "cells/aarhop.spice", "benches/fixture.spice")
@@ -28,9 +28,6 @@ OUTPUT_NETS     = ("o2p", "o2n")
 NODES           = ("x", "out", "t", "f", "m")
 INTERNAL_ROLES  = ("t", "f", "m")
 FINGER_ROLES    = ("m1", "m3", "m5", "sw")
-
-# A failed operating point falls back to a transient one without an error.
-FAILURE_SIGNS   = ("simulation(s) aborted", "timestep too small", "transient op started")
 
 AC_START_HZ     = 1e6
 AC_STOP_HZ      = 1e11
@@ -48,10 +45,6 @@ DEVICE_PARAMS   = CONDUCTANCES + INTRINSIC + tuple(OVERLAPS) + tuple(JUNCTIONS)
 SPICE_SCALE     = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
                    "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER_PATTERN  = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
-
-
-class BenchError(Exception):
-    """The bench cannot produce its figures."""
 
 
 # ----------------------------------------------------------------------------
@@ -351,28 +344,6 @@ def ac_deck(header, netlist, result):
     return "\n".join(lines)
 
 
-def check_log(text, name):
-    for line in text.splitlines():
-        lowered = line.strip().lower()
-        if lowered.startswith("error") or any(sign in lowered for sign in FAILURE_SIGNS):
-            raise BenchError(f"{name}: {line.strip()}")
-
-
-def run_ngspice(deck_path, log_path):
-    """Run one deck; the log must be free of errors."""
-    try:
-        completed = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
-                                   capture_output=True, text=True)
-    except OSError as exc:
-        raise BenchError(f"cannot start ngspice: {exc.strerror or exc}")
-    text = completed.stdout + completed.stderr
-    log_path.write_text(text)
-    if completed.returncode != 0:
-        raise BenchError(f"ngspice exited with {completed.returncode} on {deck_path.name}, see {log_path.name}")
-    check_log(text, deck_path.name)
-    return text
-
-
 def read_ac(path):
     """Frequency and complex stage response from wrdata."""
     try:
@@ -535,7 +506,7 @@ def run(folder, header, netlist, speed):
                    if element.name.startswith("c") and element.value is None and touches(element, roles)]
     op_path = folder / "halfcircuit_op.sp"
     op_path.write_text(op_deck(header, netlist, devices, resistors, expressions))
-    op_text = run_ngspice(op_path, folder / "halfcircuit_op.log")
+    op_text = run_deck(op_path, folder / "halfcircuit_op.log")
     values = short_values(read_values(op_text, "halfcircuit_op.log"), devices, resistors, expressions,
                           "halfcircuit_op.log")
     stage, conductances, capacitance = stage_values(values, elements, speed)
@@ -550,7 +521,7 @@ def run(folder, header, netlist, speed):
     # stage response
     ac_path = folder / "halfcircuit_ac.sp"
     ac_path.write_text(ac_deck(header, netlist, "halfcircuit_ac.txt"))
-    run_ngspice(ac_path, folder / "halfcircuit_ac.log")
+    run_deck(ac_path, folder / "halfcircuit_ac.log", ["halfcircuit_ac.txt"])
     freq, response = read_ac(folder / "halfcircuit_ac.txt")
     gain, bw_hz = simulated_response(freq, response)
     _, w0_fitted, q_fitted = fit_second_order(freq, response, bw_hz)

@@ -4,7 +4,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,7 +13,7 @@ import numpy as np
 from aarhop import eye, model_fit
 from aarhop.model_fit import FitError
 from aarhop.prbs import PRBS11, render_source
-from aarhop.start import FALLBACK_MARKERS
+from aarhop.ngspice import BenchError, run_deck
 
 ROOT      = Path(__file__).resolve().parent.parent
 MODEL_VA  = ROOT / "model" / "aarhop.va"
@@ -47,12 +46,7 @@ STEPS_PER_UI   = 160
 SWEEP_HALF     = 0.4
 SWEEP_STEP     = 0.01
 
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|out of bounds", re.IGNORECASE)
 ECHO_LINE  = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-
-
-class BenchError(Exception):
-    """A simulation, measure or fit of the bench failed."""
 
 
 @dataclass(frozen=True)
@@ -93,33 +87,10 @@ def setting_from(environ):
 # ----------------------------------------------------------------------------
 
 def run_ngspice(setting, name, text, outputs):
-    """Write and run one deck; the log must be clean and every output new."""
+    """Write and run one deck in the run folder."""
     deck = setting.run_dir / f"{name}.sp"
-    log = setting.run_dir / f"{name}.log"
     deck.write_text(text)
-    for output in outputs:
-        (setting.run_dir / output).unlink(missing_ok=True)
-
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.run_dir,
-                                stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True, errors="replace")
-    except FileNotFoundError:
-        raise BenchError("ngspice is not installed") from None
-    log.write_text(result.stdout)
-
-    if result.returncode != 0:
-        raise BenchError(f"{deck.name}: ngspice exit {result.returncode}, see {log.name}")
-    for line in result.stdout.splitlines():
-        if ERROR_LINE.search(line):
-            raise BenchError(f"{deck.name}: {line.strip()}")
-    for marker in FALLBACK_MARKERS:
-        if marker in result.stdout:
-            raise BenchError(f"{deck.name}: operating point fell back to a transient")
-    for output in outputs:
-        if not (setting.run_dir / output).is_file():
-            raise BenchError(f"{deck.name}: {output} was not written, see {log.name}")
-    return result.stdout
+    return run_deck(deck, setting.run_dir / f"{name}.log", outputs)
 
 
 def echoed(log_text, name):

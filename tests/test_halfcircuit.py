@@ -12,6 +12,7 @@ import pytest
 
 from aarhop import halfcircuit as hc
 from aarhop import halfcircuit_bench as bench
+from aarhop import ngspice
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -383,11 +384,11 @@ def test_nodal_check_reduces_to_equation_2(speed):
 
 
 def test_simulator_log():
-    bench.check_log((CASES / "halfcircuit_op.log").read_text(), "op")
+    ngspice.check_log((CASES / "halfcircuit_op.log").read_text(), "op")
     for line in ("Error: no such vector @m.xdut[gm]", "Note: Transient op started",
                  "doAnalyses: op simulation(s) aborted"):
         with pytest.raises(bench.BenchError):
-            bench.check_log("No. of Data Rows : 1\n" + line + "\n", "op")
+            ngspice.check_log("No. of Data Rows : 1\n" + line + "\n", "op")
 
 
 def test_environment_must_be_complete(monkeypatch):
