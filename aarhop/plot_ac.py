@@ -3,36 +3,23 @@
 # ----------------------------------------------------------------------------
 import argparse
 import sys
-from pathlib import Path
 
-import numpy as np
+from aarhop.model_fit import FitError, read_table
 
 
-class ResponseError(Exception):
+class ResponseError(FitError):
     """The response file cannot be read."""
 
 
 def read_response(path):
     """Frequency and gain (dB) from an ngspice wrdata file with vector names."""
-    path = Path(path)
     try:
-        lines = path.read_text().strip().splitlines()
-    except (OSError, UnicodeDecodeError) as exc:
-        raise ResponseError(f"cannot read {path}: {exc}")
-    if len(lines) < 3:
-        raise ResponseError(f"{path}: {max(len(lines) - 1, 0)} data rows")
-    header = lines[0].split()
-    if header[:2] != ["frequency", "gain"]:
+        header, data = read_table(path)
+    except FitError as exc:
+        raise ResponseError(str(exc)) from None
+    if header != ["frequency", "gain"]:
         raise ResponseError(f"{path}: header {' '.join(header)!r}, not 'frequency gain'")
-    try:
-        table = np.array([[float(field) for field in line.split()[:2]] for line in lines[1:]])
-    except ValueError as exc:
-        raise ResponseError(f"{path}: {exc}")
-    if table.shape[1] != 2 or not np.all(np.isfinite(table)):
-        raise ResponseError(f"{path}: rows are not two finite numbers")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise ResponseError(f"{path}: frequency does not rise")
-    return table[:, 0], table[:, 1]
+    return data[:, 0], data[:, 1]
 
 
 def plot_response(curves, png_path, title):
