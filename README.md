@@ -97,11 +97,13 @@ fails: numpy and matplotlib for the plots, numpy, pytest and klayout for
 `make test`, and klayout for the layout commands. The layout scripts run on
 `PYTHON_EXE` when it is set, otherwise on `PYTHON` (default `python3`).
 `make test` is what CI runs (`.ci/run`, which also installs make and patch).
-The last clean-clone run of `.ci/run` on 2026-12-23, at commit d425900,
-with an empty HOME, took 534 s of wall time on 8 cores and gave
-SIGNOFF PASS on both configurations. `make model-eye` on that clone took
-78 s and rewrote both model eyes byte for byte. `make speed-plot` takes
-about 10 CPU-minutes and is not part of CI.
+The last clean-clone run of `.ci/run` on 2026-12-23, at commit f2dc2ae,
+with an empty HOME, took 503 s of wall time on 8 cores and gave SIGNOFF
+PASS on both configurations. On that clone, each with an empty HOME,
+`make layout`, `make extract`, `make layout-png` and `make model` took a few
+seconds each, `make eye` 278 s, `make ac-plot` 13 s, `make model-eye` 74 s
+and `make speed-plot` 607 s, and every plot came out byte for byte equal to
+the committed one. `make speed-plot` is not part of CI.
 
 ## Tools
 
