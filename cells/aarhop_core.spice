@@ -2,10 +2,10 @@
 * aarhop_core.spice: signal path and bias, offset loop left out
 * ----------------------------------------------------------------------------
 .subckt aarhop_core INP INN OUTP OUTN C3P C3N FBP FBN SPEED IREF VDD VSS
-XBIAS IREF SPEED NBS VDD VSS bias
-XIN INP INN i1p i1n FBP FBN IREF NBS VDD VSS input_stage
+XBIAS IREF NBS VSS bias
+XIN INP INN i1p i1n FBP FBN SPEED IREF NBS VDD VSS input_stage
 XCH i1p i1n C3P C3N SPEED IREF NBS VDD VSS ch_chain
-XOUT C3P C3N OUTP OUTN IREF NBS VDD VSS output_stage
+XOUT C3P C3N OUTP OUTN SPEED IREF NBS VDD VSS output_stage
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads between blocks

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * output_stage.spice: output pair driving the sampler
 * ----------------------------------------------------------------------------
-.subckt output_stage INP INN OUTP OUTN NB NBS VDD VSS
+.subckt output_stage INP INN OUTP OUTN SPEED NB NBS VDD VSS
 
 * ----------------------------------------------------------------------------
 * Output pair
@@ -20,7 +20,7 @@ XRLN VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=2.25
 * ----------------------------------------------------------------------------
 * Tail
 * ----------------------------------------------------------------------------
-* 8 + 8 units (1.6 mA)
+* 8 + 8 units (1.6 mA); the NBS half has its sources on z1
 XT1A1 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XT1A2 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XT1A3 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
@@ -29,14 +29,20 @@ XT1A5 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=1
 XT1A6 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XT1A7 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XT1A8 s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XT1B1 s1 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XT1B2 s1 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XT1B3 s1 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XT1B4 s1 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XT1B5 s1 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XT1B6 s1 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XT1B7 s1 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XT1B8 s1 NBS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1B1 s1 NBS z1 VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1B2 s1 NBS z1 VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1B3 s1 NBS z1 VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1B4 s1 NBS z1 VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1B5 s1 NBS z1 VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1B6 s1 NBS z1 VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1B7 s1 NBS z1 VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XT1B8 s1 NBS z1 VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
+* ----------------------------------------------------------------------------
+* Source switch
+* ----------------------------------------------------------------------------
+* 12.5 um of lvt a unit, gate at VDD in the fast mode
+XST1 z1 SPEED VSS VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.15 nf=1 ad=29 as=29 pd=200.6 ps=200.6
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
