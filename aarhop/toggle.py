@@ -73,6 +73,7 @@ class Settling:
     swing_after:   float
     swing_low:     float
     swing_high:    float
+    swing_slow:    float
     cm_excursion:  float
     fb_excursion:  float
 
@@ -277,6 +278,7 @@ class Run:
                         swing_after=after.swing,
                         swing_low=float(swing.min()),
                         swing_high=float(swing.max()),
+                        swing_slow=after.swing if toggle.direction == "fast_to_slow" else before.swing,
                         cm_excursion=cm_excursion,
                         fb_excursion=fb_excursion)
 
@@ -299,6 +301,11 @@ def measure(record):
 # Output
 # ----------------------------------------------------------------------------
 
+def low_share(result):
+    """Smallest bit after the toggle as a share of the slow mode's settled swing, in %."""
+    return result.swing_low / result.swing_slow * 100
+
+
 def figures(results, errors):
     """Printed figures as (name, value, digits), per direction and then worst."""
     rows = []
@@ -313,12 +320,14 @@ def figures(results, errors):
             (f"swing_after_{direction}_mvppd",    result.swing_after * 1e3,  1),
             (f"swing_low_{direction}_mvppd",      result.swing_low * 1e3,    1),
             (f"swing_high_{direction}_mvppd",     result.swing_high * 1e3,   1),
+            (f"swing_low_{direction}_pct",        low_share(result),         1),
             (f"cm_excursion_{direction}_mv",      result.cm_excursion * 1e3, 1),
             (f"fb_excursion_{direction}_mv",      result.fb_excursion * 1e3, 3),
         ]
     every = [results[direction] for direction in DIRECTIONS]
     rows += [
         ("settle_worst_ns",   max(r.settle for r in every) * 1e9,       1),
+        ("swing_low_worst_pct", min(low_share(r) for r in every),     1),
         ("fb_settle_worst_ns", max(r.fb_settle for r in every) * 1e9,   1),
         ("errors",            errors,                                   None),
         ("cm_excursion_mv",   max(r.cm_excursion for r in every) * 1e3, 1),

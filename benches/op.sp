@@ -15,26 +15,42 @@ op
 * ----------------------------------------------------------------------------
 * Tail currents
 * ----------------------------------------------------------------------------
-* each tail is n units on NB plus n units on the switched line NBS; in the
-* drawn chain a unit is four fingers of 12.5 um
-let tail_in_ua = 8 * (@m.xdut.xcore.xin.xt1an1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xin.xt1as1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xin.xt1bn1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xin.xt1bs1.msky130_fd_pr__nfet_01v8[id]) * 1e6
-let tail_fb_ua = 2 * (@m.xdut.xcore.xin.xt2n1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xin.xt2s1.msky130_fd_pr__nfet_01v8[id]) * 1e6
-let tail_ch1_m1_ua = 20 * (@m.xdut.xcore.xch.xxch1_t1n_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xch.xxch1_t1s_1.msky130_fd_pr__nfet_01v8[id]) * 1e6
-let tail_ch1_m3_ua = 36 * (@m.xdut.xcore.xch.xxch1_t3n_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xch.xxch1_t3s_1.msky130_fd_pr__nfet_01v8[id]) * 1e6
-let tail_ch2_m1_ua = 20 * (@m.xdut.xcore.xch.xxch2_t1n_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xch.xxch2_t1s_1.msky130_fd_pr__nfet_01v8[id]) * 1e6
-let tail_ch2_m3_ua = 36 * (@m.xdut.xcore.xch.xxch2_t3n_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xch.xxch2_t3s_1.msky130_fd_pr__nfet_01v8[id]) * 1e6
-let tail_ch3_m1_ua = 20 * (@m.xdut.xcore.xch.xxch3_t1n_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xch.xxch3_t1s_1.msky130_fd_pr__nfet_01v8[id]) * 1e6
-let tail_ch3_m3_ua = 36 * (@m.xdut.xcore.xch.xxch3_t3n_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xch.xxch3_t3s_1.msky130_fd_pr__nfet_01v8[id]) * 1e6
-let tail_out_ua = 8 * (@m.xdut.xcore.xout.xt1a1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xout.xt1b1.msky130_fd_pr__nfet_01v8[id]) * 1e6
-echo "tail_in_ua = $&tail_in_ua"
-echo "tail_fb_ua = $&tail_fb_ua"
-echo "tail_ch1_m1_ua = $&tail_ch1_m1_ua"
-echo "tail_ch1_m3_ua = $&tail_ch1_m3_ua"
-echo "tail_ch2_m1_ua = $&tail_ch2_m1_ua"
-echo "tail_ch2_m3_ua = $&tail_ch2_m3_ua"
-echo "tail_ch3_m1_ua = $&tail_ch3_m1_ua"
-echo "tail_ch3_m3_ua = $&tail_ch3_m3_ua"
-echo "tail_out_ua = $&tail_out_ua"
+* Each tail is a number of units on NB and as many on the switched line NBS.
+* A finger's current over its width gives the current of one 50 um unit, so
+* no finger count is typed here; the supply bench gives the total.
+let unit_in_fixed_ua = @m.xdut.xcore.xin.xt1an1.msky130_fd_pr__nfet_01v8[id] / @m.xdut.xcore.xin.xt1an1.msky130_fd_pr__nfet_01v8[w] * 50e-6 * 1e6
+let unit_in_switched_ua = @m.xdut.xcore.xin.xt1as1.msky130_fd_pr__nfet_01v8[id] / @m.xdut.xcore.xin.xt1as1.msky130_fd_pr__nfet_01v8[w] * 50e-6 * 1e6
+let unit_ch1_m3_fixed_ua = @m.xdut.xcore.xch.xxch1_t3n_1.msky130_fd_pr__nfet_01v8[id] / @m.xdut.xcore.xch.xxch1_t3n_1.msky130_fd_pr__nfet_01v8[w] * 50e-6 * 1e6
+let unit_ch1_m3_switched_ua = @m.xdut.xcore.xch.xxch1_t3s_1.msky130_fd_pr__nfet_01v8[id] / @m.xdut.xcore.xch.xxch1_t3s_1.msky130_fd_pr__nfet_01v8[w] * 50e-6 * 1e6
+let unit_out_fixed_ua = @m.xdut.xcore.xout.xt1a1.msky130_fd_pr__nfet_01v8[id] / @m.xdut.xcore.xout.xt1a1.msky130_fd_pr__nfet_01v8[w] * 50e-6 * 1e6
+let unit_out_switched_ua = @m.xdut.xcore.xout.xt1b1.msky130_fd_pr__nfet_01v8[id] / @m.xdut.xcore.xout.xt1b1.msky130_fd_pr__nfet_01v8[w] * 50e-6 * 1e6
+echo "unit_in_fixed_ua = $&unit_in_fixed_ua"
+echo "unit_in_switched_ua = $&unit_in_switched_ua"
+echo "unit_ch1_m3_fixed_ua = $&unit_ch1_m3_fixed_ua"
+echo "unit_ch1_m3_switched_ua = $&unit_ch1_m3_switched_ua"
+echo "unit_out_fixed_ua = $&unit_out_fixed_ua"
+echo "unit_out_switched_ua = $&unit_out_switched_ua"
+
+* ----------------------------------------------------------------------------
+* Source switches
+* ----------------------------------------------------------------------------
+* drain-source drop of each tail's switch, the first finger standing for all
+let drop_in_a = @m.xdut.xcore.xin.xsta.msky130_fd_pr__nfet_01v8_lvt[vds]
+let drop_in_b = @m.xdut.xcore.xin.xstb.msky130_fd_pr__nfet_01v8_lvt[vds]
+let drop_fb = @m.xdut.xcore.xin.xst2.msky130_fd_pr__nfet_01v8_lvt[vds]
+let drop_out = @m.xdut.xcore.xout.xst1.msky130_fd_pr__nfet_01v8_lvt[vds]
+let drop_ch_m1 = @m.xdut.xcore.xch.xxch1_st1_1.msky130_fd_pr__nfet_01v8_lvt[vds]
+let drop_ch_m3 = @m.xdut.xcore.xch.xxch1_st3_1.msky130_fd_pr__nfet_01v8_lvt[vds]
+let switch_drop_in_mv = max(drop_in_a, drop_in_b) * 1e3
+let switch_drop_fb_mv = drop_fb * 1e3
+let switch_drop_out_mv = drop_out * 1e3
+let switch_drop_ch_m1_mv = drop_ch_m1 * 1e3
+let switch_drop_ch_m3_mv = drop_ch_m3 * 1e3
+echo "switch_drop_in_mv = $&switch_drop_in_mv"
+echo "switch_drop_fb_mv = $&switch_drop_fb_mv"
+echo "switch_drop_out_mv = $&switch_drop_out_mv"
+echo "switch_drop_ch_m1_mv = $&switch_drop_ch_m1_mv"
+echo "switch_drop_ch_m3_mv = $&switch_drop_ch_m3_mv"
 
 * ----------------------------------------------------------------------------
 * Levels
@@ -64,12 +80,20 @@ echo "level_nb = $&level_nb"
 * ----------------------------------------------------------------------------
 * Saturation margin, vds - vdsat
 * ----------------------------------------------------------------------------
-* The speed switches xbias.xsp and xbias.xsk and the Rf1 switches of the
-* chain are left out: they work in triode or cut off by design. The chain is
-* the extracted one, whose devices are named by role (layout/extract.py), and
-* its first finger stands for every finger on the same nets.
+* The Rf1 switches and the tails' source switches are left out: they work in
+* triode by design. In the slow mode the switched units are off with their
+* sources open, so they are judged in the fast mode only. The chain is the
+* extracted one, whose devices are named by role (layout/extract.py); the
+* other blocks' fingers carry their schematic names (layout/rename.py), and
+* each one's first finger stands for every finger on the same nets.
 set lvt_devices = ( xin.xmip xin.xmin xin.xmfp xin.xmfn xch.xxch1_m1a_1 xch.xxch1_m1b_1 xch.xxch1_m3a_1 xch.xxch1_m3b_1 xch.xxch1_m5a_1 xch.xxch1_m5b_1 xch.xxch2_m1a_1 xch.xxch2_m1b_1 xch.xxch2_m3a_1 xch.xxch2_m3b_1 xch.xxch2_m5a_1 xch.xxch2_m5b_1 xch.xxch3_m1a_1 xch.xxch3_m1b_1 xch.xxch3_m3a_1 xch.xxch3_m3b_1 xch.xxch3_m5a_1 xch.xxch3_m5b_1 xout.xmop xout.xmon )
-set std_devices = ( xbias.xmb xin.xt1an1 xin.xt1as1 xin.xt1bn1 xin.xt1bs1 xin.xt2n1 xin.xt2s1 xch.xxch1_t1n_1 xch.xxch1_t1s_1 xch.xxch1_t3n_1 xch.xxch1_t3s_1 xch.xxch2_t1n_1 xch.xxch2_t1s_1 xch.xxch2_t3n_1 xch.xxch2_t3s_1 xch.xxch3_t1n_1 xch.xxch3_t1s_1 xch.xxch3_t3n_1 xch.xxch3_t3s_1 xout.xt1a1 xout.xt1b1 )
+set fixed_units = ( xbias.xmb xin.xt1an1 xin.xt1bn1 xin.xt2n1 xch.xxch1_t1n_1 xch.xxch1_t3n_1 xch.xxch2_t1n_1 xch.xxch2_t3n_1 xch.xxch3_t1n_1 xch.xxch3_t3n_1 xout.xt1a1 )
+set switched_units = ( xin.xt1as1 xin.xt1bs1 xin.xt2s1 xch.xxch1_t1s_1 xch.xxch1_t3s_1 xch.xxch2_t1s_1 xch.xxch2_t3s_1 xch.xxch3_t1s_1 xch.xxch3_t3s_1 xout.xt1b1 )
+if v(speed) > 0.5
+  set std_devices = ( $fixed_units $switched_units )
+else
+  set std_devices = ( $fixed_units )
+end
 
 * The nominal input common mode comes first, then the ends of the stated
 * input common-mode range; the op above at 0.9 V serves the tails and levels.

@@ -18,6 +18,7 @@ WF_M1    = 6.25         # 4 fingers a side
 WF_M3    = 7.50         # 12 fingers a side
 WF_M5    = 10.0         # M5 10 fingers, switch 5
 WF_TAIL  = 12.5         # 4 fingers a unit
+WF_SW    = 3.125        # source switches, 4 fingers a unit
 RF0      = (5.73, 0.55) # Magic reads a body 0.16 um short, so 0.5 would fail P+ poly.1a
 RF1      = (5.73, 0.80)
 R1       = (5.73, 2.24)
@@ -36,11 +37,19 @@ BUS_VSS  = 1.5
 TRACK    = 0.6
 EDGE     = 0.65         # resistors from the stage edge: RPM 0.9 from the next stage's
 M1_X0    = 18.0
+GROUP_GAP = 1.0         # between the switched row's two diffusions
+Z_BAND   = (1.01, 1.61) # switched sources' buses, below the switched row's gate bar
 
 
 # ----------------------------------------------------------------------------
 # Tail row: 9 + 5 units of one bias line, interleaved, drains on three buses
 # ----------------------------------------------------------------------------
+def s1_half(s1):
+    """The lower half of the s1 bus, less half a metal space. Each tail row
+    reaches only its own half, so the two rows' strips never meet."""
+    return s1[0], (s1[0] + s1[1]) / 2 - 0.07
+
+
 def tail_row(layout):
     sheet = Sheet(layout, "ch_chain_tail")
     bias = "NB"
@@ -55,11 +64,70 @@ def tail_row(layout):
     s1 = (s3a[1] + GAP, s3a[1] + GAP + BUS_S1)
     s3b = (s1[1] + GAP, s1[1] + GAP + s3a[1] - s3a[0])
     xs, buses, width = fet_row(sheet, 0, 0, WF_TAIL, L_TAIL, fingers, strips, {bias: "below"},
-                               down={"VSS": -1.31}, up={"s3": s3b[1], "s1": s1[1]}, lvt=False)
-    for net, (y1, y2) in (("s3", s3a), ("s1", s1), ("s3", s3b)):
+                               down={"VSS": -1.31}, up={"s3": s3a[1], "s1": s1_half(s1)[1]}, lvt=False)
+    for y1, y2 in (s3a, s1, s3b):
         sheet.rect("met2", 0, y1, width, y2)
-        strip_vias(sheet, xs, strips, net, y1, y2)
+    strip_vias(sheet, xs, strips, "s3", *s3a)
+    strip_vias(sheet, xs, strips, "s1", *s1_half(s1))
     return sheet.cell, width, (s1[1] + s1[0]) / 2, s3a, s1, s3b
+
+
+# ----------------------------------------------------------------------------
+# Switched tail row: 5 and 9 units of NBS, each tail on its own source net
+# ----------------------------------------------------------------------------
+# The two tails' units cannot share a source strip, because each tail has its
+# own switch, so they sit on two diffusions with a dummy at every end. The
+# buses match the NB row's, which the row is mirrored over.
+def switched_row(layout, s3a, s1, s3b):
+    sheet = Sheet(layout, "ch_chain_tail_switched")
+    x0, groups = 0.0, {}
+    for drain, source, pairs in (("s1", "z1", 10), ("s3", "z3", 18)):
+        strips = [source, source] + [drain, source] * pairs + [source]
+        fingers = [""] + ["NBS"] * 2 * pairs + [""]
+        xs, _, width = fet_row(sheet, x0, 0, WF_TAIL, L_TAIL, fingers, strips, {"NBS": "below"},
+                               down={source: -Z_BAND[1]}, up={"s3": s3a[1], "s1": s1_half(s1)[1]}, lvt=False)
+        strip_vias(sheet, xs, strips, "s3", *s3a)
+        strip_vias(sheet, xs, strips, "s1", *s1_half(s1))
+        strip_vias(sheet, xs, strips, source, -Z_BAND[1], -Z_BAND[0])
+        groups[source] = (x0, x0 + width)
+        x0 += width + GROUP_GAP
+    width = x0 - GROUP_GAP
+    for y1, y2 in (s3a, s1, s3b):
+        sheet.rect("met2", 0, y1, width, y2)
+
+    # one source bus a tail, each reaching halfway into the gap
+    z1 = (0, groups["z1"][1] + GROUP_GAP / 2 - 0.15)
+    z3 = (groups["z3"][0] - GROUP_GAP / 2 + 0.15, width)
+    sheet.rect("met2", z1[0], -Z_BAND[1], z1[1], -Z_BAND[0])
+    sheet.rect("met2", z3[0], -Z_BAND[1], z3[1], -Z_BAND[0])
+    sheet.rect("met2", groups["z1"][1], -0.71, groups["z3"][0], -0.30)
+    return sheet.cell, width, dict(z1=z1, z3=z3)
+
+
+# ----------------------------------------------------------------------------
+# Source switches: 20 fingers on z1, then 36 on z3, one diffusion
+# ----------------------------------------------------------------------------
+def switch_row(sheet, x_split, y0, bands, band_y, vss_up):
+    """The lvt switches with their z strips down on the switched row's source
+    buses (x ranges in bands, y range band_y), sources up into the VSS bus and
+    the gate bar above. x_split is the VSS strip between the two switches.
+    Returns the SPEED bus."""
+    strips = ["VSS"] + ["z1", "VSS"] * 10 + ["z3", "VSS"] * 18
+    fingers = ["SPEED"] * (len(strips) - 1)
+    x0 = x_split - SD / 2 - 20 * (L_LVT + SD)
+    xs, buses, _ = fet_row(sheet, x0, y0, WF_SW, L_LVT, fingers, strips, {"SPEED": "above"},
+                           up={"VSS": vss_up})
+
+    # The z strips meet their bus on met2 plates over the diffusion, because
+    # the tail strips already fill the bus on met1.
+    for net in ("z1", "z3"):
+        inside = [x for x, strip in zip(xs, strips) if strip == net]
+        plate = (inside[0] - 0.13, inside[-1] + 0.13)
+        if plate[0] < bands[net][0] or plate[1] > bands[net][1]:
+            raise ValueError(f"switch strips of {net} leave its bus")
+        sheet.rect("met2", plate[0], band_y[0], plate[1], y0 + WF_SW)
+        strip_vias(sheet, xs, strips, net, y0 + 0.2, y0 + WF_SW - 0.2)
+    return buses["SPEED"]
 
 
 # ----------------------------------------------------------------------------
@@ -156,15 +224,34 @@ def stage(layout):
 
     # tails: NB row on the VSS strap, NBS row mirrored over the shared buses
     tail, tail_w, axis, s3a, s1, s3b = tail_row(layout)
+    switched, switched_w, bands = switched_row(layout, s3a, s1, s3b)
     tail_x, tail_y = round((STAGE_W - tail_w) / 2 / 0.005) * 0.005, STRAP + 1.01
+    switched_x = round((STAGE_W - switched_w) / 2 / 0.005) * 0.005
     top_tail = tail_y + 2 * axis
     sheet.cell.insert(db.DCellInstArray(tail.cell_index(), db.DTrans(tail_x, tail_y)))
-    sheet.cell.insert(db.DCellInstArray(tail.cell_index(), db.DTrans(db.DTrans.M0, tail_x, top_tail)))
+    sheet.cell.insert(db.DCellInstArray(switched.cell_index(), db.DTrans(db.DTrans.M0, switched_x, top_tail)))
     nb = (tail_y - 0.71, tail_y - 0.30)
     nbs = (top_tail + 0.30, top_tail + 0.71)
     sheet.rect("met2", 0, nb[0], STAGE_W, nb[1])
     sheet.rect("met2", 0, nbs[0], STAGE_W, nbs[1])
     tail_bus = {name: (tail_y + y1, tail_y + y2) for name, (y1, y2) in (("s3a", s3a), ("s1", s1), ("s3b", s3b))}
+
+    # The switched row sits more than 15 um from the VSS taps above and below,
+    # so a substrate tap runs over the NB row, under its drain strips. It has
+    # no metal of its own and reaches VSS through the substrate.
+    gap_tap = (tail_y + WF_TAIL + 0.4, tail_y + WF_TAIL + 0.8)
+    sheet.rect("tap", tail_x, gap_tap[0], tail_x + tail_w, gap_tap[1])
+    sheet.rect("psdm", tail_x - 0.125, gap_tap[0] - 0.125, tail_x + tail_w + 0.125, gap_tap[1] + 0.125)
+    sheet.rect("li", tail_x, gap_tap[0], tail_x + tail_w, gap_tap[1])
+    sheet.cuts("licon", tail_x, gap_tap[0], tail_x + tail_w, gap_tap[1], 0.12, 0.06)
+
+    # source switches over the switched row, SPEED bus the width of the stage
+    z_band = (top_tail + Z_BAND[0], top_tail + Z_BAND[1])
+    switch_y = z_band[1] + GAP
+    vss2_y = switch_y + WF_SW + BAR[1] + 0.04 + GAP
+    z_x = {net: (switched_x + x1, switched_x + x2) for net, (x1, x2) in bands.items()}
+    speed_tail = switch_row(sheet, (z_x["z1"][1] + z_x["z3"][0]) / 2, switch_y, z_x, z_band, vss2_y + 0.5)
+    sheet.rect("met2", 0, speed_tail[1], STAGE_W, speed_tail[3])
 
     # VSS: bottom strap with its tap, second bus over the NBS row
     sheet.rect("met1", 0, 0, STAGE_W, STRAP)
@@ -173,7 +260,7 @@ def stage(layout):
     sheet.cuts("via1", 0, 0, STAGE_W, STRAP, 0.3)
     sheet.cuts("via2", 0, 0, STAGE_W, STRAP, 0.3)
     tap(sheet, 0, STRAP - 1.0, STAGE_W, STRAP - 0.5, "p")
-    vss2 = (top_tail + 1.01, top_tail + 1.01 + BUS_VSS)
+    vss2 = (vss2_y, vss2_y + BUS_VSS)
     sheet.rect("met1", 0, vss2[0], STAGE_W, vss2[1])
     tap(sheet, 0, vss2[0] + 0.5, STAGE_W, vss2[1] - 0.5, "p")
     for x in (1.0, STAGE_W - 2.5):
@@ -292,7 +379,13 @@ def stage(layout):
     sheet.cuts("via1", 0, vdd[0], STAGE_W, vdd[1], 0.3)
     sheet.cuts("via2", 0, vdd[0], STAGE_W, vdd[1], 0.3)
 
-    lines = dict(VSS=(0, STRAP), VDD=vdd, NB=nb, NBS=nbs, SPEED=info["speed"][1::2], INP=outp, INN=outn)
+    # SPEED: the switches' bus up to the Rf1 switches' bus at the west edge
+    speed = info["speed"]
+    sheet.rect("met3", 0.1, speed_tail[1], 0.6, speed[3])
+    sheet.cuts("via2", 0.1, speed_tail[1], 0.6, speed_tail[3], 0.085, 0.065)
+    sheet.cuts("via2", 0.1, speed[1], 0.6, speed[3], 0.085, 0.065)
+
+    lines = dict(VSS=(0, STRAP), VDD=vdd, NB=nb, NBS=nbs, SPEED=speed[1::2], INP=outp, INN=outn)
     return sheet.cell, lines, info, vdd[1]
 
 

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from rename import swap_params
+
 # ----------------------------------------------------------------------------
 # Kit junction of an isolated p-well to its deep n-well
 # ----------------------------------------------------------------------------
@@ -87,6 +89,10 @@ def role(nets, model):
         if drain == gate == source:
             return "dummy", stage, False
         if gate == "SPEED":
+            for flip in (False, True):
+                d, s = (source, drain) if flip else (drain, source)
+                if s == "VSS" and re.match(r"xch\d_z[13]$", d):
+                    return f"st{d[-1]}", stage, flip
             half = re.match(r"xch\d_[fm]([ab])", drain).group(1)
             return f"sw{half}", stage, not drain.endswith(f"f{half}")
         for flip in (False, True):
@@ -102,19 +108,13 @@ def role(nets, model):
             return "tail_dummy", None, False
         for flip in (False, True):
             d, s = (source, drain) if flip else (drain, source)
-            if s == "VSS" and re.match(r"xch\d_s[13]$", d):
-                line = "n" if gate == "NB" else "s"
-                return f"t{d[-1]}{line}", d[3], flip
+            if not re.match(r"xch\d_s[13]$", d):
+                continue
+            if gate == "NB" and s == "VSS":
+                return f"t{d[-1]}n", d[3], flip
+            if gate == "NBS" and s == f"{d[:-2]}z{d[-1]}":
+                return f"t{d[-1]}s", d[3], flip
     sys.exit(f"extract: no role for {model} {' '.join(nets)}")
-
-
-def swap_params(params):
-    pairs = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
-    out = []
-    for item in params:
-        key, _, value = item.partition("=")
-        out.append(f"{pairs.get(key, key)}={value}" if key in pairs else item)
-    return out
 
 
 # ----------------------------------------------------------------------------

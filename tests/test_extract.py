@@ -74,9 +74,21 @@ def test_roles_and_drain_order():
     assert extract.role(["xch2_s1", "o1n", "xch2_xb", "VSS"], LVT) == ("m1b", "2", True)
     assert extract.role(["OUTP", "xch3_xa", "xch3_s3", "VSS"], LVT) == ("m3a", "3", False)
     assert extract.role(["VDD", "xch1_tb", "xch1_fb", "xch1_fb"], LVT) == ("m5b", "1", False)
-    assert extract.role(["VSS", "NBS", "xch1_s3", "VSS"], NFET) == ("t3s", "1", True)
+    assert extract.role(["xch1_z3", "NBS", "xch1_s3", "VSS"], NFET) == ("t3s", "1", True)
+    assert extract.role(["xch2_s1", "NB", "VSS", "VSS"], NFET) == ("t1n", "2", False)
+    assert extract.role(["VSS", "SPEED", "xch3_z1", "VSS"], LVT) == ("st1", "3", True)
+    assert extract.role(["xch2_z3", "SPEED", "VSS", "VSS"], LVT) == ("st3", "2", False)
+    assert extract.role(["xch2_fa", "SPEED", "xch2_ma", "xch2_fa"], LVT) == ("swa", "2", False)
 
 
 def test_garbled_device_fails():
     with pytest.raises(SystemExit):
         extract.role(["VDD", "xch1_xa", "VSS", "VSS"], LVT)
+
+
+@pytest.mark.parametrize("nets", [["xch1_s3", "NBS", "VSS", "VSS"], ["xch1_s3", "NB", "xch1_z3", "VSS"],
+                                  ["xch1_s1", "NBS", "xch1_z3", "VSS"]])
+def test_tail_on_the_wrong_source_fails(nets):
+    # a switched unit whose source misses its own switch, or a fixed one on it
+    with pytest.raises(SystemExit):
+        extract.role(nets, NFET)

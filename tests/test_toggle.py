@@ -41,9 +41,10 @@ SHORT_BITS = 700
 
 def synthetic(start_fast=True, swing_delay=(3e-6, 200e-9), fb_tau=(400e-9, 60e-9),
               cm_bump=(0.0, 0.0), fb_bump=(0.0, 0.0), flipped_bits=(), still_moving=False,
-              cm_pattern=0.0, speed_edges=None):
+              cm_pattern=0.0, speed_edges=None, dip=(0.0, 0.0)):
     """A record with two toggles. Each toggle has its own swing delay, feedback
-    time constant and bumps, given in the order of the toggles."""
+    time constant, bumps and dip, given in the order of the toggles. A dip
+    scales the swing down for the 100 ns after its toggle."""
     hold = (LONG_BITS, SHORT_BITS) if start_fast else (SHORT_BITS, LONG_BITS)
     toggles = np.array([FIRST_BITS * UI, (FIRST_BITS + hold[0]) * UI])
     middles = toggles + EDGE / 2
@@ -84,6 +85,8 @@ def synthetic(start_fast=True, swing_delay=(3e-6, 200e-9), fb_tau=(400e-9, 60e-9
     for number, middle in enumerate(middles):
         late = (t >= toggles[number]) & (t < steps[number])
         swing[late] = SWING[fast_in(number)]
+        dipped = (t >= toggles[number]) & (t < toggles[number] + 100e-9)
+        swing[dipped] *= 1 - dip[number]
 
         inside = segment == number + 1
         decay = np.exp(-np.maximum(t[inside] - middle, 0.0) / fb_tau[number])
@@ -223,6 +226,26 @@ def test_worst_settle_in_either_order(start_fast):
     taus = (400e-9, 60e-9) if start_fast else (60e-9, 400e-9)
     assert worst(synthetic(start_fast=start_fast, swing_delay=delays, fb_tau=taus),
                  "settle_worst_ns") == pytest.approx(3000, abs=UI * 1e9)
+
+
+@pytest.mark.parametrize("dips, expected", [((0.6, 0.1), (80.0, 90.0)), ((0.2, 0.3), (100.0, 70.0))])
+def test_smallest_bit_against_the_slow_swing(dips, expected):
+    # The fast_to_slow dip acts on the old 1.2 V swing and the slow_to_fast one
+    # on the old 0.6 V swing, both judged against the slow 0.6 V. A dip that
+    # stays above 0.6 V leaves the settled slow swing as the smallest bit.
+    results, errors = measure(synthetic(dip=dips))
+    figures = {row[0]: row[1] for row in toggle.figures(results, errors)}
+    assert figures["swing_low_fast_to_slow_pct"] == pytest.approx(expected[0], abs=0.1)
+    assert figures["swing_low_slow_to_fast_pct"] == pytest.approx(expected[1], abs=0.1)
+    assert figures["swing_low_worst_pct"] == pytest.approx(min(expected), abs=0.1)
+
+
+def test_smallest_bit_with_no_dip_is_the_slow_swing():
+    results, errors = measure(synthetic(start_fast=False, swing_delay=(200e-9, 3e-6),
+                                        fb_tau=(60e-9, 400e-9)))
+    figures = {row[0]: row[1] for row in toggle.figures(results, errors)}
+    assert figures["swing_low_slow_to_fast_pct"] == pytest.approx(100.0, abs=0.1)
+    assert figures["swing_low_fast_to_slow_pct"] == pytest.approx(100.0, abs=0.1)
 
 
 # ----------------------------------------------------------------------------

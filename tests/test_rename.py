@@ -1,0 +1,93 @@
+# ----------------------------------------------------------------------------
+# test_rename.py: extracted fingers named after their schematic devices
+# ----------------------------------------------------------------------------
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "layout"))
+import rename  # noqa: E402
+
+SCHEMATIC = (CASES / "rename_schematic.spice").read_text()
+EXTRACTED = (CASES / "rename_extracted.spice").read_text()
+
+
+def renamed():
+    text, counts = rename.rename(SCHEMATIC, EXTRACTED)
+    return {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}, counts
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+def test_first_finger_takes_the_schematic_name():
+    lines, counts = renamed()
+    assert set(lines) == {"XMP", "XMP_2", "XMN", "XTN1", "XTN1_2", "XTS1", "XST", "XDUMMY_1", "X8"}
+    assert counts == {"XMP": 2, "XMN": 1, "XTN1": 2, "XTS1": 1, "XST": 1, "XDUMMY": 1}
+
+
+def test_drain_and_source_in_schematic_order():
+    lines, _ = renamed()
+    # X0 listed s as drain: turned round, and its junctions with it
+    assert lines["XMP"][1:5] == ["OUTN", "INP", "s", "VSS"]
+    assert "ad=1.2" in lines["XMP"] and "as=0.6" in lines["XMP"]
+    assert "pd=8.6" in lines["XMP"] and "ps=4.3" in lines["XMP"]
+    # X1 was in order already and keeps its parameters
+    assert lines["XMP_2"][1:5] == ["OUTN", "INP", "s", "VSS"]
+    assert "ad=1.2" in lines["XMP_2"]
+    assert lines["XTN1"][1:4] == ["s", "NB", "VSS"]
+    assert lines["XST"][1:4] == ["z", "SPEED", "VSS"]
+    assert "ad=7.0" in lines["XST"] and "as=3.5" in lines["XST"]
+
+
+def test_other_lines_pass_unchanged():
+    text, _ = rename.rename(SCHEMATIC, EXTRACTED)
+    assert "X8 VDD OUTP VSS sky130_fd_pr__res_high_po_2p85 l=2.25" in text
+    assert "C0 OUTP VSS 1.5e-15" in text
+
+
+# ----------------------------------------------------------------------------
+# Netlists that do not map
+# ----------------------------------------------------------------------------
+def test_gate_on_the_wrong_net_fails():
+    with pytest.raises(rename.RenameError, match="X3 .*no schematic device"):
+        rename.rename(SCHEMATIC, EXTRACTED.replace("X3 VSS NB s", "X3 VSS NBS s"))
+
+
+def test_device_missing_from_the_layout_fails():
+    with pytest.raises(rename.RenameError, match="XTS1"):
+        rename.rename(SCHEMATIC, EXTRACTED.replace("X5 s NBS z VSS", "X5 s NB VSS VSS"))
+
+
+def test_body_on_another_net_fails():
+    with pytest.raises(rename.RenameError, match="X2 "):
+        rename.rename(SCHEMATIC, EXTRACTED.replace("X2 OUTP INN s VSS", "X2 OUTP INN s s"))
+
+
+def test_garbled_line_fails():
+    with pytest.raises(rename.RenameError, match="3 terminals"):
+        rename.rename(SCHEMATIC, EXTRACTED.replace("X4 s NB VSS VSS", "X4 s NB VSS"))
+
+
+def test_schematic_without_transistors_fails():
+    with pytest.raises(rename.RenameError, match="no transistor"):
+        rename.rename("* nothing\n", EXTRACTED)
+
+
+def test_command_line(tmp_path):
+    out = tmp_path / "pair.own.spice"
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "rename.py"),
+                             str(CASES / "rename_schematic.spice"), str(CASES / "rename_extracted.spice"),
+                             str(out)], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert "7 fingers of 5 devices, 1 dummies" in result.stdout
+    assert out.read_text().count("\nXMP ") == 1
+
+    missing = subprocess.run([sys.executable, str(ROOT / "layout" / "rename.py"),
+                              str(CASES / "rename_schematic.spice"), str(tmp_path / "absent.spice"),
+                              str(out)], capture_output=True, text=True, timeout=60)
+    assert missing.returncode != 0 and "rename:" in missing.stderr
