@@ -209,3 +209,93 @@ def isolated_well(sheet, x1, y1, x2, y2):
     sheet.rect("nwell", x1, y1 - RING, x2, y1)
     sheet.rect("nwell", x1, y2, x2, y2 + RING)
     return (x2 - x1) * (y2 - y1), 2 * (x2 - x1 + y2 - y1)
+
+
+# ----------------------------------------------------------------------------
+# Serpentine resistors
+# ----------------------------------------------------------------------------
+def segment(sheet, x, y, size):
+    """A res_high_po as resistor() draws it, with one contact slot at least, so
+    the 0.35 um width fits. Returns the met1 over its lower and upper heads."""
+    width, length = size
+    top = y + 2 * HEAD + length
+    sheet.rect("poly", x, y, x + width, top)
+    sheet.rect("polyres", x, y + HEAD, x + width, y + HEAD + length)
+    count = max(1, int((width - 2 * 0.255 + SLOT[1]) / sum(SLOT) + 1e-6))
+    first = x + (width - count * SLOT[0] - (count - 1) * SLOT[1]) / 2
+    heads = []
+    for slot, (li1, li2) in (((y + 0.08, y + HEAD), (y, y + HEAD + 0.08)),
+                             ((top - HEAD, top - 0.08), (top - HEAD - 0.08, top))):
+        for k in range(count):
+            sx = first + k * sum(SLOT)
+            sheet.rect("licon", sx, slot[0], sx + SLOT[0], slot[1])
+        sheet.rect("li", x, li1, x + width, li2)
+        metal = (x + 0.02, li1 + 0.05, x + width - 0.02, li2 - 0.05)
+        sheet.rect("met1", *metal)
+        sheet.cuts("mcon", *metal, 0.06)
+        heads.append(metal)
+    return heads
+
+
+def serpentine(sheet, x, y, size, count, space=R_SPACE):
+    """count upright segments from left to right, joined in series by met1
+    across their heads, upper joints first. Returns the met1 of the free head
+    of the first segment and of the last."""
+    heads = []
+    for k in range(count):
+        heads.append(segment(sheet, x + k * (size[0] + space), y, size))
+    for k in range(count - 1):
+        end = 1 if k % 2 == 0 else 0
+        left, right = heads[k][end], heads[k + 1][end]
+        sheet.rect("met1", left[0], left[1], right[2], left[3])
+    return heads[0][0], heads[-1][1 if count % 2 else 0]
+
+
+# ----------------------------------------------------------------------------
+# MIM capacitors
+# ----------------------------------------------------------------------------
+MIM_LAYERS = {"capm": (89, 44), "via3": (70, 44), "met4": (71, 20)}
+VIA3       = (0.20, 0.20)  # cut and space
+VIA3_METAL = 0.10          # met3 and met4 around via3
+CAPM_M3    = 0.14          # met3 around the top plate
+CAPM_VIA3  = 0.20          # top plate around its via3
+
+
+def mim_rect(sheet, layer, x1, y1, x2, y2):
+    index = sheet.layout.layer(*MIM_LAYERS[layer])
+    sheet.cell.shapes(index).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def via3(sheet, x1, y1, x2, y2, margin=VIA3_METAL):
+    """The largest centred via3 array that keeps margin inside the box."""
+    size, space = nm(VIA3[0]), nm(VIA3[1])
+    starts = []
+    for low, high in ((x1, x2), (y1, y2)):
+        low, high = nm(min(low, high) + margin), nm(max(low, high) - margin)
+        count = (high - low + space) // (size + space)
+        if count < 1:
+            raise ValueError(f"no via3 fits in ({x1}, {y1}, {x2}, {y2})")
+        first = low + (high - low - count * size - (count - 1) * space) // 10 * 5
+        starts.append([first + k * (size + space) for k in range(count)])
+    index = sheet.layout.layer(*MIM_LAYERS["via3"])
+    for x in starts[0]:
+        for y in starts[1]:
+            sheet.cell.shapes(index).insert(db.Box(x, y, x + size, y + size))
+
+
+def mim(sheet, x, y, size, contact=None):
+    """A cap_mim_m3_1 of size (w, l) with its top plate's lower left corner at
+    (x, y): met3 bottom plate, top plate, and via3 under met4 over the contact
+    box (the whole plate by default). Returns the met3 bottom plate."""
+    width, length = size
+    plate = (x, y, x + width, y + length)
+    contact = contact or plate
+    bottom = (x - CAPM_M3, y - CAPM_M3, x + width + CAPM_M3, y + length + CAPM_M3)
+    sheet.rect("met3", *bottom)
+    mim_rect(sheet, "capm", *plate)
+    edge = CAPM_VIA3 - VIA3_METAL
+    via3(sheet, max(contact[0], x + edge), max(contact[1], y + edge),
+         min(contact[2], plate[2] - edge), min(contact[3], plate[3] - edge))
+    mim_rect(sheet, "met4", *contact)
+    return bottom
+
