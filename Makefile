@@ -7,10 +7,14 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CHAIN_GDS      := build/gds/ch_chain.gds
 CHAIN_MAGIC    := build/extracted/ch_chain.magic.spice
 CHAIN_OWN      := build/extracted/ch_chain.own.spice
+BLOCKS         := input_stage output_stage bias offset_loop
+BLOCK_GDS      := $(BLOCKS:%=build/gds/%.gds)
+# blocks with transistors, whose fingers take their schematic names
+RENAMED        := input_stage output_stage bias
 MODEL_VA       := model/aarhop.va
 MODEL_OSDI     := build/model/aarhop.osdi
 CONFIGS        := $(wildcard signoff/*.toml)
-CONFIGS        := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS        := $(filter-out %.limits.toml %.blocks.toml,$(CONFIGS))
 EYE_RUN        := build/signoff/aarhop.sim.eye/spec/eye
 AC_RUN         := build/signoff/aarhop.sim.ac/spec/ac
 MODEL_RUN      := build/signoff/aarhop.sim.model/spec/model
@@ -43,19 +47,33 @@ layout-packages:
 pytest: test-packages
 	$(PYTHON) -m pytest -q tests
 
-# drawn Cherry-Hooper chain and its picture; the Python must import klayout
+# every drawn block; the Python must import klayout
 layout: layout-packages
 	$(KLAYOUT_PYTHON) layout/ch_chain.py $(CHAIN_GDS)
+	@for block in $(BLOCKS); do \
+	  echo "$(KLAYOUT_PYTHON) layout/$$block.py build/gds/$$block.gds"; \
+	  $(KLAYOUT_PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; \
+	done
 
-# Magic's netlist of the chain, then the well junctions and device names;
-# "own" left empty makes signoff write Magic's netlist, not the project's
+# Magic's netlists. The chain gets its well junctions and role names ("own"
+# left empty makes signoff write Magic's netlist, not the project's); the
+# other blocks' fingers take the names of their schematic devices.
 extract: layout
 	$(SIGNOFF) extract signoff/ch_chain.toml ch_chain -D own=
 	cp build/extracted/ch_chain.spice $(CHAIN_MAGIC)
 	$(KLAYOUT_PYTHON) layout/extract.py $(CHAIN_GDS) $(CHAIN_MAGIC) $(CHAIN_OWN)
+	@for block in $(BLOCKS); do \
+	  echo "$(SIGNOFF) extract signoff/$$block.toml $$block"; \
+	  $(SIGNOFF) extract signoff/$$block.toml $$block || exit 1; \
+	done
+	@for block in $(RENAMED); do \
+	  $(PYTHON) layout/rename.py cells/$$block.spice build/extracted/$$block.spice \
+	    build/extracted/$$block.own.spice || exit 1; \
+	done
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(CHAIN_GDS) doc/ch_chain_layout.png
+	$(KLAYOUT_PYTHON) layout/plot.py --row doc/blocks_layout.png $(BLOCK_GDS)
 
 # behavioural model for ngspice
 model: $(MODEL_OSDI)

@@ -373,6 +373,54 @@ Device capacitances come from the transistor models in both cases.
    pass after the first stopped on an unknown name. Fix: the loop compares
    the common mode itself with the three values it steps through.
 
+3.23 Speed testbench too short for the feedback nodes
+   The first run of the shortened ``speed`` bench held 300 lead bits and
+   900 bits in each mode, and ``toggle.py`` refused it: the output common
+   mode still drifted by 0.82 mV in the first mode's settled window, against
+   0.5 mV. The drift is the offset loop's filtered nodes taking up CH3's
+   common mode under limiting data after the start from the operating point.
+   With 600 lead bits the filtered nodes still drifted by 0.58 mV. Fix: 1200
+   lead bits and 1900 bits in each mode. The swing itself settles within
+   0.7 us.
+
+3.24 Vias of the two tail rows on one bus
+   The chain's two tail rows were one cell, the switched row its mirror, so
+   their strips and via1 cuts on the shared drain buses fell on each other
+   exactly. Once the switched row was drawn as two diffusions of its own,
+   the cuts overlapped in part (450 via1 shapes longer than 0.15 um) and the
+   strips of the two rows came closer than 0.14 um. Fix: each row reaches
+   only the s3 bus next to it and its own half of the s1 bus.
+
+3.25 Switched tail row out of latch-up reach
+   The source switches' row moved the VSS bus above the switched tail row up
+   by 5 um, and the far side of that row sat more than 15 um from any
+   substrate tap (Magic's LU.2, 187 places). Fix: a substrate tap with no
+   metal of its own runs over the NB row, under its drain strips.
+
+3.26 Switch strips and tail strips on one source bus
+   The source switches' drain strips first reached down to the switched
+   sources' met2 bus in met1, where the tail row's source strips arrive too,
+   at another pitch (met1 spacing and via1 spacing errors). Fix: the
+   switches meet the bus through met2 plates over their own diffusion.
+
+3.27 Resistor model of the offset loop's segments
+   Magic extracts a 0.35 um res_high_po as res_high_po_0p35, which in the
+   kit's libs.tech/ngspice models is a separate model about 14 % higher. The
+   serpentine segments were first cut against it (58.26 um), which gave
+   f_RC of 11.2 kHz against 9.86 kHz for the single resistor. ``signoff``
+   simulates with the kit's combined models, where res_high_po_0p35 is
+   res_high_po at w = 0.35 um. Fix: the segments are 66.34 um, sized in the
+   combined models. A netlist simulated with libs.tech/ngspice reads about
+   14 % high.
+
+3.28 Loop capacitor under met4
+   With met4 over the whole top plate of each MIM plate, Magic extracted
+   329 fF of met4 to met3 across the loop capacitor, 4.4 % of it. Fix: met4
+   covers only a 4 by 1.2 um tab a plate (12.6 fF in all). With the plates
+   ordered A B B A, the two filtered nodes carried about 44 and 39 fF to the
+   substrate. Fix: the order A B A B and a tap ring round the block (37.32
+   and 37.29 fF).
+
 4. Crossings
 ------------
 
@@ -578,44 +626,131 @@ the Verilog-A model, whose parameters come from the stage simulations.
 7. SPEED changes
 ----------------
 
-The ``speed`` bench (``benches/speed.sp``) changes SPEED twice under
-10 mVppd PRBS7 at 622 Mb/s, and ``aarhop/toggle.py`` measures how the output
-and the offset loop settle (datasheet, section 8). Both directions are set
-by the switched bias line NBS, which carries the gates of the 68 switched
-tail units (W = 50 um, L = 0.5 um).
+Half of every tail is switched by SPEED at its sources. The 68 switched
+units (W = 50 um, L = 0.5 um) keep their gates on the line NBS, and their
+sources sit on a net of their own in each tail, which an lvt switch with its
+gate on SPEED joins to VSS. Each tail has its own switch, because a switch
+shared by two tails would couple them through its Ron. No gate line
+switches, so the master line keeps its level, and NBS is fed from the master
+line through RNBS (res_high_po, w = 0.35 um, l = 22.07 um, 20 kohm).
 
-When SPEED falls, the pass switch XSP opens and only the weak sink XSK, near
-0.2 uA, pulls NBS down. In a run by hand at tt with a 20 MHz square wave in
-place of the PRBS and SPEED driven through 200 ohm, NBS fell from 0.680 to
-0.474 V over the first 9 us, about 23 mV/us, which puts about 9 pF on the
-line. The swing is within 10 % of the slow-mode swing once NBS is about
-0.14 V down, after 5.9 us. NBS itself goes on falling, to 0.076 V after
-20 us, and the common modes follow it slowly. By the same estimate a sink of
-2 uA would bring the change to about 1 us, and would take 2 % of the
-master's current in the fast mode.
+The switches are 12.5 um of lvt for each switched unit. Their drops in the
+fast mode, from the ``op`` bench (``switch_drop_*_mv``), are given in the
+following table. The runs at ss_cold and at ss, 1.62 V, 85 C are
+``signoff sim signoff/aarhop.toml op`` with the extracted chain and the other
+blocks as schematics, at commit f5f545c. The ss_hot_lowrc row is the same
+bench with every block as a schematic. Ron is largest hot, as for the Rf1
+switch (3.10).
 
-When SPEED rises, XSP joins NBS to IREF, which is also the gate line NB of
-every fixed half, so the line's charge comes from the master's diode node.
-In the same run by hand IREF fell from 0.680 to 0.536 V within 7 ns and took
-50 ns to come back within 30 mV. Every tail follows IREF down, and the
-output swing collapses. How deep it goes depends on how far NBS had fallen,
-and whether a bit is lost depends on where the edge falls in the data. After
-12.9 us in the slow mode (a first run of the bench, with 8000 slow bits) the
-worst bit kept 13.7 mVppd. After 15.3 us the worst bit kept 0.8 mVppd, and
-in a run with the edges 100 bits earlier three bits were lost. From start-up
-in the slow mode, with NBS drained fully, eight bits were lost. A slower
-pass switch would trade the dip for a longer change, and a diode-connected
-master of its own would charge NBS without touching IREF. Neither is done,
-because the specification makes SPEED a static pin.
+.. list-table:: Tail source switches, fast mode, drop in mV
+   :header-rows: 1
 
-The bench holds the slow mode for 9500 bits (15.3 us). The feedback nodes
-take 9.9 us to settle, and the swing still falls by 0.15 % between 12 and 15
-us as NBS goes on draining, so a shorter hold would move the reference of
-every settle time. ``toggle.py`` compares the means over the last two PRBS7
-periods of each mode. A first version compared the two halves of the last
-period and failed the output common mode of an 8000-bit run by 0.65 mV,
-because the common mode at the eye centres follows the data and the halves
-of a period hold different numbers of ones. A run takes 9.4 to 10.1 minutes
-of CPU time with the step held to 200 ps. In runs by hand over 1220 bits,
-limits of 100 and 50 ps moved the settled swings by 0.3 % at most and cost
-24 % and 87 % more time.
+   * - Tail
+     - Switched units
+     - Switch W (um)
+     - ss_cold
+     - ss, 1.62 V, 85 C
+     - ss_hot_lowrc
+   * - Input pair, each side
+     - 8
+     - 100
+     - 2.9
+     - 4.8
+     - 6.1
+   * - Feedback pair
+     - 2
+     - 25
+     - 3.1
+     - 5.0
+     - 6.4
+   * - Cherry-Hooper M1
+     - 5
+     - 62.5
+     - 3.2
+     - 5.1
+     - 6.5
+   * - Cherry-Hooper M3
+     - 9
+     - 112.5
+     - 3.0
+     - 4.9
+     - 6.2
+   * - Output stage
+     - 8
+     - 100
+     - 3.1
+     - 5.0
+     - 6.4
+
+The drop takes 8 to 11 % of a switched unit's current, because the units
+run near weak inversion (78.1 against 86.0 uA a unit in the input stage at
+tt). The fast mode therefore carries about 5 % less than twice the slow
+mode. The least saturation margin, at ss, 1.62 V, -40 C with low resistors,
+is 22.3 mV at CH3's switched M3 units (run as above). The switches' drops
+take about 4 mV of it.
+
+When SPEED rises, the switched units' sources fall from where they floated
+to VSS, and their gate charge kicks NBS down by 160 to 290 mV. The switched
+halves then recover with RNBS and the 68 unit gates on NBS, while the fixed
+halves carry at least the slow mode's swing. When SPEED falls, the switched
+halves simply stop. RNBS was chosen from the runs in the following table,
+``signoff sim`` of the ``speed`` bench with every block as a schematic and
+RNBS changed on a copy of the bias cell, at commit f5f545c.
+
+.. list-table:: Choice of RNBS, SPEED rising under 622 Mb/s data
+   :header-rows: 1
+
+   * - RNBS
+     - Corner
+     - Master step (mV)
+     - NBS step (mV)
+     - Swing settled (ns)
+     - Smallest bit (% of slow swing)
+   * - 29 kohm
+     - tt
+     - 8.2
+     - 287
+     - 837
+     - 93.4
+   * - 20 kohm
+     - tt
+     - 8.5
+     - 278
+     - 596
+     - 91.2
+   * - 20 kohm
+     - ss_cold
+     - 7.2
+     - 163
+     - 641
+     - 97.3
+   * - 15 kohm
+     - tt
+     - 9.0
+     - 271
+     - 461
+     - 89.0
+   * - 15 kohm
+     - ss_cold
+     - 7.3
+     - 160
+     - 495
+     - 96.3
+
+The master line moves by 7 to 9 mV for about 10 ns at either edge whatever
+RNBS is. That step comes mostly through the drain-gate capacitance of the
+fixed units, whose drains move when the tails change current, and not
+through RNBS. RNBS therefore sets the switched halves' settling almost
+alone, against the smallest bit, which falls as RNBS falls because more of
+the NBS step reaches the master. 20 kohm keeps the settling near 0.6 us, 40 %
+inside the 1 us row, with the smallest bit above 90 % of the slow swing.
+
+The ``speed`` bench starts in the fast mode, changes to the slow mode after
+1200 bits and back after 1900 more, and ends 1900 bits later, 8.2 us in all
+at 622 Mb/s. ``aarhop/toggle.py`` measures each change against the settled
+values over the last two PRBS7 periods of each mode. The offset loop's
+filtered nodes follow CH3's common mode, which moves by about 0.29 V between
+the modes, through their 1 Mohm resistors and about 63 fF each, so they
+settle in 1.4 to 2.6 us after a change, longer than the swing. The output
+common mode follows them by a few millivolts. A run takes about 2 minutes of
+CPU time at tt.

@@ -9,7 +9,10 @@ The plan was reviewed before design work against the requirements alone
 the specification by hand (H1 to H3). The first cut was reviewed again once
 it ran, because it changes the plan's level plan and speed switching (R1 to
 R3). The changed plan, with switched Rf1 segments, the drawn chain and the
-model, was reviewed once more by hand (C1 to C5). Every finding that held
+model, was reviewed once more by hand (C1 to C5). The plan after the
+specification was built, with source-switched tail halves, every block
+drawn, the line driver and the signal-strength indicator, was reviewed by
+hand and with single-device runs (D1 to D5). Every finding that held
 is listed below with its failing case, severity, fix and the test or run
 that covers it. Figures are from ``signoff run
 signoff/aarhop.toml`` of 2026-12-22 with the extracted chain unless a row
@@ -145,9 +148,10 @@ names another run.
        0.8 V: -3.2 mV at ss_cold, -18.6 mV at ss, -40 C, low resistors
        (fast mode).
      - low
-     - None yet; the specification gives no input common-mode range and the
-       datasheet states 0.9 V.
-     - Listed under ``crossings`` in the pending list.
+     - The datasheet states an input common-mode range of 0.85 to 1.0 V,
+       inside which every device stays saturated.
+     - The ``cm_*`` rows at every corner and at ss, 1.62 V, -40 C with low
+       resistors.
    * - C1
      - The Rf1 switch's gate capacitance (about 160 fF for 100 um) would load
        node X and cut the worst fast-mode bandwidth to near 1.07 GHz, below
@@ -192,3 +196,39 @@ names another run.
      - low
      - The plan states the measured total beside the nominal one.
      - ``supply`` rows: 12.1 and 6.3 mA at tt.
+   * - D1
+     - With the switched units' sources switched, their gate charge (about
+       1.4 pC) lands on the master line, a step near 80 mV that every fixed
+       half would follow for about 10 ns at each SPEED edge.
+     - high
+     - The switched units' gates sit on NBS, fed from the master line through
+       RNBS (20 kohm), chosen from runs at 15, 20 and 29 kohm (design notes,
+       section 7). The master now moves by 7 to 9 mV, mostly through the
+       fixed units' drain-gate capacitance.
+     - The ``speed_*`` rows at tt and ss_cold: no bit lost, the swing within
+       10 % within 1 us, and the smallest bit at least 80 % of the slow swing;
+       the ``speed`` bench prints the master and NBS steps.
+   * - D2
+     - A DRVEN edge of the line driver would put about 2.5 pC on the master
+       line.
+     - high
+     - The driver's tails are to sit on their own resistor-fed branch.
+     - Not built yet: the line driver is the next block.
+   * - D3
+     - The signal-strength output cannot reach a window near VSS at 1.62 V,
+       ss, -40 C.
+     - medium
+     - The window is to be referred to VDD.
+     - Not built yet: the indicator is the next block.
+   * - D4
+     - Four taps give about 44 dB of range from 3 mVppd, not from the noise
+       floor.
+     - medium
+     - The plan states the range of four taps and names a fifth.
+     - Not built yet: the indicator is the next block.
+   * - D5
+     - Judging every row at both DRVEN levels would double the CI time.
+     - low
+     - The driver-sensitive rows run with DRVEN high at every corner and low
+       at tt.
+     - Not built yet: the line driver is the next block.
