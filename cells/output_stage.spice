@@ -13,9 +13,13 @@ XMON OUTP INN s1 VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=1 ad=6.96 as=6.9
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
-* 400 ohm: 0.64 V a side when switched, 1.28 Vppd fast and 0.64 Vppd slow
-XRLP VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=2.25
-XRLN VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=2.25
+* 400 ohm: 0.64 V a side when switched, 1.28 Vppd fast and 0.64 Vppd slow.
+* Each load is two 1.41 um pieces in parallel, interdigitated with the other
+* side's; l = 2.265 gives the 393 ohm of one 2.85 x 2.25 piece.
+XRLP1 VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=2.265
+XRLP2 VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=2.265
+XRLN1 VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=2.265
+XRLN2 VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=2.265
 
 * ----------------------------------------------------------------------------
 * Tail
@@ -44,8 +48,4 @@ XT1B8 s1 NBS z1 VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=1
 * 12.5 um of lvt a unit, gate at VDD in the fast mode
 XST1 z1 SPEED VSS VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.15 nf=1 ad=29 as=29 pd=200.6 ps=200.6
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-CWS1 s1 VSS 5f
 .ends output_stage

@@ -209,3 +209,32 @@ def isolated_well(sheet, x1, y1, x2, y2):
     sheet.rect("nwell", x1, y1 - RING, x2, y1)
     sheet.rect("nwell", x1, y2, x2, y2 + RING)
     return (x2 - x1) * (y2 - y1), 2 * (x2 - x1 + y2 - y1)
+
+
+# ----------------------------------------------------------------------------
+# Narrow resistor
+# ----------------------------------------------------------------------------
+RPM_MIN  = 1.27         # least RPM width
+
+
+def narrow_resistor(sheet, x, y, size):
+    """A res_high_po of w 0.35 or 0.69, where resistor() finds no room for its
+    slot rule: one centred slot a head, and RPM widened to its least width.
+    Returns the met1 over its lower and upper heads."""
+    width, length = size
+    top = y + 2 * HEAD + length
+    slot_x = x + (width - SLOT[0]) / 2
+    sheet.rect("poly", x, y, x + width, top)
+    sheet.rect("polyres", x, y + HEAD, x + width, y + HEAD + length)
+    centre = x + width / 2
+    sheet.rect("rpm", centre - RPM_MIN / 2, y - 0.2, centre + RPM_MIN / 2, top + 0.2)
+    heads = []
+    for slot, (li1, li2) in (((y + 0.08, y + HEAD), (y, y + HEAD + 0.08)),
+                             ((top - HEAD, top - 0.08), (top - HEAD - 0.08, top))):
+        sheet.rect("licon", slot_x, slot[0], slot_x + SLOT[0], slot[1])
+        sheet.rect("li", x, li1, x + width, li2)
+        metal = (x + 0.02, li1 + 0.05, x + width - 0.02, li2 - 0.05)
+        sheet.rect("met1", *metal)
+        sheet.cuts("mcon", *metal, 0.06)
+        heads.append(metal)
+    return heads
