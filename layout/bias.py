@@ -87,10 +87,9 @@ def main(path):
     sheet.label("met2", "IREF", 0.2, sum(bus_y) / 2)
     sheet.label("met2", "NBS", width - 0.2, sum(nbs) / 2)
 
-    height = res_y + EDGE
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(path)
-    print(f"bias: {width:.2f} x {height:.2f} um, {path}")
+    print(f"bias: {width:.2f} x {sheet.cell.dbbox().top:.2f} um, {path}")
 
 
 if __name__ == "__main__":
