@@ -299,3 +299,18 @@ def mim(sheet, x, y, size, contact=None):
     mim_rect(sheet, "met4", *contact)
     return bottom
 
+
+# ----------------------------------------------------------------------------
+# Narrow resistor
+# ----------------------------------------------------------------------------
+RPM_MIN  = 1.27         # least RPM width
+
+
+def narrow_resistor(sheet, x, y, size):
+    """A lone segment() with its RPM widened to the least width, which
+    resistor_implants() does not reach at w 0.35 or 0.69. Returns the met1 over
+    its lower and upper heads."""
+    heads = segment(sheet, x, y, size)
+    centre, top = x + size[0] / 2, y + 2 * HEAD + size[1]
+    sheet.rect("rpm", centre - RPM_MIN / 2, y - 0.2, centre + RPM_MIN / 2, top + 0.2)
+    return heads
