@@ -496,10 +496,16 @@ tail sets the low end and CH3's M3 tail the high end.
 --------------
 
 The chain is drawn by ``layout/ch_chain.py`` (``make layout``), 171.0 by
-77.1 um. The three stages sit in a row with the signal running left to
+82.1 um. The three stages sit in a row with the signal running left to
 right, VDD and VSS on straps of metal 1 to 3 along the top and bottom edges.
 The tails are two rows of 12.5 um fingers, four to a unit, the NB row on the
-VSS strap and the NBS row above it, with a dummy at each end of a row. M1
+VSS strap and the NBS row above it, mirrored over the shared drain buses.
+The NB row interleaves MT1's and MT3's units on VSS. The NBS row holds them
+on two diffusions, because each tail's units have their sources on their own
+net (z1, z3), with a dummy at each end of each diffusion. The two source
+switches (20 and 36 lvt fingers of 3.125 um) share one diffusion above the
+NBS row, under the second VSS bus, and their gate bus joins the Rf1
+switches' SPEED line at the stage's west edge. M1
 (four fingers a side) and M3 (twelve a side) are common-centroid pairs in
 ABBA order with a dummy at each end. Each follower M5 (ten fingers) and its
 Rf1 switch (five fingers) share one diffusion in an isolated p-well, ringed
@@ -556,9 +562,12 @@ with the extracted chain (both 2026-12-22).
      - 1617
 
 Extraction costs 10 to 12% in the fast mode and 6 to 9% in the slow mode.
-The capacitance it adds to the first stage's nets is in section 2. The chain
-alone (``chain`` bench) gives 1800 MHz at tt and 1280 MHz at ss_hot
-extracted.
+The capacitance it adds to the first stage's nets is in section 2. The
+table is from the chain as first drawn, before the tails were switched at
+their sources. With the source-switched tails the chain alone (``chain``
+bench, ``signoff sim signoff/ch_chain.toml`` at commit f5f545c) gives
+1747 MHz at tt and 1240 MHz at ss_hot extracted, against 1800 and 1280 MHz
+before.
 
 6. Half-circuit module
 ----------------------
