@@ -26,9 +26,12 @@ XMFN OUTN FBN s2 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
-* R_D 367 ohm: 1.8 mA a side drops 0.66 V, the chain's common mode
-XRDP VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=1.96
-XRDN VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=1.96
+* R_D 361 ohm: 1.8 mA a side drops 0.66 V, the chain's common mode. Each
+* side is two 722 ohm pieces in parallel, interdigitated with the other's.
+XRDP1 VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=1.98
+XRDP2 VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=1.98
+XRDN1 VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=1.98
+XRDN2 VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=1.98
 
 * ----------------------------------------------------------------------------
 * Tails
@@ -81,10 +84,4 @@ XSTA za SPEED VSS VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.15 nf=1 ad=29 as=29 
 XSTB zb SPEED VSS VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.15 nf=1 ad=29 as=29 pd=200.6 ps=200.6
 XST2 z2 SPEED VSS VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=0.15 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-CWSA sa VSS 5f
-CWSB sb VSS 5f
-CWS2 s2 VSS 5f
 .ends input_stage
