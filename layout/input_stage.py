@@ -12,33 +12,34 @@ from draw import (BAR, GAP, HEAD, R_SPACE, SD, Sheet, fet_row, resistor, resisto
 # ----------------------------------------------------------------------------
 # Devices (um)
 # ----------------------------------------------------------------------------
-L_LVT    = 0.15
-L_TAIL   = 0.50
-WF_PAIR  = 5.0          # 8 fingers an island, two islands a device
-WF_FB    = 1.5          # 4 fingers a device
-WF_TAIL  = 12.5         # 4 fingers a unit
-RDEG     = (5.73, 0.92)
-RD       = (1.41, 1.98) # two in parallel a side
+L_LVT      = 0.15
+L_TAIL     = 0.50
+WF_PAIR    = 5.0        # 8 fingers an island, two islands a device
+WF_FB      = 1.5        # 4 fingers a device
+WF_TAIL    = 12.5       # 4 fingers a unit
+RDEG       = (5.73, 0.92)
+RD         = (1.41, 1.98) # two in parallel a side
 
 # ----------------------------------------------------------------------------
 # Floorplan (um)
 # ----------------------------------------------------------------------------
-TRACK    = 0.6
-STRAP    = 2.0
-COLUMN   = 0.8          # met3 risers at the block edges
+TRACK      = 0.6
+STRAP      = 2.0
+COLUMN     = 0.8        # met3 risers at the block edges
+EDGE_GAP   = 0.4
 SWITCH_GAP = 1.0        # between a switch island and the tail island
-PAIR_GAP = 0.8          # between the islands of the input quad
-FB_GAP   = 1.5
-RISER    = 1.2          # met3 risers of sa, sb and s2
+PAIR_GAP   = 0.8        # between the islands of the input quad
+FB_GAP     = 1.5
+RISER      = 1.2        # met3 risers of sa, sb and s2
 
 # Tail periods, two NB and two NBS fingers each. A and B feed sa and sb in
 # ABBA order, so both sides share one centroid; C feeds the feedback pair.
-PERIODS  = "ABBAABBAABBAABBACC"
-SIDES    = {"A": ("sa", "za"), "B": ("sb", "zb"), "C": ("s2", "z2")}
+PERIODS    = "ABBAABBAABBAABBACC"
+SIDES      = {"A": ("sa", "za"), "B": ("sb", "zb"), "C": ("s2", "z2")}
 
 # channel tracks between the two tail rows, bottom to top in the lower row;
 # symmetric, so the mirrored row lands on the same nets
-CHANNEL  = [("zb",), ("za",), ("sb", "z2"), ("sa", "s2"), ("sb", "z2"), ("za",), ("zb",)]
+CHANNEL    = [("zb",), ("za",), ("sb", "z2"), ("sa", "s2"), ("sb", "z2"), ("za",), ("zb",)]
 
 
 def pitch(length):
@@ -88,7 +89,7 @@ def tail_row(layout, columns):
         islands.append((x, xs, strips, buses, width))
         x += width + SWITCH_GAP
     width = x - SWITCH_GAP
-    (left_x, _, _, left_buses, _), (tail_x, tail_xs, _, tail_buses, tail_w), (_, _, _, right_buses, _) = islands
+    (_, _, _, left_buses, _), (tail_x, tail_xs, _, tail_buses, _), (_, _, _, right_buses, _) = islands
 
     # channel tracks, each net's segment over its own strips
     for (y1, y2), nets in zip(tracks, CHANNEL):
@@ -121,8 +122,8 @@ def tail_row(layout, columns):
 
     period_x = [tail_xs[2 + 4 * k] for k in range(len(PERIODS))]
     return sheet.cell, dict(width=width, tracks=tracks, axis=axis, nb_line=nb_line, strap=strap,
-                            nbs=nbs_bus[1::2], speed=speed_left[1::2], tail_x=tail_x, tail_w=tail_w,
-                            period_x=period_x, speed_right=columns["SPEED_R"])
+                            nbs=nbs_bus[1::2], speed=speed_left[1::2], tail_x=tail_x, period_x=period_x,
+                            speed_right=columns["SPEED_R"])
 
 
 # ----------------------------------------------------------------------------
@@ -130,7 +131,7 @@ def tail_row(layout, columns):
 # ----------------------------------------------------------------------------
 def pair_row(sheet, x0, y0, lines):
     """ABBA islands of the input pair with the feedback pair to the right.
-    Returns the x range of the quad and the buses of every gate."""
+    Returns the x ranges of the quad and the feedback pair, and every gate bus."""
     island_w = row_width(10, L_LVT)
     roles = {"A": ("INP", "sa", "OUTN", "below"), "B": ("INN", "sb", "OUTP", "above")}
     buses = {}
@@ -168,13 +169,15 @@ def main(path):
     layout.dbu = 0.001
     top = Sheet(layout, "input_stage")
 
-    # edge risers, in the tail row's frame (row placed at x = row_x)
-    row_x = 0.4 + 3 * (COLUMN + 0.4)
-    edge = {"NB": 0.4, "NBS": 0.4 + (COLUMN + 0.4), "SPEED_L": 0.4 + 2 * (COLUMN + 0.4)}
-    columns = {name: (x - row_x, x - row_x + COLUMN) for name, x in edge.items()}
+    # edge risers, in the tail row's frame
+    row_x = EDGE_GAP + 3 * (COLUMN + EDGE_GAP)
+    columns = {}
+    for k, name in enumerate(("NB", "NBS", "SPEED_L")):
+        x = EDGE_GAP + k * (COLUMN + EDGE_GAP) - row_x
+        columns[name] = (x, x + COLUMN)
     row, info = tail_row(layout, columns)
     columns["SPEED_R"] = info["speed_right"]
-    width = row_x + columns["SPEED_R"][1] + 0.4
+    width = row_x + columns["SPEED_R"][1] + EDGE_GAP
 
     # ------------------------------------------------------------------------
     # Tails
@@ -249,7 +252,7 @@ def main(path):
         top.rect("met2", bus[0], bus[1], width, bus[3])
 
     # Rdeg centred under the quad: upper head on sa, lower head on the sb riser
-    (rdeg_low, rdeg_high), = [resistor(top, centre - RDEG[0] / 2, rdeg_y, RDEG)]
+    rdeg_low, rdeg_high = resistor(top, centre - RDEG[0] / 2, rdeg_y, RDEG)
     top.rect("met2", rdeg_high[0], rdeg_high[1], rdeg_high[2], lines["sa"][1])
     top.cuts("via1", *rdeg_high, 0.085, 0.055)
 
