@@ -8,7 +8,6 @@ CHAIN_GDS      := build/gds/ch_chain.gds
 CHAIN_MAGIC    := build/extracted/ch_chain.magic.spice
 CHAIN_OWN      := build/extracted/ch_chain.own.spice
 BLOCKS         := input_stage output_stage bias offset_loop
-BLOCK_GDS      := $(BLOCKS:%=build/gds/%.gds)
 # blocks with transistors, whose fingers take their schematic names
 RENAMED        := input_stage output_stage bias
 MODEL_VA       := model/aarhop.va
@@ -73,7 +72,8 @@ extract: layout
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(CHAIN_GDS) doc/ch_chain_layout.png
-	$(KLAYOUT_PYTHON) layout/plot.py --row doc/blocks_layout.png $(BLOCK_GDS)
+	$(KLAYOUT_PYTHON) layout/plot.py --row doc/blocks_layout.png build/gds/input_stage.gds \
+	  $(CHAIN_GDS) build/gds/output_stage.gds build/gds/bias.gds build/gds/offset_loop.gds
 
 # behavioural model for ngspice
 model: $(MODEL_OSDI)
