@@ -421,6 +421,32 @@ Device capacitances come from the transistor models in both cases.
    substrate. Fix: the order A B A B and a tap ring round the block (37.32
    and 37.29 fF).
 
+3.29 Input stage's upper tail row left unconnected
+   The upper tail row of the input stage is the lower one mirrored. Its
+   gate risers were first placed by mirroring the block's coordinates
+   rather than the row's own, so they stopped short, and LVS found the
+   row's NB and NBS gates split off. Fix: the risers are mirrored in the
+   row's frame.
+
+3.30 Latch-up distance in the input stage
+   The first drawing of the input stage left n-diffusion more than 15 um
+   from a substrate tap in 172 places (Magic's LU.2). Fix: the VSS straps
+   run under the NB lines with taps beside the rows, and the upper strap
+   carries a second tap for the input quad, now 14.0 um away.
+
+3.31 Two via rows on the output stage's s1 bus
+   The output pair's and the tail's source vias landed on one s1 bus less
+   than 0.17 um apart (KLayout via.2). Fix: the bus is 1.4 um wide, the
+   tail's vias on its lower 0.5 um and the pair's on its upper 0.5 um.
+
+3.32 Narrow resistor of the bias branch
+   resistor_implants() gave the 0.35 um RNBS an RPM 0.75 um wide, under the
+   1.27 um least width (rpm.1a), and resistor() found no room for a contact
+   slot. Fix: ``narrow_resistor()`` draws one centred slot a head and the
+   least RPM. The RPM then came too close to the master's gate bar (Magic's
+   rpm.3 and rpm.7), so the gap to the IREF bus was raised from 0.6 to
+   1.0 um.
+
 4. Crossings
 ------------
 
@@ -763,3 +789,127 @@ the modes, through their 1 Mohm resistors and about 63 fF each, so they
 settle in 1.4 to 2.6 us after a change, longer than the swing. The output
 common mode follows them by a few millivolts. A run takes about 2 minutes of
 CPU time at tt.
+
+8. Drawn blocks
+---------------
+
+Every block is drawn by its own klayout.db script under ``layout/``, with
+the drawing helpers of ``layout/draw.py`` (``make layout``). Each has a
+configuration of kind analog with one row of its own, and is clean in
+Magic's full rules, the kit's KLayout deck and netgen LVS through
+``signoff``. In ``signoff/aarhop.toml`` every block is judged extracted:
+the chain with its own extraction (section 5), the input stage, output stage
+and bias with Magic's netlist whose fingers take the names of their
+schematic devices (``layout/rename.py``), so the ``op`` bench probes them as
+it probes the schematic, and the offset loop with Magic's netlist as it is.
+The wire loads between blocks in ``aarhop_core`` stay as estimates. The
+blocks' sizes are given in the following table.
+
+.. list-table:: Drawn blocks
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Own row
+   * - ``input_stage``
+     - 70.4 x 65.2
+     - ``input_bw_fast``, -3 dB frequency from the source to i1p/i1n, at least 3000 MHz
+   * - ``ch_chain``
+     - 171.0 x 82.1
+     - ``chain_bw_fast``, at least 1000 MHz
+   * - ``output_stage``
+     - 58.7 x 41.0
+     - ``output_bw_fast``, -3 dB frequency from CH3's outputs to OUTP/OUTN, at least 3000 MHz
+   * - ``bias``
+     - 28.2 x 19.0
+     - ``copy_ratio``, one tail unit's current over IREF, 0.85 to 1.0
+   * - ``offset_loop``
+     - 98.1 x 74.7
+     - ``f_rc``, the filter's differential corner, at most 20 kHz
+
+The blocks cover 29,000 um2 in all. Set side by side in signal order with
+10 um between them, as in ``doc/blocks_layout.png`` (``make layout-png``),
+they take 467 by 84 um, 0.039 mm2. No top assembly is drawn.
+
+The input stage holds its tails in two rows, the upper a mirror of the
+lower, over a channel of seven tracks in the symmetric order zb, za, sb,
+sa/s2, sb/z2, za, zb. Each row is one diffusion of 18 periods of four
+fingers in the order NB, NBS, NBS, NB, so the fixed and switched halves
+alternate finger by finger and the halving holds over a gradient. The sa
+and sb periods run in ABBA order four times, and the two feedback-tail
+periods sit at the right end. The source switches (12.5 um lvt fingers, one
+a unit) sit at both ends of each row and feed each za and zb track from
+both ends. The input pair is a quad of four islands in A B B A order, each
+eight fingers of 5 um with a dummy at both ends, and the feedback pair one
+ABBA island beside it. Rdeg is centred under the quad, and the four R_D
+pieces (two a side, w = 1.41 um, l = 1.98 um) are interdigitated P N N P
+under the VDD strap. The inner nets sa, sb, s2, za, zb and z2 are labelled.
+
+The output stage holds its 8 + 8 tail units in one row of 12.5 um fingers,
+interleaved ABBA four times, with each unit's drains outermost, so that a
+fixed unit on VSS can sit beside a switched unit on z1 on one diffusion.
+The switch (eight 12.5 um lvt fingers) sits at the east end. The pair is
+common-centroid (AABBBBAA with end dummies), and the four load pieces (two
+a side, w = 1.41 um, l = 2.265 um) are interdigitated P N N P.
+
+The bias master is the centre unit of five units drawn as the tails' are,
+the others dummies with every terminal on IREF. RNBS is one straight body
+above the row. No MIM is placed on the master line, which already carries
+about 17 pF of unit gates.
+
+The offset loop's two 1 Mohm resistors are serpentines of 16 segments
+(w = 0.35 um, l = 66.34 um) joined by metal 1, mirrored about the block's
+centre line. The 7.5 pF capacitor is four plates (57.725 by 16.05 um)
+stacked in the order A B A B, A with its top plate on FBP and B on FBN, so
+each filtered node carries one outer and one inner bottom plate (37.3 fF to
+the substrate each). A tap ring surrounds the block.
+
+The block configurations' rows at the five corners are given in the
+following table, from each block's ``signoff run`` at its first drawing
+(input stage, output stage and bias before RNBS was shortened, which moves
+no figure of theirs).
+
+.. list-table:: Block rows, extracted
+   :header-rows: 1
+
+   * - Corner
+     - input_bw_fast (MHz)
+     - output_bw_fast (MHz)
+     - copy_ratio
+     - f_rc (kHz)
+   * - tt
+     - 7126
+     - 6155
+     - 0.937
+     - 9.82
+   * - ss_cold
+     - 7037
+     - 5408
+     - 0.935
+     - 8.17
+   * - ss_hot
+     - 6223
+     - 5018
+     - 0.951
+     - 7.69
+   * - ss_hot_lowrc
+     - 7228
+     - 6558
+     - 0.949
+     - 13.04
+   * - ff_cold
+     - 8165
+     - 7970
+     - 0.918
+     - 12.96
+
+The input stage loses 16 % of its bandwidth in extraction (8456 MHz on the
+schematic at tt), mostly to its output lines, which run about 50 um to the
+block's east edge. Its gain from the source to i1p/i1n is 7.5 dB at 20 MHz
+on both netlists, against the 10 dB that the plan gave it. The output stage
+went from 7527 MHz on the schematic to 5940 MHz when first drawn, mostly
+through 5.8 fF between OUTN and OUTP; spacing the two tracks 1.0 um apart
+brought it to 6155 MHz. The copy ratio reads 0.937 drawn against 0.928 on
+the schematic at tt, because the drawn master is four 12.5 um fingers and
+the probe one 50 um device.
+
