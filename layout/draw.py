@@ -162,13 +162,14 @@ def tap(sheet, x1, y1, x2, y2, kind, margin=(0.12, 0.12)):
 
 
 def resistor(sheet, x, y, size):
-    """A res_high_po with its body upright and its lower left corner at (x, y).
-    Returns the met1 over its lower and upper heads."""
+    """A res_high_po with its body upright and its lower left corner at (x, y),
+    with one contact slot a head at least, so the 0.35 um width fits. Returns
+    the met1 over its lower and upper heads."""
     width, length = size
     top = y + 2 * HEAD + length
     sheet.rect("poly", x, y, x + width, top)
     sheet.rect("polyres", x, y + HEAD, x + width, y + HEAD + length)
-    count = int((width - 2 * 0.255 + SLOT[1]) / sum(SLOT) + 1e-6)
+    count = max(1, int((width - 2 * 0.255 + SLOT[1]) / sum(SLOT) + 1e-6))
     first = x + (width - count * SLOT[0] - (count - 1) * SLOT[1]) / 2
     heads = []
     for slot, (li1, li2) in (((y + 0.08, y + HEAD), (y, y + HEAD + 0.08)),
@@ -214,36 +215,13 @@ def isolated_well(sheet, x1, y1, x2, y2):
 # ----------------------------------------------------------------------------
 # Serpentine resistors
 # ----------------------------------------------------------------------------
-def segment(sheet, x, y, size):
-    """A res_high_po as resistor() draws it, with one contact slot at least, so
-    the 0.35 um width fits. Returns the met1 over its lower and upper heads."""
-    width, length = size
-    top = y + 2 * HEAD + length
-    sheet.rect("poly", x, y, x + width, top)
-    sheet.rect("polyres", x, y + HEAD, x + width, y + HEAD + length)
-    count = max(1, int((width - 2 * 0.255 + SLOT[1]) / sum(SLOT) + 1e-6))
-    first = x + (width - count * SLOT[0] - (count - 1) * SLOT[1]) / 2
-    heads = []
-    for slot, (li1, li2) in (((y + 0.08, y + HEAD), (y, y + HEAD + 0.08)),
-                             ((top - HEAD, top - 0.08), (top - HEAD - 0.08, top))):
-        for k in range(count):
-            sx = first + k * sum(SLOT)
-            sheet.rect("licon", sx, slot[0], sx + SLOT[0], slot[1])
-        sheet.rect("li", x, li1, x + width, li2)
-        metal = (x + 0.02, li1 + 0.05, x + width - 0.02, li2 - 0.05)
-        sheet.rect("met1", *metal)
-        sheet.cuts("mcon", *metal, 0.06)
-        heads.append(metal)
-    return heads
-
-
 def serpentine(sheet, x, y, size, count, space=R_SPACE):
     """count upright segments from left to right, joined in series by met1
     across their heads, upper joints first. Returns the met1 of the free head
     of the first segment and of the last."""
     heads = []
     for k in range(count):
-        heads.append(segment(sheet, x + k * (size[0] + space), y, size))
+        heads.append(resistor(sheet, x + k * (size[0] + space), y, size))
     for k in range(count - 1):
         end = 1 if k % 2 == 0 else 0
         left, right = heads[k][end], heads[k + 1][end]
@@ -307,10 +285,10 @@ RPM_MIN  = 1.27         # least RPM width
 
 
 def narrow_resistor(sheet, x, y, size):
-    """A lone segment() with its RPM widened to the least width, which
+    """A lone resistor() with its RPM widened to the least width, which
     resistor_implants() does not reach at w 0.35 or 0.69. Returns the met1 over
     its lower and upper heads."""
-    heads = segment(sheet, x, y, size)
+    heads = resistor(sheet, x, y, size)
     centre, top = x + size[0] / 2, y + 2 * HEAD + size[1]
     sheet.rect("rpm", centre - RPM_MIN / 2, y - 0.2, centre + RPM_MIN / 2, top + 0.2)
     return heads
