@@ -16,14 +16,15 @@ op
 * Tail currents
 * ----------------------------------------------------------------------------
 * Each tail is a number of units on NB and as many on the switched line NBS.
-* A finger's current over its width gives the current of one 50 um unit, so
-* no finger count is typed here; the supply bench gives the total.
-let unit_in_fixed_ua = @m.xdut.xcore.xin.xt1an1.msky130_fd_pr__nfet_01v8[id] / @m.xdut.xcore.xin.xt1an1.msky130_fd_pr__nfet_01v8[w] * 50e-6 * 1e6
-let unit_in_switched_ua = @m.xdut.xcore.xin.xt1as1.msky130_fd_pr__nfet_01v8[id] / @m.xdut.xcore.xin.xt1as1.msky130_fd_pr__nfet_01v8[w] * 50e-6 * 1e6
-let unit_ch1_m3_fixed_ua = @m.xdut.xcore.xch.xxch1_t3n_1.msky130_fd_pr__nfet_01v8[id] / @m.xdut.xcore.xch.xxch1_t3n_1.msky130_fd_pr__nfet_01v8[w] * 50e-6 * 1e6
-let unit_ch1_m3_switched_ua = @m.xdut.xcore.xch.xxch1_t3s_1.msky130_fd_pr__nfet_01v8[id] / @m.xdut.xcore.xch.xxch1_t3s_1.msky130_fd_pr__nfet_01v8[w] * 50e-6 * 1e6
-let unit_out_fixed_ua = @m.xdut.xcore.xout.xt1a1.msky130_fd_pr__nfet_01v8[id] / @m.xdut.xcore.xout.xt1a1.msky130_fd_pr__nfet_01v8[w] * 50e-6 * 1e6
-let unit_out_switched_ua = @m.xdut.xcore.xout.xt1b1.msky130_fd_pr__nfet_01v8[id] / @m.xdut.xcore.xout.xt1b1.msky130_fd_pr__nfet_01v8[w] * 50e-6 * 1e6
+* A device's current over its width and multiplicity gives the current of
+* one 50 um unit, so no finger count is typed here; the supply bench gives
+* the total.
+let unit_in_fixed_ua = @m.xdut.xcore.xin.xt1an1.msky130_fd_pr__nfet_01v8[id] / (@m.xdut.xcore.xin.xt1an1.msky130_fd_pr__nfet_01v8[w] * @m.xdut.xcore.xin.xt1an1.msky130_fd_pr__nfet_01v8[m]) * 50e-6 * 1e6
+let unit_in_switched_ua = @m.xdut.xcore.xin.xt1as1.msky130_fd_pr__nfet_01v8[id] / (@m.xdut.xcore.xin.xt1as1.msky130_fd_pr__nfet_01v8[w] * @m.xdut.xcore.xin.xt1as1.msky130_fd_pr__nfet_01v8[m]) * 50e-6 * 1e6
+let unit_ch1_m3_fixed_ua = @m.xdut.xcore.xch.xxch1_t3n_1.msky130_fd_pr__nfet_01v8[id] / (@m.xdut.xcore.xch.xxch1_t3n_1.msky130_fd_pr__nfet_01v8[w] * @m.xdut.xcore.xch.xxch1_t3n_1.msky130_fd_pr__nfet_01v8[m]) * 50e-6 * 1e6
+let unit_ch1_m3_switched_ua = @m.xdut.xcore.xch.xxch1_t3s_1.msky130_fd_pr__nfet_01v8[id] / (@m.xdut.xcore.xch.xxch1_t3s_1.msky130_fd_pr__nfet_01v8[w] * @m.xdut.xcore.xch.xxch1_t3s_1.msky130_fd_pr__nfet_01v8[m]) * 50e-6 * 1e6
+let unit_out_fixed_ua = @m.xdut.xcore.xout.xt1a1.msky130_fd_pr__nfet_01v8[id] / (@m.xdut.xcore.xout.xt1a1.msky130_fd_pr__nfet_01v8[w] * @m.xdut.xcore.xout.xt1a1.msky130_fd_pr__nfet_01v8[m]) * 50e-6 * 1e6
+let unit_out_switched_ua = @m.xdut.xcore.xout.xt1b1.msky130_fd_pr__nfet_01v8[id] / (@m.xdut.xcore.xout.xt1b1.msky130_fd_pr__nfet_01v8[w] * @m.xdut.xcore.xout.xt1b1.msky130_fd_pr__nfet_01v8[m]) * 50e-6 * 1e6
 echo "unit_in_fixed_ua = $&unit_in_fixed_ua"
 echo "unit_in_switched_ua = $&unit_in_switched_ua"
 echo "unit_ch1_m3_fixed_ua = $&unit_ch1_m3_fixed_ua"
@@ -34,7 +35,7 @@ echo "unit_out_switched_ua = $&unit_out_switched_ua"
 * ----------------------------------------------------------------------------
 * Source switches
 * ----------------------------------------------------------------------------
-* drain-source drop of each tail's switch, the first finger standing for all
+* drain-source drop of each tail's switch
 let drop_in_a = @m.xdut.xcore.xin.xsta.msky130_fd_pr__nfet_01v8_lvt[vds]
 let drop_in_b = @m.xdut.xcore.xin.xstb.msky130_fd_pr__nfet_01v8_lvt[vds]
 let drop_fb = @m.xdut.xcore.xin.xst2.msky130_fd_pr__nfet_01v8_lvt[vds]
@@ -85,7 +86,7 @@ echo "level_nb = $&level_nb"
 * sources open, so they are judged in the fast mode only. The chain is the
 * extracted one, whose devices are named by role (layout/extract.py); the
 * other blocks' fingers carry their schematic names (layout/rename.py), and
-* each one's first finger stands for every finger on the same nets.
+* the fingers of one device on the same nets are one instance with m.
 set lvt_devices = ( xin.xmip xin.xmin xin.xmfp xin.xmfn xch.xxch1_m1a_1 xch.xxch1_m1b_1 xch.xxch1_m3a_1 xch.xxch1_m3b_1 xch.xxch1_m5a_1 xch.xxch1_m5b_1 xch.xxch2_m1a_1 xch.xxch2_m1b_1 xch.xxch2_m3a_1 xch.xxch2_m3b_1 xch.xxch2_m5a_1 xch.xxch2_m5b_1 xch.xxch3_m1a_1 xch.xxch3_m1b_1 xch.xxch3_m3a_1 xch.xxch3_m3b_1 xch.xxch3_m5a_1 xch.xxch3_m5b_1 xout.xmop xout.xmon )
 set fixed_units = ( xbias.xmb xin.xt1an1 xin.xt1bn1 xin.xt2n1 xch.xxch1_t1n_1 xch.xxch1_t3n_1 xch.xxch2_t1n_1 xch.xxch2_t3n_1 xch.xxch3_t1n_1 xch.xxch3_t3n_1 xout.xt1a1 )
 set switched_units = ( xin.xt1as1 xin.xt1bs1 xin.xt2s1 xch.xxch1_t1s_1 xch.xxch1_t3s_1 xch.xxch2_t1s_1 xch.xxch2_t3s_1 xch.xxch3_t1s_1 xch.xxch3_t3s_1 xout.xt1b1 )

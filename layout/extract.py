@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from rename import swap_params
+from rename import merge_parallel, swap_params
 
 # ----------------------------------------------------------------------------
 # Kit junction of an isolated p-well to its deep n-well
@@ -169,7 +169,7 @@ def main(gds, magic, out):
     end = max(i for i, line in enumerate(body) if line.strip().lower().startswith(".ends"))
     body[end:end] = junctions
     Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text("\n".join(body) + "\n")
+    Path(out).write_text(merge_parallel("\n".join(body)))
     print(f"wrote {out}: {sum(counts.values())} transistors in {len(counts)} roles")
 
 

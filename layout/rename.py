@@ -9,6 +9,12 @@ from pathlib import Path
 # first one, where parallel devices share them), the first finger exactly that
 # name and the others a count behind it, with drain and source in the
 # schematic's order. Benches then probe XMIP as they do on the schematic.
+#
+# Fingers of one size on the same nets are then simulated as one instance
+# with m, because the kit's device expansion costs more than the whole
+# transient once a block holds hundreds of fingers. The kit's mult scales the
+# mismatch draw by 1/sqrt(mult), so the merged device varies as the fingers
+# together do, and the junction areas and perimeters are the fingers' mean.
 
 
 class RenameError(Exception):
@@ -95,12 +101,75 @@ def rename(schematic_text, extracted_text):
     return "\n".join(out) + "\n", counts
 
 
+# ----------------------------------------------------------------------------
+# Parallel fingers
+# ----------------------------------------------------------------------------
+JUNCTIONS = ("ad", "as", "pd", "ps")
+
+
+def merge_parallel(text):
+    """Transistor lines on the same nets with the same w and l joined into the
+    first of them, with m and mult the finger count. Other lines pass as they are."""
+    groups, order, out = {}, [], []
+    for line in text.splitlines():
+        fields = line.split()
+        parsed = transistor(fields)
+        if parsed is None:
+            out.append(line)
+            continue
+        nets, model, params = parsed
+        values = dict(item.partition("=")[::2] for item in params)
+        if "m" in values or "mult" in values:
+            raise RenameError(f"{fields[0]} already carries m or mult")
+        key = (model, *nets, values.get("w"), values.get("l"))
+        if key not in groups:
+            groups[key] = (fields[0], nets, model, values, [])
+            out.append(key)
+        groups[key][4].append(values)
+    lines = []
+    for item in out:
+        if not isinstance(item, tuple):
+            lines.append(item)
+            continue
+        name, nets, model, values, fingers = groups[item]
+        count = len(fingers)
+        merged = dict(values)
+        for key in JUNCTIONS:
+            if key in values:
+                mean = sum(spice_value(finger.get(key, "0")) for finger in fingers) / count
+                merged[key] = f"{mean:.6g}"
+        params = [f"{key}={value}" for key, value in merged.items()]
+        if count > 1:
+            params += [f"m={count}", f"mult={count}"]
+        lines.append(" ".join([name, *nets, model, *params]))
+    return "\n".join(lines) + "\n"
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_value(text):
+    """A SPICE number with its scale letter, as Magic writes them (1.15356k)."""
+    lower = text.lower()
+    for suffix in ("meg", "f", "p", "n", "u", "m", "k", "g"):
+        if lower.endswith(suffix):
+            try:
+                return float(lower[:-len(suffix)]) * SCALE[suffix]
+            except ValueError:
+                break
+    try:
+        return float(lower)
+    except ValueError:
+        raise RenameError(f"'{text}' is not a number") from None
+
+
 def main(argv):
     if len(argv) != 3:
         sys.exit("usage: rename.py SCHEMATIC EXTRACTED OUT")
     schematic, extracted, out = argv
     try:
         text, counts = rename(Path(schematic).read_text(), Path(extracted).read_text())
+        text = merge_parallel(text)
     except (OSError, RenameError) as exc:
         sys.exit(f"rename: {exc}")
     Path(out).parent.mkdir(parents=True, exist_ok=True)

@@ -91,3 +91,53 @@ def test_command_line(tmp_path):
                               str(CASES / "rename_schematic.spice"), str(tmp_path / "absent.spice"),
                               str(out)], capture_output=True, text=True, timeout=60)
     assert missing.returncode != 0 and "rename:" in missing.stderr
+
+
+# ----------------------------------------------------------------------------
+# Parallel fingers
+# ----------------------------------------------------------------------------
+def merged():
+    text, _ = rename.rename(SCHEMATIC, EXTRACTED)
+    text = rename.merge_parallel(text)
+    return {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
+
+
+def test_fingers_on_the_same_nets_become_one_instance():
+    lines = merged()
+    assert set(lines) == {"XMP", "XMN", "XTN1", "XTS1", "XST", "XDUMMY_1", "X8"}
+    assert lines["XMP"][1:6] == ["OUTN", "INP", "s", "VSS", "sky130_fd_pr__nfet_01v8_lvt"]
+    assert "m=2" in lines["XMP"] and "mult=2" in lines["XMP"]
+    assert "m=2" in lines["XTN1"] and "mult=2" in lines["XTN1"]
+    assert not any(word.startswith(("m=", "mult=")) for word in lines["XMN"])
+
+
+def test_merged_junctions_are_the_fingers_mean():
+    # XMP's fingers had ad 1.2 and 1.2, as 0.6 and 0.6 once turned round
+    lines = merged()
+    assert "ad=1.2" in lines["XMP"] and "as=0.6" in lines["XMP"]
+    assert "pd=8.6" in lines["XMP"] and "ps=4.3" in lines["XMP"]
+
+
+def test_unequal_junctions_are_averaged_in_either_order():
+    pair = ("X1 d g s b sky130_fd_pr__nfet_01v8 ad=1 as=3k pd=2 ps=4 w=1 l=0.5\n"
+            "X2 d g s b sky130_fd_pr__nfet_01v8 ad=3 as=1k pd=6 ps=8 w=1 l=0.5\n")
+    for text in (pair, "\n".join(reversed(pair.splitlines())) + "\n"):
+        fields = rename.merge_parallel(text).split()
+        assert "ad=2" in fields and "as=2000" in fields and "pd=4" in fields and "ps=6" in fields
+
+
+def test_other_widths_stay_apart():
+    text = ("X1 d g s b sky130_fd_pr__nfet_01v8 ad=1 as=1 pd=2 ps=2 w=1 l=0.5\n"
+            "X2 d g s b sky130_fd_pr__nfet_01v8 ad=1 as=1 pd=2 ps=2 w=2 l=0.5\n")
+    assert len(rename.merge_parallel(text).splitlines()) == 2
+
+
+def test_an_instance_with_m_already_fails():
+    with pytest.raises(rename.RenameError, match="already carries m"):
+        rename.merge_parallel("X1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2\n")
+
+
+def test_garbled_junction_fails():
+    with pytest.raises(rename.RenameError, match="not a number"):
+        rename.merge_parallel("X1 d g s b sky130_fd_pr__nfet_01v8 ad=1x w=1 l=0.5\n"
+                              "X2 d g s b sky130_fd_pr__nfet_01v8 ad=1 w=1 l=0.5\n")
