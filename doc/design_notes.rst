@@ -447,6 +447,20 @@ Device capacitances come from the transistor models in both cases.
    rpm.3 and rpm.7), so the gap to the IREF bus was raised from 0.6 to
    1.0 um.
 
+3.33 Simulation time with every block extracted
+   With the four new blocks extracted, the netlist held about 1050
+   transistor fingers, and one 1.25 Gb/s eye at tt took 6.5 minutes of CPU
+   time, of which ngspice spent 37 s only expanding the kit's device
+   subcircuits and their parameters, finger by finger. The whole sign-off
+   would have passed its time budget. Fix: the own extractions join the
+   fingers of one size on the same nets into one instance with m and the
+   kit's mult (``merge_parallel`` in ``layout/rename.py``), which leaves
+   about 130 instances. The kit scales each instance's mismatch draw by
+   1/sqrt(mult), so the merged device varies as its fingers do together,
+   and the junction areas and perimeters are the fingers' mean. The ``op``
+   bench gave the same figures to the last digit both ways (44.2261 mV at
+   ss_cold, fast), and the eye then took 27 s.
+
 4. Crossings
 ------------
 
@@ -802,6 +816,8 @@ the chain with its own extraction (section 5), the input stage, output stage
 and bias with Magic's netlist whose fingers take the names of their
 schematic devices (``layout/rename.py``), so the ``op`` bench probes them as
 it probes the schematic, and the offset loop with Magic's netlist as it is.
+In every own extraction the parallel fingers of a device are one instance
+with m (3.33).
 The wire loads between blocks in ``aarhop_core`` stay as estimates. The
 blocks' sizes are given in the following table.
 
