@@ -96,24 +96,24 @@ pending:
 # ----------------------------------------------------------------------------
 # Datasheet plots
 # ----------------------------------------------------------------------------
-# typical PRBS7 eyes, both modes, with the extracted chain
+# typical PRBS7 eyes, both modes, every block extracted
 eye: plot-packages extract
 	$(SIGNOFF) sim signoff/aarhop.toml eye --corner tt --at speed=1
 	$(PYTHON) -m aarhop.plot $(EYE_RUN)/tt_speed_1.0/eye.txt doc/eye_tt_fast.png \
-	  --title "tt, 1.25 Gb/s, 10 mVppd PRBS7 (extracted chain)"
+	  --title "tt, 1.25 Gb/s, 10 mVppd PRBS7 (extracted)"
 	$(SIGNOFF) sim signoff/aarhop.toml eye --corner tt --at speed=0
 	$(PYTHON) -m aarhop.plot $(EYE_RUN)/tt_speed_0.0/eye.txt doc/eye_tt_slow.png \
-	  --title "tt, 622 Mb/s, 10 mVppd PRBS7 (extracted chain)"
+	  --title "tt, 622 Mb/s, 10 mVppd PRBS7 (extracted)"
 
-# typical AC magnitude, both modes, with the extracted chain
+# typical AC magnitude, both modes, every block extracted
 ac-plot: plot-packages extract
 	$(SIGNOFF) sim signoff/aarhop.toml ac --corner tt --at speed=1,0
 	$(PYTHON) -m aarhop.plot_ac doc/ac_tt.png \
 	  --curve "1.25 Gb/s" $(AC_RUN)/tt_speed_1.0/ac.txt \
 	  --curve "622 Mb/s" $(AC_RUN)/tt_speed_0.0/ac.txt \
-	  --title "tt, differential gain (extracted chain)"
+	  --title "tt, differential gain (extracted)"
 
-# the model's PRBS 2^11-1 eyes at typical, fitted to the extracted chain
+# the model's PRBS 2^11-1 eyes at typical, fitted to the extracted blocks
 model-eye: plot-packages extract model
 	$(SIGNOFF) sim signoff/aarhop.toml model --corner tt --at speed=1
 	$(PYTHON) -m aarhop.plot $(MODEL_RUN)/tt_speed_1.0/eye.txt doc/model_eye_tt_fast.png \
@@ -122,11 +122,11 @@ model-eye: plot-packages extract model
 	$(PYTHON) -m aarhop.plot $(MODEL_RUN)/tt_speed_0.0/eye.txt doc/model_eye_tt_slow.png \
 	  --pattern prbs11 --title "tt, 622 Mb/s, 10 mVppd PRBS 2^11-1 (model)"
 
-# SPEED toggled both ways under live data at tt, with the extracted chain
+# SPEED changed both ways under data at tt, every block extracted
 speed-plot: plot-packages extract
 	$(SIGNOFF) sim signoff/aarhop.toml speed --corner tt
-	$(PYTHON) -m aarhop.plot --toggle $(SPEED_RUN)/tt/speed.txt doc/speed_toggle_tt.png \
-	  --title "tt, SPEED toggled under 622 Mb/s PRBS7 at 10 mVppd (extracted chain)"
+	$(PYTHON) -m aarhop.plot --toggle $(SPEED_RUN)/tt_speed_1/speed.txt doc/speed_toggle_tt.png \
+	  --title "tt, SPEED changed under 622 Mb/s PRBS7 at 10 mVppd (extracted)"
 
 # the PWL stimulus is generated; this rewrites it
 stimulus:
