@@ -11,15 +11,17 @@ current. The gain stages are three NMOS-only modified Cherry-Hooper stages
 with source-follower feedback (Holdenried, Lynch and Haslett, Modified CMOS
 Cherry-Hooper Amplifiers with Source Follower Feedback in 0.35 um Technology,
 section 2), between a degenerated input pair and an output pair. An RC
-low-pass around the chain cancels the offset. The circuit uses nfet_01v8,
-nfet_01v8_lvt, res_high_po and cap_mim_m3_1 only, with no PMOS and no logic.
+low-pass around the chain cancels the offset. Half of every tail is switched
+at its sources by SPEED, which may change while data flows. The circuit uses
+nfet_01v8, nfet_01v8_lvt, res_high_po and cap_mim_m3_1 only, with no PMOS
+and no logic, and every block is drawn (section 12).
 
 ::
 
    INP/INN --> input stage --> CH1 --> CH2 --> CH3 --+--> output stage --> OUTP/OUTN
                    ^ feedback pair                  |
                    +---- RC low-pass, 1 Mohm, 7.5 pF <--+     offset loop
-   IREF --> bias master --> every tail; SPEED low turns off half of each tail
+   IREF --> bias master --> every tail; SPEED low opens the sources of half of each tail
 
 2. Ports
 --------
@@ -43,8 +45,8 @@ The ports of the top cell ``aarhop`` are listed below in netlist order.
      - data to the sampler, 50 fF a side
    * - SPEED
      - input
-     - 0 or VDD
-     - 1 selects 1.25 Gb/s, 0 selects 622 Mb/s
+     - 0 or VDD, may change under data
+     - 1 selects 1.25 Gb/s, 0 selects 622 Mb/s (section 8)
    * - IREF
      - input
      - 100 uA into a diode near 0.7 V
@@ -79,14 +81,14 @@ them are listed in the following table.
    * - Mark
      - Netlist
    * - extracted
-     - the whole amplifier with the Cherry-Hooper chain as drawn: Magic's
-       capacitance extraction plus the isolated wells' junctions
+     - the whole amplifier with every block as drawn: Magic's capacitance
+       extraction, plus the isolated wells' junctions in the chain
        (``make extract``), the netlist that every row of
-       ``signoff/aarhop.toml`` judges; the other blocks are simulated from
-       their schematics with estimated wire loads
+       ``signoff/aarhop.toml`` and ``signoff/crossings.toml`` judges; the
+       wire loads between blocks are estimates
    * - schematic
-     - the whole amplifier with every block from its schematic, including
-       the chain with estimated wire loads and well junctions
+     - the whole amplifier with every block from its schematic, with
+       estimated wire loads and well junctions
    * - model
      - the Verilog-A model of section 9, fitted at each corner to the
        extracted netlist, or the half-circuit module of section 10
@@ -96,23 +98,22 @@ them are listed in the following table.
 
    * - Run
      - Command
+   * - S2
+     - ``make test`` in CI (``.ci/run``) on a clean clone at commit def8ba4,
+       2026-12-23: ``signoff run`` on every configuration in ``signoff/``,
+       SIGNOFF PASS on all seven
    * - S1
-     - ``make signoff`` (``signoff run signoff/aarhop.toml`` and
-       ``signoff/ch_chain.toml``) at commit 8455afe, 2026-12-23: SIGNOFF PASS
-       on both
+     - ``make signoff`` at commit 8455afe, with only the chain drawn and half
+       of each tail switched at its gate
    * - S0
      - ``signoff run signoff/aarhop.toml`` at commit 7c87495, before the
        chain was drawn
-   * - T1
-     - ``signoff sim signoff/aarhop.toml speed --corner tt``, and with
-       ``--at speed=0``, at commit 25b4c87, 2026-12-23, whose cells and
-       layout equal those of S1 (section 8)
 
 5. Typical performance
 ----------------------
 
 The figures at tt (1.8 V, 27 C) are given in the following table, from run
-S1 (extracted unless marked).
+S2 (extracted unless marked).
 
 .. list-table:: Typical performance
    :header-rows: 1
@@ -123,52 +124,52 @@ S1 (extracted unless marked).
      - Limit
      - Source
    * - Differential gain (dB)
-     - 48.8
+     - 48.4
      - 40.6
      - 30 min
      - extracted
    * - Upper -3 dB frequency (MHz)
-     - 1718
-     - 1071
+     - 1686
+     - 1159
      - 1000 / 450 min
      - extracted
    * - Upper -3 dB frequency (MHz)
-     - 1723
-     - 1078
+     - 1692
+     - 1144
      - within 10% of extracted
      - model
    * - Lower -3 dB frequency (kHz)
-     - 254
+     - 244
      - 124
      - 1000 max
      - extracted
    * - Peaking (dB)
-     - below 0.001
-     - below 0.001
+     - 0.026
+     - 0.014
      - 1 max
      - extracted
    * - Offset-loop phase margin (deg)
-     - 92.3
-     - 94.9
+     - 91.7
+     - 94.6
      - 60 min
      - extracted
    * - Offset-loop gain T0
-     - 24.6
+     - 23.7
      - 11.6
      -
      - extracted
    * - Output swing, 10 mVppd PRBS7 (mVppd)
-     - 1216
-     - 610
+     - 1180
+     - 611
      - 300 min
      - extracted
    * - Vertical eye opening (%)
-     - 98.2
+     - 97.6
      - 99.6
      - 70 min
      - extracted
    * - Peak-to-peak jitter, PRBS7 (UI)
-     - 0.004
+     - 0.003
      - 0.002
      - 0.2 max
      - extracted
@@ -183,28 +184,30 @@ S1 (extracted unless marked).
      - 0
      - extracted
    * - Input-referred noise, 10 kHz to 1 GHz (uVrms)
-     - 155
-     - 172
+     - 151
+     - 166
      - 300 max
      - extracted
    * - Offset, mean +/- 3 sigma, 30 samples (mV)
-     - -0.54 to 0.49
-     - -0.92 to 0.84
+     - -0.57 to 0.72
+     - -1.04 to 1.24
      - +/-3 max
      - extracted
    * - Supply current (mA)
-     - 12.1
+     - 11.6
      - 6.3
      - 25 / 12 max
      - extracted
 
-Run S0 gave 49.1 / 41.0 dB, 1929 / 1159 MHz, 264 / 130 kHz and 154 / 172
-uVrms for the same rows (schematic), so extraction costs 10 to 12% of the
-upper -3 dB frequency in the fast mode and 6 to 9% in the slow mode. The
-drawn chain alone, driven by the input stage and loaded by the output stage
-and the offset loop, has an upper -3 dB frequency of 1800 MHz at tt and at
-least 1280 MHz (ss_hot) over the corners in the fast mode (run S1,
-``signoff/ch_chain.toml``, extracted).
+Run S1, with only the chain drawn and the tails switched at their gates,
+gave 48.8 / 40.6 dB, 1718 / 1071 MHz, 155 / 172 uVrms and 12.1 / 6.3 mA for
+the same rows. The source switches take 8 to 11 % of each switched unit's
+current (design notes, section 7), in line with the 0.4 dB and 0.5 mA that
+the fast mode lost. The slow-mode bandwidth rose by 8 %, which was not
+traced to one block. The drawn chain alone, driven by the
+input stage and loaded by the output stage and the offset loop, has an
+upper -3 dB frequency of 1785 MHz at tt and at least 1272 MHz (ss_hot) over
+the corners in the fast mode (run S2, ``signoff/ch_chain.toml``, extracted).
 
 The AC magnitude at tt in both modes is plotted below (``make ac-plot``,
 extracted).
@@ -221,7 +224,7 @@ The PRBS7 eyes at tt, 10 mVppd, are plotted below (``make eye``, extracted).
 ---------------------------
 
 The worst figure of each row over the five corners is given in the following
-table, from run S1 (extracted).
+table, from run S2 (extracted).
 
 .. list-table:: Worst case over corners, extracted
    :header-rows: 1
@@ -230,63 +233,149 @@ table, from run S1 (extracted).
      - Worst, fast / slow
      - At
    * - Gain (dB)
-     - 44.6 / 35.2
+     - 43.8 / 35.2
      - ss_hot_lowrc
    * - Upper -3 dB frequency (MHz)
-     - 1262 / 766
+     - 1260 / 842
      - ss_hot
    * - Lower -3 dB frequency (kHz)
-     - 332 / 171
+     - 310 / 168
      - ss_cold
    * - Peaking (dB)
-     - 0.0002 / 0.0014
-     - ss_cold, ss_hot
+     - 0.060 / 0.029
+     - ss_cold
    * - Offset-loop phase margin (deg)
-     - 91.4 / 92.9
+     - 90.4 / 92.3
      - ss_cold
    * - Output swing (mVppd)
-     - 1123 / 476
+     - 1055 / 476
      - ss_hot_lowrc
    * - Eye opening (%)
-     - 97.4 / 98.8
+     - 96.7 / 98.2
      - ss_hot, ss_cold
    * - Jitter (UI)
-     - 0.012 / 0.004
+     - 0.010 / 0.004
      - ss_cold
    * - Bit errors
      - 0 / 0
      - every corner
    * - Noise (uVrms)
-     - 180 / 214
+     - 178 / 206
      - ss_hot
    * - Saturation margin (mV)
-     - 44 / 112
+     - 44 / 104
      - ss_cold
    * - Saturation margin, ss, 1.62 V, -40 C, low resistors (mV)
-     - 18 / 93
+     - 19 / 84
      - crossing
    * - Saturation margin, ff, 1.62 V, 85 C (mV)
-     - 160 / 227
+     - 134 / 193
      - crossing
    * - Gain, ff, 1.62 V, 85 C (dB)
-     - 39.7 / 31.4
+     - 40.2 / 32.1
      - crossing
    * - Model against transistors, -3 dB (%)
-     - 1.56 / 0.89
-     - ss_cold, ff_cold (model)
+     - 2.31 / 3.59
+     - ss_cold (model)
    * - PRBS 2^11-1 jitter (UI)
-     - 0.012 / 0.009
+     - 0.011 / 0.008
      - ss_cold (model)
 
-The offset-loop gain T0 spans 6.7 (ss_hot_lowrc, slow) to 39.2 (ss_cold,
+The offset-loop gain T0 spans 6.6 (ss_hot_lowrc, slow) to 36.8 (ss_cold,
 fast).
+
+The same rows are repeated at five supply, temperature and passive
+crossings outside the locked corners (``signoff/crossings.toml``), and the
+eye, noise and offset rows at the first two. The figures are given in the
+following table, fast / slow, from run S2 (extracted). Every one meets its
+row.
+
+.. list-table:: Crossings, extracted
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.62 V, 85 C
+     - ss, 1.98 V, -40 C, high R, low C
+     - ff, 1.98 V, 85 C
+     - tt, high R and C
+     - tt, low R and C
+   * - Gain (dB)
+     - 40.2 / 32.1
+     - 54.3 / 47.5
+     - 41.8 / 33.7
+     - 50.2 / 42.0
+     - 46.1 / 38.9
+   * - Upper -3 dB frequency (MHz)
+     - 1663 / 1137
+     - 1877 / 1295
+     - 1742 / 1172
+     - 1518 / 1028
+     - 1915 / 1340
+   * - Lower -3 dB frequency (kHz)
+     - 136 / 69
+     - 460 / 258
+     - 159 / 80
+     - 230 / 111
+     - 255 / 138
+   * - Offset-loop phase margin (deg)
+     - 95.4 / 102.0
+     - 90.1 / 91.8
+     - 94.4 / 100.0
+     - 91.1 / 93.9
+     - 92.6 / 95.7
+   * - Saturation margin (mV)
+     - 134 / 193
+     - 77 / 119
+     - 155 / 214
+     - 121 / 170
+     - 94 / 146
+   * - Output swing, 10 mVppd PRBS7 (mVppd)
+     - 884 / 369
+     - 1248 / 650
+     -
+     -
+     -
+   * - Eye opening (%)
+     - 99.8 / 99.6
+     - 97.5 / 98.2
+     -
+     -
+     -
+   * - Jitter (UI)
+     - 0.002 / 0.001
+     - 0.013 / 0.006
+     -
+     -
+     -
+   * - Bit errors
+     - 0 / 0
+     - 0 / 0
+     -
+     -
+     -
+   * - Noise (uVrms)
+     - 168 / 196
+     - 130 / 137
+     -
+     -
+     -
+   * - Offset, mean +/- 3 sigma, 30 samples (mV)
+     -
+     - -0.30 to 0.39 / -0.49 to 0.60
+     -
+     -
+     -
+
+The least swing of any run is 369 mVppd, in the slow mode at ff, 1.62 V,
+85 C, against 300 mVppd. The largest lower cutoff is 460 kHz at the cold,
+high-supply crossing, where T0 is largest.
 
 7. Input range
 --------------
 
 The largest input that has been run is 400 mVppd. A PRBS7 eye at that level
 is kept as a set of project rows at tt (``eye_range`` bench, rows
-``range_*``), and the results are given in the following table, from run S1
+``range_*``), and the results are given in the following table, from run S2
 (extracted).
 
 .. list-table:: PRBS7 at 400 mVppd, tt
@@ -301,12 +390,12 @@ is kept as a set of project rows at tt (``eye_range`` bench, rows
      - 0
      - 0
    * - Vertical eye opening (%)
-     - 97.7
-     - 97.4
+     - 98.5
+     - 98.3
      - 70 min
    * - Peak-to-peak jitter (UI)
-     - 0.082
-     - 0.089
+     - 0.080
+     - 0.086
      - 0.2 max
 
 The jitter is larger than at 10 mVppd because the input stage switches fully
@@ -316,7 +405,7 @@ than tt were not run at 400 mVppd.
 The ``op`` bench repeats its saturation check with the input common mode at
 0.85 V and 1.0 V, at every corner and in both modes (rows ``cm_low_*`` and
 ``cm_high_*``), and at ss, 1.62 V, -40 C with low resistors for the low end.
-The least margins are given in the following table, from run S1
+The least margins are given in the following table, from run S2
 (extracted).
 
 .. list-table:: Least saturation margin over the input common-mode range (mV)
@@ -326,97 +415,93 @@ The least margins are given in the following table, from run S1
      - Five corners, fast / slow
      - ss, 1.62 V, -40 C, low resistors, fast / slow
    * - 0.85 V
-     - 9.5 / 61.6 (ss_hot_lowrc)
-     - 12.1 / 52.1
+     - 6.3 / 55.5 (ss_hot_lowrc)
+     - 4.8 / 43.7
    * - 0.9 V
-     - 43.8 (ss_cold) / 103.2 (ss_hot_lowrc)
-     - 17.9 / 93.1
+     - 44.1 (ss_hot_lowrc) / 96.8 (ss_hot_lowrc)
+     - 19.2 / 84.3
    * - 1.0 V
-     - 43.8 / 132.0 (ss_cold)
-     - 17.9 / 105.2
+     - 44.4 (ss_cold) / 129.0 (ss_cold)
+     - 19.3 / 102.2
 
 The figures at corners that no row names, and at 1.0 V on the crossing,
-are printed by the same bench in run S1 and judged by no row. The
+are printed by the same bench in run S2 and judged by no row. The
+fast-mode margins at 0.85 V fell from 9.5 and 12.1 mV in run S1, partly to
+the source switches' drops of 3 to 6 mV. The
 input-stage tail sets the low end. At 0.8 V it leaves saturation at
 ss_cold (-3.2 mV) and at ss, -40 C with low resistors (-18.6 mV) in the
-fast mode, from the ``op`` deck run once by hand at those corners, so the
-stated range is 0.85 to 1.0 V. Above 1.0 V was not run.
+fast mode, from the ``op`` deck run once by hand at those corners on the
+first cut, so the stated range is 0.85 to 1.0 V. Above 1.0 V was not run.
 
 8. Speed change
 ---------------
 
-SPEED is a static setting, normally changed while the link is idle. A
-change under data was simulated at tt with 10 mVppd PRBS7 at 622 Mb/s, which
-both modes pass, and SPEED driven through 1 kohm with a 1 ns edge. The run
-holds its first mode for 300 bits, changes SPEED, holds the other mode and
-changes back. The slow mode is held for 9500 bits (15.3 us) and the fast
-mode for 600 bits. A change to the slow mode lasts until the weak sink of
-the bias block has drained the switched bias line NBS. A change to the fast
-mode settles within 100 ns, but NBS takes its charge from IREF, and the
-output swing collapses for 20 to 40 ns.
+SPEED may change while data flows. Half of every tail has its sources on a
+net of its own, which an lvt switch with its gate on SPEED joins to VSS, and
+the switched halves' gates sit on NBS, fed from the master line through
+20 kohm (design notes, section 7). The master line therefore keeps its level
+to within 9 mV, and the fixed halves carry at least the slow mode's swing
+while the switched halves turn on or off.
 
-Times are measured from the midpoint of the SPEED edge. The swing is read
-bit by bit as twice the level at the eye centre, and each settled value is
-the mean at the eye centres over the last PRBS7 period before the next
-change. The figures are given in the following table, from run T1 (extracted).
-The last column is the same bench with ``--at speed=0``, which starts in the
-slow mode from its operating point, where NBS has drained fully.
+A change under data is run at tt and ss_cold with 10 mVppd PRBS7 at
+622 Mb/s, which both modes pass, and SPEED driven through 1 kohm with a 1 ns
+edge (``speed`` bench, rows ``speed_*``). The run starts in the fast mode,
+changes to the slow mode after 1200 bits and back after 1900 more, and ends
+1900 bits later. Times are measured from the midpoint of the SPEED edge. The
+swing is read bit by bit as twice the level at the eye centre, and each
+settled value is the mean at the eye centres over the last two PRBS7
+periods before the next change. The figures are given in the following
+table, from run S2 (extracted), each with the limit of its row where it has
+one.
 
-.. list-table:: SPEED change under data at tt, extracted
+.. list-table:: SPEED change under data, extracted
    :header-rows: 1
 
    * - Parameter
-     - To 622 Mb/s
-     - To 1.25 Gb/s
-     - To 1.25 Gb/s from start-up
-   * - Swing within 10 % of its settled value (ns)
-     - 5886
-     - 82
-     - 97
+     - To 622 Mb/s, tt / ss_cold
+     - To 1.25 Gb/s, tt / ss_cold
+     - Limit
    * - Bits decided wrongly
+     - 0 / 0
+     - 0 / 0
      - 0
-     - 0
-     - 8
-   * - Last wrong decision (ns)
-     -
-     -
-     - 26
-   * - fbp and fbn within 2 mV of their settled values (ns)
-     - 9868
-     - 254
-     - 271
+   * - Swing within 10 % of its settled value (ns)
+     - 128 / 11
+     - 623 / 694
+     - 1000 max
+   * - Smallest bit, share of the settled slow swing (%)
+     - 98.1 / 97.3
+     - 89.9 / 94.2
+     - 80 min
    * - Settled swing, before and after (mVppd)
-     - 1191 and 618
-     - 618 and 1191
-     - 618 and 1191
-   * - Least and greatest swing during the change (mVppd)
-     - 607 and 1211
-     - 0.8 and 1195
-     - -1.2 and 1194
+     - 1142 and 619 / 1134 and 621
+     - 619 and 1142 / 621 and 1134
+     -
+   * - fbp and fbn within 2 mV of their settled values (ns)
+     - 532 / 619
+     - 1790 / 1994
+     -
    * - Output common mode beyond its two settled levels (mV)
-     - 4.8
-     - 129.7
-     - 151.5
+     - 3.2 / 4.3
+     - 12.0 / 9.5
+     -
+   * - Step of the master line, either edge (mV)
+     - 8.9 / 7.6
+     - 8.9 / 7.6
+     -
+   * - Step of NBS, either edge (mV)
+     - 263 / 155
+     - 263 / 155
+     -
 
-In the change to 622 Mb/s the swing first rises by 2 % as the Rf1 switches
-open, then falls smoothly to the slow-mode swing. It is within 20 % after
-4.3 us and within 5 % after 7.7 us. No bit is lost. The output common mode
-rises by 140 mV to its slow-mode level over the same time, and the feedback
-nodes follow CH3's common mode up by 0.31 V.
-
-In the change to 1.25 Gb/s the swing falls below 300 mVppd from 2 to 26 ns
-after the edge and below 50 mVppd from 3.5 to 16 ns. The worst bit kept
-0.8 mVppd, so whether a bit is lost depends on where the edge falls in the
-data: with the edges 100 bits earlier, three bits were lost. From start-up
-in the slow mode the collapse is deeper and longer, below 50 mVppd from 2
-to 31 ns, and eight bits are lost. The output common mode rises to 1.77 V
-(1.79 V from start-up), within 30 mV of VDD, and the feedback nodes rise by
-0.12 V (0.18 V) before both settle to the fast-mode levels. Bits must
-therefore be expected to be lost when SPEED rises under data.
-
-The loop's differential state moves by less than 0.6 mV in either
-direction, so no offset transient follows a change. The default run is
-shown below (``make speed-plot``, extracted).
+In the change to 622 Mb/s the switched halves stop and the swing falls to
+the slow level within 130 ns. In the change to 1.25 Gb/s the switched
+units' gate charge pulls NBS down, and the swing grows to the fast level as
+NBS recovers through its resistor, while the fixed halves keep every bit
+above 89.9 % of the slow swing. The output common mode and the offset loop's filtered nodes follow
+CH3's common mode between its two levels over 1 to 2 us, and the loop's
+differential state moves by less than 0.5 mV. The run at tt is shown below
+(``make speed-plot``, extracted).
 
 .. image:: speed_toggle_tt.png
 
@@ -477,8 +562,8 @@ following table.
 The model's AC and its PRBS 2^11-1 eye (10 mVppd, 125 ps edges, starting
 from zero differential input) are then simulated with the fitted
 parameters. The results at each corner are given in the following table,
-from the ``model`` bench of run S1 (model, fitted to the extracted chain;
-the transistor column is extracted). The 10 % limit of the rows
+from the ``model`` bench of run S2 (model, fitted to the extracted
+netlist; the transistor column is extracted). The 10 % limit of the rows
 ``model_bw_fast`` and ``model_bw_slow`` is met at every corner, and so is
 the 0.15 UI stretch limit on jitter.
 
@@ -493,42 +578,42 @@ the 0.15 UI stretch limit on jitter.
      - PRBS11 jitter (UI)
      - PRBS11 swing (mVppd)
    * - tt
-     - 1718 / 1071
-     - 1723 / 1078
-     - 0.28 / 0.64
-     - 254 / 124
+     - 1685 / 1159
+     - 1692 / 1144
+     - 0.41 / 1.28
+     - 244 / 124
      - 0.010 / 0.007
-     - 1203 / 584
+     - 1150 / 585
    * - ss_cold
-     - 1726 / 1077
-     - 1699 / 1081
-     - 1.56 / 0.38
-     - 333 / 171
-     - 0.012 / 0.009
-     - 1204 / 611
+     - 1746 / 1218
+     - 1705 / 1174
+     - 2.31 / 3.59
+     - 312 / 169
+     - 0.011 / 0.008
+     - 1149 / 608
    * - ss_hot
-     - 1262 / 766
-     - 1258 / 771
-     - 0.30 / 0.58
-     - 196 / 79
-     - 0.010 / 0.006
-     - 1170 / 527
-   * - ss_hot_lowrc
-     - 1631 / 1002
-     - 1622 / 1009
-     - 0.59 / 0.68
-     - 215 / 99
+     - 1259 / 842
+     - 1253 / 828
+     - 0.50 / 1.66
+     - 182 / 79
      - 0.009 / 0.006
-     - 1056 / 446
+     - 1106 / 528
+   * - ss_hot_lowrc
+     - 1602 / 1097
+     - 1589 / 1075
+     - 0.81 / 1.94
+     - 200 / 99
+     - 0.008 / 0.006
+     - 981 / 446
    * - ff_cold
-     - 2485 / 1617
-     - 2510 / 1631
-     - 1.00 / 0.89
-     - 255 / 160
+     - 2390 / 1686
+     - 2411 / 1683
+     - 0.86 / 0.22
+     - 265 / 167
      - 0.008 / 0.007
-     - 1149 / 601
+     - 1136 / 608
 
-The fitted figures at tt are given in the following table (model, run S1).
+The fitted figures at tt are given in the following table (model, run S2).
 
 .. list-table:: Fitted stages at tt, fast / slow
    :header-rows: 1
@@ -539,36 +624,37 @@ The fitted figures at tt are given in the following table (model, run S1).
      - Q
      - Output level (mV)
    * - Input stage
-     - 2.39 / 1.99
-     - 9.99 / 9.53
-     - 0.62 / 0.53
-     - 1144 / 540
+     - 2.41 / 2.01
+     - 7.68 / 5.24
+     - 0.70 / 1.05
+     - 1079 / 540
    * - CH1
-     - 3.54 / 3.02
-     - 4.30 / 2.85
+     - 3.52 / 3.03
+     - 4.21 / 2.86
      - 0.57 / 0.54
-     - 1227 / 693
+     - 1220 / 700
    * - CH2
-     - 3.55 / 3.03
-     - 4.28 / 2.84
+     - 3.52 / 3.04
+     - 4.19 / 2.86
      - 0.57 / 0.54
-     - 1207 / 689
+     - 1199 / 696
    * - CH3
-     - 3.55 / 3.02
-     - 3.86 / 2.54
-     - 0.55 / 0.55
-     - 1204 / 688
+     - 3.52 / 3.03
+     - 3.97 / 2.68
+     - 0.55 / 0.54
+     - 1196 / 695
    * - Output stage
-     - 2.57 / 1.94
-     - 27.6 / 22.7
-     - 0.26 / 0.29
-     - 621 / 318
+     - 2.50 / 1.91
+     - 24.1 / 20.2
+     - 0.24 / 0.27
+     - 594 / 317
 
-The offset loop fits T0 of 24.7 fast and 11.6 slow at tt with a 9.9 kHz RC
-corner, in line with T0 from the ``loop`` bench (24.6 and 11.6). The tanh
+The offset loop fits T0 of 23.8 fast and 11.6 slow at tt with a 9.8 kHz RC
+corner, in line with T0 from the ``loop`` bench (23.7 and 11.6). The tanh
 is softer than the output pair's own limiting, so the model's swing is up to
-about 4 % below the transistors' PRBS7 swing (584 against 610 mVppd at tt,
-slow).
+about 4 % below the transistors' PRBS7 swing (585 against 611 mVppd at tt,
+slow). The drawn input stage's section has a higher Q than the schematic
+one had (0.70 fast, 1.05 slow, against 0.62 and 0.53 in run S1).
 ``make model-eye`` plots the typical eyes, from the same bench at tt
 (model).
 
@@ -582,9 +668,9 @@ slow).
 ``aarhop/halfcircuit.py`` evaluates equation (2) of the paper cited in
 section 1 in its differential form. The ``halfcircuit`` bench takes the
 small-signal values of CH2 from the operating point of the whole amplifier
-at tt, with the extracted chain, and compares the module's -3 dB frequency
+at tt, with every block extracted, and compares the module's -3 dB frequency
 with ngspice's AC of that stage, v(o2p, o2n) over v(o1p, o1n). The results
-are given in the following table, from run S1 (model against extracted).
+are given in the following table, from run S2 (model against extracted).
 
 .. list-table:: Half-circuit module against ngspice, CH2 at tt
    :header-rows: 1
@@ -594,31 +680,84 @@ are given in the following table, from run S1 (model against extracted).
      - 622 Mb/s
      - Limit
    * - Gain, module / ngspice (dB)
-     - 14.2 / 11.0
-     -  12.3 / 9.6
+     - 14.2 / 10.9
+     - 12.3 / 9.7
      -
    * - -3 dB frequency, module / ngspice (MHz)
-     - 3046 / 3384
-     - 2197 / 2083
+     - 2997 / 3304
+     - 2205 / 2097
      -
    * - Error of the -3 dB frequency (%)
-     - 10.0
-     - 5.5
+     - 9.3
+     - 5.2
      - 15 max
 
 Equation (2) leaves out the output conductances and the capacitance at the
 follower's source, F, which carries the isolated well's junction. The two
 omissions cancel in part. With both taken in, a nodal solution of the same
-operating point comes within 1.8 and 1.2% of ngspice (design notes,
-section 6). The module therefore serves sizing, and the Verilog-A model
-takes its parameters from the stage simulations instead.
+operating point comes within 1.7 and 1.2% of ngspice in run S2 (1.8 and
+1.2 % in the design notes, section 6, from run S1). The module therefore
+serves sizing, and the Verilog-A model takes its parameters from the stage
+simulations instead.
 
 11. Open items
 --------------
 
-The open items are those of ``signoff/pending``, which CI prints. The eye,
-noise and offset benches have not been run at the supply and temperature
-crossings outside the locked corners. The speed switch changes the
-Cherry-Hooper stages' Rf1 segment only, and the stage loads, the input-stage
-loads and the output-stage loads stay unswitched, for the reasons given in
-that list. No row is out of reach.
+The open items are those of ``signoff/pending``, which CI prints. The speed
+change, the 400 mVppd eye, the supply current and the model are not run at
+the crossings of section 6. The speed switch changes the Cherry-Hooper
+stages' Rf1 segment only, and the stage loads, the input-stage loads and
+the output-stage loads stay unswitched, for the reasons given in that list.
+The wire loads between blocks are estimates, because no top assembly is
+drawn. No row is out of reach.
+
+12. Layout
+----------
+
+Each block is drawn by its own script under ``layout/`` (``make layout``)
+and is clean in Magic's full rules, the kit's KLayout deck and netgen LVS,
+in its own configuration in ``signoff/``. The blocks are listed in the
+following table, with the row that each configuration holds on its block
+alone, from run S2 (extracted).
+
+.. list-table:: Drawn blocks
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Row
+     - Worst over the five corners
+     - Limit
+   * - ``input_stage``
+     - 70.4 x 65.2
+     - -3 dB frequency from the source to the stage's outputs, fast mode
+     - 6170 MHz (ss_hot)
+     - 3000 MHz min
+   * - ``ch_chain``
+     - 171.0 x 82.1
+     - -3 dB frequency of the three stages, fast mode
+     - 1272 MHz (ss_hot)
+     - 1000 MHz min
+   * - ``output_stage``
+     - 58.7 x 41.0
+     - -3 dB frequency from CH3's outputs to OUTP/OUTN, fast mode
+     - 5018 MHz (ss_hot)
+     - 3000 MHz min
+   * - ``bias``
+     - 28.2 x 19.0
+     - copy ratio of one tail unit on NBS
+     - 0.918 (ff_cold) to 0.951 (ss_hot)
+     - 0.85 to 1.0
+   * - ``offset_loop``
+     - 98.1 x 74.7
+     - differential corner of the filter, both modes
+     - 13.04 kHz (ss_hot_lowrc)
+     - 20 kHz max
+
+The blocks cover about 0.029 mm2. Side by side in signal order, 10 um
+apart, they take 467 by 84 um, as in the picture below (``make
+layout-png``). No top assembly is drawn.
+
+.. image:: blocks_layout.png
+
+.. image:: ch_chain_layout.png

@@ -9,9 +9,9 @@ fixed over the resistor corners because IREF tracks res_high_po. The
 Cherry-Hooper stage splits its drop into I3 R1 = 0.085 V and I3 R2 = 0.58 V,
 with I1 Rf = 0.03 V in the fast mode, where Rf is Rf0 plus Rf1 shunted by its
 switch. The follower M5 has its body on its source, which requires an
-isolated p-well in the layout. The binding headroom is the M3 tail, 43.8 mV
-at ss_cold and 17.9 mV at ss, 1.62 V, -40 C with low resistors, in the fast
-mode with the extracted chain.
+isolated p-well in the layout. The binding headroom is the M3 tail's
+switched units, 44.2 mV at ss_cold and 19.2 mV at ss, 1.62 V, -40 C with low
+resistors, in the fast mode with every block extracted (datasheet run S2).
 
 The DC levels of the first Cherry-Hooper stage and its neighbours at ss_cold
 (ss, 1.62 V, -40 C, high resistors and capacitors) are given in the following
@@ -464,12 +464,21 @@ Device capacitances come from the transistor models in both cases.
 4. Crossings
 ------------
 
-The crossings outside the locked corners that have been run are given in the
-following table, with the extracted chain. The ff, 85 C, 1.62 V and ss,
--40 C, low resistor cases are rows of the configuration (``signoff run`` of
-2026-12-22). The others were run once by hand from the ``ac``, ``loop`` and
-``op`` decks of the neighbouring corner with its supply, temperature,
-resistor and capacitor corner or input level changed.
+The crossings outside the locked corners are rows of their own in
+``signoff/crossings.toml``: the small-signal, loop and headroom rows at ff,
+1.62 V, 85 C, at ss, 1.98 V, -40 C with high resistors and low capacitors,
+at ff, 1.98 V, 85 C and at tt with both resistor and capacitor extremes,
+and the eye, noise and offset rows at the first two. Their figures are in
+the datasheet, section 6 (run S2). Every row is met. The least margins are
+the slow-mode swing at ff, 1.62 V, 85 C (369 mVppd against 300) and the
+lower cutoff at the cold, high-supply crossing (460 kHz fast against
+1000). ss, 1.62 V, -40 C with low resistors stays a set of rows of
+``signoff/aarhop.toml`` (the ``*_ss_cold_lowrc`` rows).
+
+The table below is from the first cut's chain, before the tails were
+switched at their sources, run once by hand from the ``ac``, ``loop`` and
+``op`` decks of the neighbouring corner (2026-12-22). It is kept for the
+input common-mode cases, which no crossing row repeats.
 
 .. list-table:: Crossings, fast / slow mode, extracted
    :header-rows: 1
@@ -520,17 +529,16 @@ resistor and capacitor corner or input level changed.
      -
      - -18.6 (fast)
 
-At ss, 1.98 V, -40 C with high resistors and low capacitors T0 is 45.5 fast
-and 23.9 slow, with 91.2 and 92.4 degrees of phase margin. The eye, noise
-and offset benches have not been run at any crossing.
+At ss, 1.98 V, -40 C with high resistors and low capacitors T0 was 45.5
+fast and 23.9 slow, with 91.2 and 92.4 degrees of phase margin.
 
 The 0.8 V input common mode is below the range that the datasheet states.
 The ``op`` bench now repeats its saturation check at 0.85 V and 1.0 V, and
 rows of the configuration hold both ends at every corner and the low end at
-ss, 1.62 V, -40 C with low resistors. The least margins in run S1 of the
-datasheet are 9.5 mV (0.85 V, ss_hot_lowrc, fast), 12.1 mV (0.85 V, the
-cold crossing, fast) and 43.8 mV (1.0 V, ss_cold, fast). The input-stage
-tail sets the low end and CH3's M3 tail the high end.
+ss, 1.62 V, -40 C with low resistors. The least margins in run S2 of the
+datasheet are 6.3 mV (0.85 V, ss_hot_lowrc, fast), 4.8 mV (0.85 V, the
+cold crossing, fast) and 44.4 mV (1.0 V, ss_cold, fast). The input-stage
+tail's switched units set the low end and CH3's M3 tail the high end.
 
 5. Drawn chain
 --------------
@@ -881,9 +889,7 @@ each filtered node carries one outer and one inner bottom plate (37.3 fF to
 the substrate each). A tap ring surrounds the block.
 
 The block configurations' rows at the five corners are given in the
-following table, from each block's ``signoff run`` at its first drawing
-(input stage, output stage and bias before RNBS was shortened, which moves
-no figure of theirs).
+following table, from run S2 of the datasheet.
 
 .. list-table:: Block rows, extracted
    :header-rows: 1
@@ -894,34 +900,34 @@ no figure of theirs).
      - copy_ratio
      - f_rc (kHz)
    * - tt
-     - 7126
+     - 7047
      - 6155
      - 0.937
      - 9.82
    * - ss_cold
-     - 7037
+     - 6933
      - 5408
      - 0.935
      - 8.17
    * - ss_hot
-     - 6223
+     - 6170
      - 5018
      - 0.951
      - 7.69
    * - ss_hot_lowrc
-     - 7228
+     - 7180
      - 6558
      - 0.949
      - 13.04
    * - ff_cold
-     - 8165
+     - 8081
      - 7970
      - 0.918
      - 12.96
 
-The input stage loses 16 % of its bandwidth in extraction (8456 MHz on the
-schematic at tt), mostly to its output lines, which run about 50 um to the
-block's east edge. Its gain from the source to i1p/i1n is 7.5 dB at 20 MHz
+The input stage lost 16 % of its bandwidth in extraction when first drawn
+(7126 MHz against 8456 MHz on the schematic at tt), mostly to its output
+lines, which run about 50 um to the block's east edge. Its gain from the source to i1p/i1n is 7.5 dB at 20 MHz
 on both netlists, against the 10 dB that the plan gave it. The output stage
 went from 7527 MHz on the schematic to 5940 MHz when first drawn, mostly
 through 5.8 fF between OUTN and OUTP; spacing the two tracks 1.0 um apart
