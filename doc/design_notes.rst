@@ -281,6 +281,9 @@ Device capacitances come from the transistor models in both cases.
    was run once by hand on copies of the two ``op`` decks of the extracted
    chain with the switch fingers narrowed.
 
+   The tails' source switches, added later, are tabled beside their own
+   drops in section 7.
+
 3.11 Junction element of the isolated p-well
    The kit's pw2dn diode, placed at F as the well's estimated junction,
    stalled every transient at its first step (timestep too small in the
@@ -825,7 +828,9 @@ and bias with Magic's netlist whose fingers take the names of their
 schematic devices (``layout/rename.py``), so the ``op`` bench probes them as
 it probes the schematic, and the offset loop with Magic's netlist as it is.
 In every own extraction the parallel fingers of a device are one instance
-with m (3.33).
+with m (3.33). The ``op`` bench prints each tail's current as that of one
+50 um unit, the probed device's current over its width and multiplicity,
+so no finger count of a layout script is typed in a bench.
 The wire loads between blocks in ``aarhop_core`` stay as estimates. The
 blocks' sizes are given in the following table.
 

@@ -110,7 +110,7 @@ JUNCTIONS = ("ad", "as", "pd", "ps")
 def merge_parallel(text):
     """Transistor lines on the same nets with the same w and l joined into the
     first of them, with m and mult the finger count. Other lines pass as they are."""
-    groups, order, out = {}, [], []
+    groups, out = {}, []
     for line in text.splitlines():
         fields = line.split()
         parsed = transistor(fields)
