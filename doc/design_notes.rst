@@ -69,7 +69,7 @@ in the slow mode, which only widens every margin.
 The capacitance of each signal node at tt in the fast mode is given in the
 following table, from ``signoff sim signoff/aarhop.toml nodecap --corner tt
 --at speed=1`` at commit 7c87495, on the schematic. Each figure sums cgg of the gates on the
-node, |cgd| and the bottom junction of the drains, the substrate
+node, the magnitude of cgd and the bottom junction of the drains, the substrate
 capacitance that the res_high_po model places at each resistor end on the
 node and the estimated wire loads. The Rf1 switch is on, so half of its
 gate capacitance is counted on F and half on M, and F carries the 90 fF
@@ -183,7 +183,7 @@ Device capacitances come from the transistor models in both cases.
 
 3.4 Offset in the slow mode
    With a 0.2 mA feedback pair T0 was 3.4 in the slow mode at tt and the
-   offset |mean| + 3 sigma 3.46 mV against 3 mV. Fix: 0.4 mA in the feedback
+   offset, the magnitude of the mean plus 3 sigma, 3.46 mV against 3 mV. Fix: 0.4 mA in the feedback
    pair; with the final W = 6 um, T0 is 7.7 slow and 17.9 fast at tt, 4.7 to 30
    over corners and modes, and the offset 1.40 mV slow and 0.72 mV fast.
 
