@@ -797,10 +797,10 @@ RNBS changed on a copy of the bias cell, at commit f5f545c.
      - 495
      - 96.3
 
-The master line moves by 7 to 9 mV for about 10 ns at either edge whatever
-RNBS is. That step comes mostly through the drain-gate capacitance of the
-fixed units, whose drains move when the tails change current, and not
-through RNBS. RNBS therefore sets the switched halves' settling almost
+The master line moves by 7 to 9 mV at either edge whatever RNBS is, so the
+step does not come through the NBS branch. The likely path is the
+drain-gate capacitance of the fixed units, whose drains move when the tails
+change current, but no run has isolated it. RNBS therefore sets the switched halves' settling almost
 alone, against the smallest bit, which falls as RNBS falls because more of
 the NBS step reaches the master. 20 kohm keeps the settling near 0.6 us, 40 %
 inside the 1 us row, with the smallest bit above 90 % of the slow swing.

@@ -203,8 +203,8 @@ names another run.
      - high
      - The switched units' gates sit on NBS, fed from the master line through
        RNBS (20 kohm), chosen from runs at 15, 20 and 29 kohm (design notes,
-       section 7). The master now moves by 7 to 9 mV, mostly through the
-       fixed units' drain-gate capacitance.
+       section 7). The master now moves by 7 to 9 mV, a step that hardly
+       depends on RNBS.
      - The ``speed_*`` rows at tt and ss_cold: no bit lost, the swing within
        10 % within 1 us, and the smallest bit at least 80 % of the slow swing;
        the ``speed`` bench prints the master and NBS steps.
