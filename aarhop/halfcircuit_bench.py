@@ -20,6 +20,7 @@ ROOT            = Path(__file__).resolve().parents[1]
 LEVELS          = ("cells/aarhop_core.spice", "cells/aarhop.spice", "benches/fixture.spice")
 CHAIN_CELL      = "ch_chain"
 CHAIN_PATH      = "xdut.xcore.xch"
+CORE_PATH       = "xdut.xcore"
 STAGE           = "xch2"
 NEXT_STAGE      = "xch3"
 INPUT_NETS      = ("o1p", "o1n")
@@ -315,7 +316,7 @@ def capacitor_vector(element):
 def deck_head(title, header, netlist):
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / level}" for level in LEVELS]
-    lines += ["", "XDUT inp inn outp outn speed iref vdd 0 aarhop", ""]
+    lines += ["", "XDUT inp inn outp outn doutp doutn rssi speed drven iref vdd 0 aarhop", ""]
     return lines
 
 
@@ -333,7 +334,7 @@ def op_deck(header, netlist, devices, resistors, capacitors):
 
 
 def ac_deck(header, netlist, result):
-    probe = {net: f"{CHAIN_PATH}.{net}" for net in INPUT_NETS + OUTPUT_NETS}
+    probe = {net: f"{CORE_PATH}.{net}" for net in INPUT_NETS + OUTPUT_NETS}
     lines = deck_head("halfcircuit ac: response of CH2 in the amplifier", header, netlist)
     lines += ["VINP sp 0 dc 0.9 ac 0.5", "VINN sn 0 dc 0.9 ac 0.5 180", "", ".control", "set num_threads=1",
               "save " + " ".join(probe.values()),

@@ -25,15 +25,15 @@ CELLS     = [ROOT / "cells" / "aarhop_core.spice", ROOT / "cells" / "aarhop.spic
 STAGES        = ("in", "ch1", "ch2", "ch3", "out")
 CLOSED_PROBES = {
     "in":  ("xdut.xcore.i1p", "xdut.xcore.i1n"),
-    "ch1": ("xdut.xcore.xch.o1p", "xdut.xcore.xch.o1n"),
-    "ch2": ("xdut.xcore.xch.o2p", "xdut.xcore.xch.o2n"),
+    "ch1": ("xdut.xcore.o1p", "xdut.xcore.o1n"),
+    "ch2": ("xdut.xcore.o2p", "xdut.xcore.o2n"),
     "ch3": ("xdut.c3p", "xdut.c3n"),
     "out": ("outp", "outn"),
 }
 OPEN_PROBES   = {
     "in":  ("xdut.i1p", "xdut.i1n"),
-    "ch1": ("xdut.xch.o1p", "xdut.xch.o1n"),
-    "ch2": ("xdut.xch.o2p", "xdut.xch.o2n"),
+    "ch1": ("xdut.o1p", "xdut.o1n"),
+    "ch2": ("xdut.o2p", "xdut.o2n"),
     "ch3": ("c3p", "c3n"),
     "out": ("outp", "outn"),
 }
@@ -129,7 +129,7 @@ def probe_saves(probes):
 def transistor_ac_deck(setting):
     return f"""{transistor_head(setting, "model fit: AC with the offset loop closed")}
 
-XDUT inp inn outp outn speed iref vdd 0 aarhop
+XDUT inp inn outp outn doutp doutn rssi speed drven iref vdd 0 aarhop
 VINP sp 0 dc 0.9 ac 0.5
 VINN sn 0 dc 0.9 ac 0.5 180
 
@@ -155,7 +155,7 @@ def transistor_dc_deck(setting):
     # the mean of CH3's outputs through two resistors that carry no current.
     return f"""{transistor_head(setting, "model fit: limiting sweep with the offset loop opened")}
 
-XDUT inp inn outp outn c3p c3n fb fb speed iref vdd 0 aarhop_core
+XDUT inp inn outp outn doutp doutn rssi c3p c3n fb fb speed drven iref vdd 0 aarhop_core
 RFBP c3p fb 1meg
 RFBN c3n fb 1meg
 

@@ -2,9 +2,12 @@
 * fixture.spice: supply, reference, source impedance and load
 * ----------------------------------------------------------------------------
 
-* supply and speed pin
+* supply, speed and driver-enable pins; a drven given with --at replaces
+* this default
+.param drven = 1
 VDD vdd 0 {vdd}
 VSPEED speed 0 {speed*vdd}
+VDRVEN drven 0 {drven*vdd}
 
 * reference: 0.6 V over 18.5 squares of res_high_po, copied into IREF
 VREF rref 0 0.6
@@ -19,3 +22,9 @@ RSN sn inn 100
 * sampler load
 CLP outp 0 50f
 CLN outn 0 50f
+
+* line load: 50 ohm lines of 200 ps into 50 ohm to VDD at the far end
+TLP doutp 0 farp 0 z0=50 td=200p
+TLN doutn 0 farn 0 z0=50 td=200p
+RFP farp vdd 50
+RFN farn vdd 50

@@ -4,11 +4,13 @@
 .include ../cells/ch_stage.spice
 .include ../cells/output_stage.spice
 .include ../cells/offset_loop.spice
+.include ../cells/line_driver.spice
+.include ../cells/rssi.spice
 .include ../cells/aarhop_core.spice
 .include ../cells/aarhop.spice
 .include fixture.spice
 
-XDUT inp inn outp outn speed iref vdd 0 aarhop
+XDUT inp inn outp outn doutp doutn rssi speed drven iref vdd 0 aarhop
 
 * ----------------------------------------------------------------------------
 * Stimulus

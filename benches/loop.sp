@@ -5,7 +5,7 @@
 * ----------------------------------------------------------------------------
 * Top level with the loop opened
 * ----------------------------------------------------------------------------
-XCORE inp inn outp outn c3p c3n fbp fbn speed iref vdd 0 aarhop_core
+XCORE inp inn outp outn doutp doutn rssi c3p c3n fbp fbn speed drven iref vdd 0 aarhop_core
 XOS c3p c3n fbp_lpf fbn_lpf 0 offset_loop
 
 * ----------------------------------------------------------------------------

@@ -3,7 +3,7 @@
 .include ../cells/aarhop.spice
 .include fixture.spice
 
-XDUT inp inn outp outn speed iref vdd 0 aarhop
+XDUT inp inn outp outn doutp doutn rssi speed drven iref vdd 0 aarhop
 
 * one differential source between the stimulus nodes, so the input-referred
 * figure is the differential one; both 100 ohm source resistors are counted

@@ -3,7 +3,7 @@
 .include ../cells/aarhop.spice
 .include fixture.spice
 
-XDUT inp inn outp outn speed iref vdd 0 aarhop
+XDUT inp inn outp outn doutp doutn rssi speed drven iref vdd 0 aarhop
 
 VINP sp 0 dc 0.9 ac 0.5
 VINN sn 0 dc 0.9 ac 0.5 180

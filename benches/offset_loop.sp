@@ -4,6 +4,8 @@
 .include ../cells/ch_chain.spice
 .include ../cells/ch_stage.spice
 .include ../cells/output_stage.spice
+.include ../cells/line_driver.spice
+.include ../cells/rssi.spice
 .include ../cells/aarhop_core.spice
 .include fixture.spice
 
@@ -12,7 +14,7 @@
 * ----------------------------------------------------------------------------
 * aarhop_core and offset_loop joined as aarhop.spice joins them, so the
 * filtered nodes can be driven from this level.
-XCORE inp inn outp outn c3p c3n fbp fbn speed iref vdd 0 aarhop_core
+XCORE inp inn outp outn doutp doutn rssi c3p c3n fbp fbn speed drven iref vdd 0 aarhop_core
 XOS c3p c3n fbp fbn 0 offset_loop
 
 * ----------------------------------------------------------------------------

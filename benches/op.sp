@@ -3,7 +3,7 @@
 .include ../cells/aarhop.spice
 .include fixture.spice
 
-XDUT inp inn outp outn speed iref vdd 0 aarhop
+XDUT inp inn outp outn doutp doutn rssi speed drven iref vdd 0 aarhop
 
 VINP sp 0 0.9
 VINN sn 0 0.9
@@ -63,7 +63,7 @@ let level_ch_f = v(xdut.xcore.xch.xch1_fa)
 let level_ch_x = v(xdut.xcore.xch.xch1_xa)
 let level_ch_m1_tail = v(xdut.xcore.xch.xch1_s1)
 let level_ch_m3_tail = v(xdut.xcore.xch.xch1_s3)
-let level_ch_out = v(xdut.xcore.xch.o1p)
+let level_ch_out = v(xdut.xcore.o1p)
 let level_out_tail = v(xdut.xcore.xout.s1)
 let level_out = v(outp)
 let level_nb = v(iref)

@@ -5,7 +5,7 @@
 
 * The fixture's VSPEED stays on its own node, so the pin is driven only by the
 * toggle source below.
-XDUT inp inn outp outn speed_pin iref vdd 0 aarhop
+XDUT inp inn outp outn doutp doutn rssi speed_pin drven iref vdd 0 aarhop
 .include prbs7_source.spice
 
 * ----------------------------------------------------------------------------
