@@ -24,7 +24,7 @@ VUI uinode 0 {ui}
 
 .control
 set num_threads=1
-save outp outn sp sn uinode xdut.fbp xdut.fbn
+save outp outn farp farn sp sn uinode xdut.fbp xdut.fbn
 run
 
 * start check: the loop's filtered nodes at time zero
@@ -37,4 +37,8 @@ let ui = v(uinode)
 set wr_singlescale
 set wr_vecnames
 wrdata eye.txt vout vin ui
+
+* far end of the lines, behind the line driver
+let vout = v(farp) - v(farn)
+wrdata eye_dout.txt vout vin ui
 .endc

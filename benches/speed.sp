@@ -1,4 +1,4 @@
-* speed: SPEED changed both ways under PRBS7 at 10 mVppd
+* speed: SPEED changed both ways under PRBS7 at 10 mVppd, driver on
 .include ../cells/aarhop_core.spice
 .include ../cells/aarhop.spice
 .include fixture.spice
@@ -47,7 +47,7 @@ VT2 t2node 0 {t_second}
 
 .control
 set num_threads=1
-save outp outn sp sn speed_pin uinode xdut.fbp xdut.fbn iref xdut.xcore.nbs t1node t2node
+save outp outn farp farn sp sn speed_pin uinode xdut.fbp xdut.fbn iref xdut.xcore.nbs t1node t2node
 run
 
 * start check: the loop's filtered nodes at time zero
@@ -93,5 +93,10 @@ let fbn = v(xdut.fbn)
 set wr_singlescale
 set wr_vecnames
 wrdata speed.txt vout vcm vin ui vspeed fbp fbn
+
+* far end of the lines, behind the line driver
+let vout = v(farp) - v(farn)
+let vcm = (v(farp) + v(farn)) / 2
+wrdata speed_dout.txt vout vcm vin ui vspeed fbp fbn
 .endc
 .end
