@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -21,6 +22,8 @@ MIN_DELAY_UI     = -1.0
 MAX_DELAY_UI     = 6.0
 GRID_PER_UI      = 16
 MIN_CORRELATION  = 0.2
+
+NAME_PART        = re.compile(r"\w*", re.ASCII)
 
 
 class EyeError(Exception):
@@ -273,14 +276,21 @@ def _plain(value, digits):
     return f"{round(value, digits) + 0.0:.{digits}f}"
 
 
-def format_figures(figures):
+def format_figures(figures, prefix=""):
     lines = [
-        f"swing_mvppd = {_plain(figures.swing_mvppd, 1)}",
-        f"opening_pct = {_plain(figures.opening_pct, 1)}",
-        f"jitter_ui = {_plain(figures.jitter_ui, 3)}",
-        f"errors = {figures.errors}",
+        f"{prefix}swing_mvppd = {_plain(figures.swing_mvppd, 1)}",
+        f"{prefix}opening_pct = {_plain(figures.opening_pct, 1)}",
+        f"{prefix}jitter_ui = {_plain(figures.jitter_ui, 3)}",
+        f"{prefix}errors = {figures.errors}",
     ]
     return "\n".join(lines) + "\n"
+
+
+def check_prefix(prefix):
+    """A prefix for printed names: letters, digits and underscores only."""
+    if not NAME_PART.fullmatch(prefix):
+        raise EyeError(f"prefix '{prefix}' may hold only letters, digits and underscores")
+    return prefix
 
 
 # ----------------------------------------------------------------------------
@@ -293,15 +303,18 @@ def main(argv=None):
     parser.add_argument("wavefile", help="wrdata file with columns time, vout, vin, ui")
     parser.add_argument("--pattern", choices=sorted(PATTERNS), default="prbs7",
                         help="sequence the input carries (default: prbs7)")
+    parser.add_argument("--prefix", default="",
+                        help="text put before every printed name (default: none)")
     args = parser.parse_args(argv)
 
     try:
+        prefix = check_prefix(args.prefix)
         figures = measure(read_wrdata(args.wavefile), PATTERNS[args.pattern])
     except EyeError as exc:
         print(f"aarhop.eye: {exc}", file=sys.stderr)
         return 1
 
-    sys.stdout.write(format_figures(figures))
+    sys.stdout.write(format_figures(figures, prefix))
     return 0
 
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# toggle.py: settling of the output after SPEED toggles
+# toggle.py: settling of the output after a control pin toggles
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -12,7 +12,7 @@ import numpy as np
 from aarhop import eye
 from aarhop.prbs import LEAD_IN_BITS, looped_bits
 
-COLUMNS          = ("time", "vout", "vcm", "vin", "ui", "vspeed", "fbp", "fbn")
+PIN              = "vspeed"
 DIRECTIONS       = ("fast_to_slow", "slow_to_fast")
 
 # Settling bands. The feedback nodes' band also bounds the drift of the
@@ -28,7 +28,7 @@ SETTLED_BITS     = 127
 LATENCY_BITS     = 8
 FLATNESS         = 0.25
 
-MIN_SPEED_STEP   = 0.5
+MIN_PIN_STEP     = 0.5
 
 
 class ToggleError(eye.EyeError):
@@ -37,14 +37,15 @@ class ToggleError(eye.EyeError):
 
 @dataclass(frozen=True)
 class Record:
-    time:   np.ndarray
-    vout:   np.ndarray
-    vcm:    np.ndarray
-    vin:    np.ndarray
-    vspeed: np.ndarray
-    fbp:    np.ndarray
-    fbn:    np.ndarray
-    ui:     float
+    time:     np.ndarray
+    vout:     np.ndarray
+    vcm:      np.ndarray
+    vin:      np.ndarray
+    pin:      np.ndarray
+    fbp:      np.ndarray
+    fbn:      np.ndarray
+    ui:       float
+    pin_name: str = PIN
 
 
 @dataclass(frozen=True)
@@ -73,7 +74,7 @@ class Settling:
     swing_after:   float
     swing_low:     float
     swing_high:    float
-    swing_slow:    float
+    swing_pin_low: float
     cm_excursion:  float
     fb_excursion:  float
 
@@ -82,37 +83,60 @@ class Settling:
 # Reading
 # ----------------------------------------------------------------------------
 
-def read_record(path):
-    columns = eye.read_table(path, COLUMNS)
+def record_columns(pin=PIN):
+    return ("time", "vout", "vcm", "vin", "ui", pin, "fbp", "fbn")
+
+
+def read_record(path, pin=PIN):
+    columns = eye.read_table(path, record_columns(pin))
     ui = eye.common_ui(Path(path), columns["ui"])
     return Record(time=columns["time"], vout=columns["vout"], vcm=columns["vcm"],
-                  vin=columns["vin"], vspeed=columns["vspeed"], fbp=columns["fbp"],
-                  fbn=columns["fbn"], ui=ui)
+                  vin=columns["vin"], pin=columns[pin], fbp=columns["fbp"],
+                  fbn=columns["fbn"], ui=ui, pin_name=pin)
+
+
+def parse_edges(text):
+    """The falling and rising edge words from "FALLING,RISING"."""
+    words = tuple(text.split(","))
+    if len(words) != 2:
+        raise ToggleError(f"edges '{text}' must be two words, falling then rising, "
+                          f"joined by a comma")
+    for word in words:
+        if not word or not eye.NAME_PART.fullmatch(word):
+            raise ToggleError(f"edge word '{word}' may hold only letters, digits "
+                              f"and underscores, and not be empty")
+    if words[0] == words[1]:
+        raise ToggleError(f"edges '{text}' name both edges alike")
+
+    # A word "worst" would print per-edge names that repeat the worst-case rows.
+    if "worst" in words:
+        raise ToggleError("edge word 'worst' is taken by the worst-case figures")
+    return words
 
 
 # ----------------------------------------------------------------------------
 # Toggles and bits
 # ----------------------------------------------------------------------------
 
-def find_toggles(time, vspeed):
-    """SPEED edges at the midpoint of its two levels; one in each direction."""
-    low, high = float(vspeed.min()), float(vspeed.max())
-    if high - low < MIN_SPEED_STEP:
-        raise ToggleError(f"SPEED moves {high - low:.3g} V, no toggle")
+def find_toggles(time, pin, edges=DIRECTIONS, pin_name=PIN):
+    """Pin edges at the midpoint of its two levels, named by edges (falling,
+    rising); one in each direction."""
+    low, high = float(pin.min()), float(pin.max())
+    if high - low < MIN_PIN_STEP:
+        raise ToggleError(f"{pin_name} moves {high - low:.3g} V, no toggle")
     middle = (low + high) / 2
-    above = vspeed > middle
-    edges = np.flatnonzero(above[:-1] != above[1:])
+    above = pin > middle
+    crossings = np.flatnonzero(above[:-1] != above[1:])
 
     toggles = []
-    for index in edges:
+    for index in crossings:
         t0, t1 = time[index], time[index + 1]
-        v0, v1 = vspeed[index], vspeed[index + 1]
+        v0, v1 = pin[index], pin[index + 1]
         crossing = t0 + (middle - v0) * (t1 - t0) / (v1 - v0)
-        toggles.append(Toggle(float(crossing),
-                              "slow_to_fast" if above[index + 1] else "fast_to_slow"))
+        toggles.append(Toggle(float(crossing), edges[1] if above[index + 1] else edges[0]))
 
     found = [toggle.direction for toggle in toggles]
-    for direction in DIRECTIONS:
+    for direction in edges:
         if found.count(direction) != 1:
             raise ToggleError(f"expected one {direction} toggle, found {found.count(direction)}")
     return toggles
@@ -181,9 +205,10 @@ def steady(values, what, band):
 class Run:
     """A record cut at its toggles, with every bit sampled at its mode's eye centre."""
 
-    def __init__(self, record):
+    def __init__(self, record, edges=DIRECTIONS):
         self.record = record
-        self.toggles = find_toggles(record.time, record.vspeed)
+        self.edges = edges
+        self.toggles = find_toggles(record.time, record.pin, edges, record.pin_name)
         self.phase, bits = input_phase(record)
         ui = record.ui
 
@@ -233,6 +258,7 @@ class Run:
 
     def settling(self, number):
         toggle = self.toggles[number]
+        falling = toggle.direction == self.edges[0]
         before, after = self.settled[number], self.settled[number + 1]
         start, first_settled, last = self.bounds[number + 1]
         samples = self.samples[start:last + 1]
@@ -278,7 +304,7 @@ class Run:
                         swing_after=after.swing,
                         swing_low=float(swing.min()),
                         swing_high=float(swing.max()),
-                        swing_slow=after.swing if toggle.direction == "fast_to_slow" else before.swing,
+                        swing_pin_low=after.swing if falling else before.swing,
                         cm_excursion=cm_excursion,
                         fb_excursion=fb_excursion)
 
@@ -288,8 +314,8 @@ class Run:
         return int(np.count_nonzero(counted & (self.levels <= 0)))
 
 
-def measure(record):
-    run = Run(record)
+def measure(record, edges=DIRECTIONS):
+    run = Run(record, edges)
     results = {}
     for number in range(len(run.toggles)):
         result = run.settling(number)
@@ -302,14 +328,15 @@ def measure(record):
 # ----------------------------------------------------------------------------
 
 def low_share(result):
-    """Smallest bit after the toggle as a share of the slow mode's settled swing, in %."""
-    return result.swing_low / result.swing_slow * 100
+    """Smallest bit after the toggle as a share of the settled swing with the
+    pin low (for SPEED, the slow mode), in %."""
+    return result.swing_low / result.swing_pin_low * 100
 
 
-def figures(results, errors):
+def figures(results, errors, edges=DIRECTIONS, prefix=""):
     """Printed figures as (name, value, digits), per direction and then worst."""
     rows = []
-    for direction in DIRECTIONS:
+    for direction in edges:
         result = results[direction]
         rows += [
             (f"settle_{direction}_ns",            result.settle * 1e9,       1),
@@ -324,21 +351,21 @@ def figures(results, errors):
             (f"cm_excursion_{direction}_mv",      result.cm_excursion * 1e3, 1),
             (f"fb_excursion_{direction}_mv",      result.fb_excursion * 1e3, 3),
         ]
-    every = [results[direction] for direction in DIRECTIONS]
+    every = [results[direction] for direction in edges]
     rows += [
-        ("settle_worst_ns",   max(r.settle for r in every) * 1e9,       1),
-        ("swing_low_worst_pct", min(low_share(r) for r in every),     1),
-        ("fb_settle_worst_ns", max(r.fb_settle for r in every) * 1e9,   1),
-        ("errors",            errors,                                   None),
-        ("cm_excursion_mv",   max(r.cm_excursion for r in every) * 1e3, 1),
-        ("fb_excursion_mv",   max(r.fb_excursion for r in every) * 1e3, 3),
+        ("settle_worst_ns",     max(r.settle for r in every) * 1e9,       1),
+        ("swing_low_worst_pct", min(low_share(r) for r in every),         1),
+        ("fb_settle_worst_ns",  max(r.fb_settle for r in every) * 1e9,    1),
+        ("errors",              errors,                                   None),
+        ("cm_excursion_mv",     max(r.cm_excursion for r in every) * 1e3, 1),
+        ("fb_excursion_mv",     max(r.fb_excursion for r in every) * 1e3, 3),
     ]
-    return rows
+    return [(prefix + name, value, digits) for name, value, digits in rows]
 
 
-def format_figures(results, errors):
+def format_figures(results, errors, edges=DIRECTIONS, prefix=""):
     lines = []
-    for name, value, digits in figures(results, errors):
+    for name, value, digits in figures(results, errors, edges, prefix):
         # adding 0.0 after rounding turns -0.0 into 0.0
         text = str(value) if digits is None else f"{round(value, digits) + 0.0:.{digits}f}"
         lines.append(f"{name} = {text}")
@@ -351,18 +378,27 @@ def format_figures(results, errors):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m aarhop.toggle",
-                                     description="Settling figures of a SPEED toggle record.")
+                                     description="Settling figures of a pin toggle record.")
     parser.add_argument("wavefile",
-                        help="wrdata file with columns " + ", ".join(COLUMNS))
+                        help="wrdata file with columns " + ", ".join(record_columns("PIN")))
+    parser.add_argument("--pin", default=PIN,
+                        help=f"column of the toggled pin's voltage (default: {PIN})")
+    parser.add_argument("--edges", default=",".join(DIRECTIONS),
+                        help="names of the pin's falling and rising edges "
+                             f"(default: {','.join(DIRECTIONS)})")
+    parser.add_argument("--prefix", default="",
+                        help="text put before every printed name (default: none)")
     args = parser.parse_args(argv)
 
     try:
-        results, errors = measure(read_record(args.wavefile))
+        edges = parse_edges(args.edges)
+        prefix = eye.check_prefix(args.prefix)
+        results, errors = measure(read_record(args.wavefile, args.pin), edges)
     except eye.EyeError as exc:
         print(f"aarhop.toggle: {exc}", file=sys.stderr)
         return 1
 
-    sys.stdout.write(format_figures(results, errors))
+    sys.stdout.write(format_figures(results, errors, edges, prefix))
     return 0
 
 

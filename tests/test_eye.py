@@ -75,8 +75,8 @@ def measured_file(tmp_path, **options):
     return measure(read_wrdata(write_wrdata(tmp_path / "eye.txt", *waveform(**options))))
 
 
-def run_cli(path):
-    return subprocess.run([sys.executable, "-m", "aarhop.eye", str(path)],
+def run_cli(path, *options):
+    return subprocess.run([sys.executable, "-m", "aarhop.eye", *options, str(path)],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
@@ -170,6 +170,23 @@ def test_cli_prints_four_figures(tmp_path):
     values = [float(line.split(" = ")[1]) for line in result.stdout.splitlines()]
     assert names == ["swing_mvppd", "opening_pct", "jitter_ui", "errors"]
     assert values == pytest.approx([600.0, 100.0, 0.0, 0.0], abs=0.05)
+
+
+def test_cli_prefix_goes_before_every_name(tmp_path):
+    path = write_wrdata(tmp_path / "eye.txt", *waveform())
+    plain = run_cli(path)
+    prefixed = run_cli(path, "--prefix", "dout_")
+    assert prefixed.returncode == 0, prefixed.stderr
+    assert prefixed.stdout.splitlines()[0] == "dout_swing_mvppd = 600.0"
+    assert prefixed.stdout.splitlines() == ["dout_" + line for line in plain.stdout.splitlines()]
+
+
+@pytest.mark.parametrize("prefix", ["dout-", "dout ", "dout="])
+def test_cli_bad_prefix_fails(tmp_path, prefix):
+    result = run_cli(write_wrdata(tmp_path / "eye.txt", *waveform()), "--prefix", prefix)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("aarhop.eye: prefix")
 
 
 def broken_file(tmp_path, case):

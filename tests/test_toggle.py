@@ -107,7 +107,7 @@ def synthetic(start_fast=True, swing_delay=(3e-6, 200e-9), fb_tau=(400e-9, 60e-9
         near = np.abs(t - sample_time(bit)) < 0.3 * UI
         vout[near] = -vout[near]
 
-    return Record(time=t, vout=vout, vcm=vcm, vin=vin, vspeed=vspeed,
+    return Record(time=t, vout=vout, vcm=vcm, vin=vin, pin=vspeed,
                   fbp=fb_cm + fbd / 2, fbn=fb_cm - fbd / 2, ui=UI)
 
 
@@ -118,15 +118,15 @@ def sample_time(bit):
 
 def write_wrdata(path, record, header="time vout vcm vin ui vspeed fbp fbn"):
     table = np.column_stack([record.time, record.vout, record.vcm, record.vin,
-                             np.full_like(record.time, record.ui), record.vspeed,
+                             np.full_like(record.time, record.ui), record.pin,
                              record.fbp, record.fbn])
     lines = [" " + header] + [" ".join(f"{value:.15e}" for value in row) for row in table]
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def run_cli(path):
-    return subprocess.run([sys.executable, "-m", "aarhop.toggle", str(path)],
+def run_cli(path, *options):
+    return subprocess.run([sys.executable, "-m", "aarhop.toggle", *options, str(path)],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 
@@ -324,3 +324,71 @@ def test_truncated_record_fails(tmp_path):
     result = run_cli(path)
     assert result.returncode == 1
     assert "aarhop.toggle:" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Named pin and edges
+# ----------------------------------------------------------------------------
+
+DRVEN_HEADER = "time vout vcm vin ui vdrven fbp fbn"
+DRVEN        = ("--pin", "vdrven", "--edges", "off,on", "--prefix", "drven_")
+
+
+@pytest.fixture(scope="module")
+def drven_file(tmp_path_factory):
+    # The pin falls first: the off edge has the 3 us swing delay and a 60 %
+    # dip, the on edge 200 ns and a 10 % dip.
+    path = tmp_path_factory.mktemp("drven") / "drven.txt"
+    return write_wrdata(path, synthetic(dip=(0.6, 0.1)), header=DRVEN_HEADER)
+
+
+def test_cli_names_the_pin_edges(drven_file):
+    result = run_cli(drven_file, *DRVEN)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert len(printed) == 28
+    assert all(name.startswith("drven_") for name in printed)
+    assert not any("fast" in name or "slow" in name for name in printed)
+
+    assert float(printed["drven_settle_off_ns"]) == pytest.approx(3000, abs=UI * 1e9)
+    assert float(printed["drven_settle_on_ns"]) == pytest.approx(200, abs=UI * 1e9)
+    assert float(printed["drven_swing_after_off_mvppd"]) == pytest.approx(600, abs=0.1)
+    assert float(printed["drven_swing_after_on_mvppd"]) == pytest.approx(1200, abs=0.1)
+    assert float(printed["drven_swing_low_off_pct"]) == pytest.approx(80.0, abs=0.1)
+    assert float(printed["drven_swing_low_on_pct"]) == pytest.approx(90.0, abs=0.1)
+    assert float(printed["drven_swing_low_worst_pct"]) == pytest.approx(80.0, abs=0.1)
+    assert float(printed["drven_settle_worst_ns"]) == pytest.approx(3000, abs=UI * 1e9)
+    assert printed["drven_errors_off"] == "0"
+    assert printed["drven_errors_on"] == "0"
+    assert printed["drven_errors"] == "0"
+
+
+def test_missing_pin_column_fails(drven_file, tmp_path):
+    result = run_cli(drven_file)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "aarhop.toggle:" in result.stderr and "no column 'vspeed'" in result.stderr
+
+    speed_file = write_wrdata(tmp_path / "speed.txt", synthetic())
+    result = run_cli(speed_file, *DRVEN)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "aarhop.toggle:" in result.stderr and "no column 'vdrven'" in result.stderr
+
+
+@pytest.mark.parametrize("options, reason", [
+    (("--edges", "off"),         "must be two words"),
+    (("--edges", "off,on,idle"), "must be two words"),
+    (("--edges", "off,"),        "edge word '' may hold only"),
+    (("--edges", "off,o-n"),     "edge word 'o-n' may hold only"),
+    (("--edges", "on,on"),       "name both edges alike"),
+    (("--edges", "worst,on"),    "'worst' is taken"),
+    (("--prefix", "drven-"),     "prefix 'drven-' may hold only"),
+])
+def test_bad_names_fail(drven_file, options, reason):
+    result = run_cli(drven_file, "--pin", "vdrven", *options)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert result.stderr.startswith("aarhop.toggle: ")
+    assert reason in result.stderr
