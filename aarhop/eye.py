@@ -52,9 +52,10 @@ class EyeFigures:
 # Reading wrdata
 # ----------------------------------------------------------------------------
 
-def read_table(path, names):
+def read_table(path, names, increasing="time", min_rows=2):
     """Named columns of an ngspice wrdata file written with wr_singlescale and
-    wr_vecnames, each finite, with time increasing."""
+    wr_vecnames, each finite, with the column named by increasing (if any)
+    strictly increasing."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -77,7 +78,7 @@ def read_table(path, names):
 
     # row shape
     body = lines[1:]
-    if len(body) < 2:
+    if len(body) < min_rows:
         raise EyeError(f"{path}: {len(body)} data rows")
     fields = [line.split() for line in body]
     for number, row in enumerate(fields, start=2):
@@ -103,9 +104,10 @@ def read_table(path, names):
         if bad.size:
             raise EyeError(f"{path}: line {bad[0] + 2}: {name} is {values[bad[0]]}")
 
-    backwards = np.flatnonzero(np.diff(columns["time"]) <= 0)
-    if backwards.size:
-        raise EyeError(f"{path}: line {backwards[0] + 3}: time does not increase")
+    if increasing is not None:
+        backwards = np.flatnonzero(np.diff(columns[increasing]) <= 0)
+        if backwards.size:
+            raise EyeError(f"{path}: line {backwards[0] + 3}: {increasing} does not increase")
     return columns
 
 

@@ -9,10 +9,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from aarhop.eye import EyeError, measure, read_wrdata
+from aarhop.eye import EyeError, measure, read_table, read_wrdata
 from aarhop.prbs import LEAD_IN_BITS, PRBS11, TRANSMITTED_BITS, differential_pwl, transmitted_bits
 
 ROOT     = Path(__file__).resolve().parents[1]
+CASES    = ROOT / "tests" / "cases"
 UI       = 800e-12
 TR       = 125e-12
 AMP_IN   = 10e-3
@@ -237,6 +238,25 @@ def test_flat_output_reports_no_crossing(tmp_path):
     t, vout, vin = waveform()
     with pytest.raises(EyeError, match="no vout zero crossing"):
         measure(read_wrdata(write_wrdata(tmp_path / "flat.txt", t, np.full_like(vout, -0.3), vin)))
+
+
+def test_read_table_checks_the_column_it_is_told_to():
+    names = ("amp_mvppd", "reading_mv")
+    descending = CASES / "rssi_descending.txt"
+    with pytest.raises(EyeError, match="no column 'time'"):
+        read_table(descending, names + ("time",))
+    with pytest.raises(EyeError, match="line 3: amp_mvppd does not increase"):
+        read_table(descending, names, increasing="amp_mvppd")
+    columns = read_table(descending, names, increasing=None)
+    assert columns["amp_mvppd"][0] == 256.0 and columns["amp_mvppd"][-1] == 1.0
+
+
+def test_read_table_row_count():
+    one_row = CASES / "rssi_prbs_knee.txt"
+    names = ("amp_mvppd", "reading_mv")
+    with pytest.raises(EyeError, match="1 data rows"):
+        read_table(one_row, names, increasing=None)
+    assert read_table(one_row, names, increasing=None, min_rows=1)["amp_mvppd"][0] == 3.0
 
 
 def test_fifty_thousand_rows(tmp_path):
