@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -21,6 +22,8 @@ MIN_DELAY_UI     = -1.0
 MAX_DELAY_UI     = 6.0
 GRID_PER_UI      = 16
 MIN_CORRELATION  = 0.2
+
+NAME_PART        = re.compile(r"\w*", re.ASCII)
 
 
 class EyeError(Exception):
@@ -49,9 +52,10 @@ class EyeFigures:
 # Reading wrdata
 # ----------------------------------------------------------------------------
 
-def read_table(path, names):
+def read_table(path, names, increasing="time", min_rows=2):
     """Named columns of an ngspice wrdata file written with wr_singlescale and
-    wr_vecnames, each finite, with time increasing."""
+    wr_vecnames, each finite, with the column named by increasing (if any)
+    strictly increasing."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -74,7 +78,7 @@ def read_table(path, names):
 
     # row shape
     body = lines[1:]
-    if len(body) < 2:
+    if len(body) < min_rows:
         raise EyeError(f"{path}: {len(body)} data rows")
     fields = [line.split() for line in body]
     for number, row in enumerate(fields, start=2):
@@ -100,9 +104,10 @@ def read_table(path, names):
         if bad.size:
             raise EyeError(f"{path}: line {bad[0] + 2}: {name} is {values[bad[0]]}")
 
-    backwards = np.flatnonzero(np.diff(columns["time"]) <= 0)
-    if backwards.size:
-        raise EyeError(f"{path}: line {backwards[0] + 3}: time does not increase")
+    if increasing is not None:
+        backwards = np.flatnonzero(np.diff(columns[increasing]) <= 0)
+        if backwards.size:
+            raise EyeError(f"{path}: line {backwards[0] + 3}: {increasing} does not increase")
     return columns
 
 
@@ -273,14 +278,21 @@ def _plain(value, digits):
     return f"{round(value, digits) + 0.0:.{digits}f}"
 
 
-def format_figures(figures):
+def format_figures(figures, prefix=""):
     lines = [
-        f"swing_mvppd = {_plain(figures.swing_mvppd, 1)}",
-        f"opening_pct = {_plain(figures.opening_pct, 1)}",
-        f"jitter_ui = {_plain(figures.jitter_ui, 3)}",
-        f"errors = {figures.errors}",
+        f"{prefix}swing_mvppd = {_plain(figures.swing_mvppd, 1)}",
+        f"{prefix}opening_pct = {_plain(figures.opening_pct, 1)}",
+        f"{prefix}jitter_ui = {_plain(figures.jitter_ui, 3)}",
+        f"{prefix}errors = {figures.errors}",
     ]
     return "\n".join(lines) + "\n"
+
+
+def check_prefix(prefix):
+    """A prefix for printed names: letters, digits and underscores only."""
+    if not NAME_PART.fullmatch(prefix):
+        raise EyeError(f"prefix '{prefix}' may hold only letters, digits and underscores")
+    return prefix
 
 
 # ----------------------------------------------------------------------------
@@ -293,15 +305,18 @@ def main(argv=None):
     parser.add_argument("wavefile", help="wrdata file with columns time, vout, vin, ui")
     parser.add_argument("--pattern", choices=sorted(PATTERNS), default="prbs7",
                         help="sequence the input carries (default: prbs7)")
+    parser.add_argument("--prefix", default="",
+                        help="text put before every printed name (default: none)")
     args = parser.parse_args(argv)
 
     try:
+        prefix = check_prefix(args.prefix)
         figures = measure(read_wrdata(args.wavefile), PATTERNS[args.pattern])
     except EyeError as exc:
         print(f"aarhop.eye: {exc}", file=sys.stderr)
         return 1
 
-    sys.stdout.write(format_figures(figures))
+    sys.stdout.write(format_figures(figures, prefix))
     return 0
 
 
