@@ -105,7 +105,7 @@ def test_decks_probe_the_extracted_chain(tmp_path):
     opened = model_bench.transistor_dc_deck(setting(tmp_path))
     assert "let ch1 = v(xdut.xcore.o1p) - v(xdut.xcore.o1n)" in closed
     assert "let ch3 = v(xdut.c3p) - v(xdut.c3n)" in closed
-    assert "let ch2 = v(xdut.xch.o2p) - v(xdut.xch.o2n)" in opened
+    assert "let ch2 = v(xdut.o2p) - v(xdut.o2n)" in opened
     assert " aarhop\n" in closed and " aarhop_core\n" in opened
     for deck in (closed, opened, model_bench.model_ac_deck(setting(tmp_path)),
                  model_bench.model_eye_deck(setting(tmp_path))):
