@@ -22,8 +22,8 @@ VUI uinode 0 {ui}
 * The driver starts on, is turned off and comes back on. Each state is held
 * for 600 bits, two PRBS7 periods beyond what the driver's branches need to
 * settle.
-.param bits_first   = 600
-.param bits_held    = 600
+.param bits_first   = 1200
+.param bits_held    = 900
 .param edge         = 1n
 .param t_first      = {bits_first*ui}
 .param t_second     = {t_first + bits_held*ui}

@@ -20,7 +20,9 @@ XSRC sp sn cm prbs7_source ui={ui} amp={amp} tr=125p
 * the bit period as a node, for the waveform file
 VUI uinode 0 {ui}
 
-.tran 5p {150*ui}
+* The step is held to 20 ps: with larger steps the lines' delay breakpoints
+* leave ngspice's step control stranded near a bit edge.
+.tran 5p {150*ui} 0 20p
 
 .control
 set num_threads=1

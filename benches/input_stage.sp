@@ -6,6 +6,7 @@
 .include ../cells/offset_loop.spice
 .include ../cells/line_driver.spice
 .include ../cells/rssi.spice
+.include ../cells/rectifier.spice
 .include ../cells/aarhop_core.spice
 .include ../cells/aarhop.spice
 .include fixture.spice

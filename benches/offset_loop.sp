@@ -6,6 +6,7 @@
 .include ../cells/output_stage.spice
 .include ../cells/line_driver.spice
 .include ../cells/rssi.spice
+.include ../cells/rectifier.spice
 .include ../cells/aarhop_core.spice
 .include fixture.spice
 
