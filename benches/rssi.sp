@@ -1,0 +1,69 @@
+* rssi: indicator reading against a 300 MHz sine stepped from 1 to 256 mVppd
+.include ../cells/aarhop_core.spice
+.include ../cells/aarhop.spice
+.include fixture.spice
+
+XDUT inp inn outp outn doutp doutn rssi speed drven iref vdd 0 aarhop
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+* The amplitude doubles every hold, starting at 1 mVppd after the idle
+* stretch. Both stretches are whole periods, so each step falls on a zero
+* crossing of the sine.
+.param freq = 300meg
+.param idle = {6/freq}
+.param hold = {27/freq}
+VCM cm 0 0.9
+BENV env 0 v = time < idle ? 0 : 1m*pwr(2, floor((time - idle)/hold))
+BSP sp cm v = v(env)/4*sin(2*pi*freq*time)
+BSN sn cm v = -v(env)/4*sin(2*pi*freq*time)
+
+.tran 50p {idle + 9*hold}
+
+.control
+set num_threads=1
+save rssi vdd
+run
+set sweep = $curplot
+
+* ----------------------------------------------------------------------------
+* Readings
+* ----------------------------------------------------------------------------
+* The reading is VDD - V(RSSI), averaged over the last six periods of each
+* stretch.
+let period = 1/300e6
+let idle = 6*period
+let hold = 27*period
+let window = 6*period
+let reading = v(vdd) - v(rssi)
+
+meas tran idle_avg avg reading from=0 to=$&idle
+let reading_idle_mv = idle_avg*1e3
+echo "reading_idle_mv = $&reading_idle_mv"
+
+let amp_list = vector(9)
+let reading_list = vector(9)
+let k = 0
+foreach amp 1 2 4 8 16 32 64 128 256
+  let stop = idle + (k + 1)*hold
+  let start = stop - window
+  meas tran level_avg avg reading from=$&start to=$&stop
+  let level_mv = level_avg*1e3
+  echo "reading_{$amp}mvppd_mv = $&level_mv"
+  let amp_list[k] = $amp
+  let reading_list[k] = level_mv
+  let k = k + 1
+end
+
+* ----------------------------------------------------------------------------
+* Table
+* ----------------------------------------------------------------------------
+setplot new
+let amp_mvppd = {$sweep}.amp_list
+let reading_mv = {$sweep}.reading_list
+set wr_singlescale
+set wr_vecnames
+wrdata rssi.txt reading_mv
+.endc
+.end
