@@ -10,7 +10,8 @@ XDUT inp inn outp outn doutp doutn rssi speed drven iref vdd 0 aarhop
 * ----------------------------------------------------------------------------
 * The amplitude doubles every hold, starting at 1 mVppd after the idle
 * stretch. Both stretches are whole periods, so each step falls on a zero
-* crossing of the sine.
+* crossing of the sine; 27 periods hold a level for five time constants of
+* the filter.
 .param freq = 300meg
 .param idle = {6/freq}
 .param hold = {27/freq}
@@ -19,11 +20,16 @@ BENV env 0 v = time < idle ? 0 : 1m*pwr(2, floor((time - idle)/hold))
 BSP sp cm v = v(env)/4*sin(2*pi*freq*time)
 BSN sn cm v = -v(env)/4*sin(2*pi*freq*time)
 
+* the timing as nodes, for the control block
+VPERIOD period_node 0 {1/freq}
+VIDLE idle_node 0 {idle}
+VHOLD hold_node 0 {hold}
+
 .tran 50p {idle + 9*hold}
 
 .control
 set num_threads=1
-save rssi vdd
+save rssi vdd period_node idle_node hold_node
 run
 set sweep = $curplot
 
@@ -32,9 +38,9 @@ set sweep = $curplot
 * ----------------------------------------------------------------------------
 * The reading is VDD - V(RSSI), averaged over the last six periods of each
 * stretch.
-let period = 1/300e6
-let idle = 6*period
-let hold = 27*period
+let period = v(period_node)[0]
+let idle = v(idle_node)[0]
+let hold = v(hold_node)[0]
 let window = 6*period
 let reading = v(vdd) - v(rssi)
 

@@ -19,21 +19,26 @@ BENV env 0 v = (time >= rise && time < fall) ? 50m : 5m
 BSP sp cm v = v(env)/4*sin(2*pi*freq*time)
 BSN sn cm v = -v(env)/4*sin(2*pi*freq*time)
 
+* the timing as nodes, for the control block
+VPERIOD period_node 0 {1/freq}
+VRISE rise_node 0 {rise}
+VFALL fall_node 0 {fall}
+
 .tran 50p {stop}
 
 .control
 set num_threads=1
-save rssi vdd
+save rssi vdd period_node rise_node fall_node
 run
 
 * ----------------------------------------------------------------------------
 * Levels
 * ----------------------------------------------------------------------------
 * each level averaged over the six periods before the next step
-let period = 1/300e6
-let rise = 36*period
-let fall = 72*period
-let stop = 108*period
+let period = v(period_node)[0]
+let rise = v(rise_node)[0]
+let fall = v(fall_node)[0]
+let stop = time[length(time) - 1]
 let reading = v(vdd) - v(rssi)
 let low_from = rise - 6*period
 let high_from = fall - 6*period

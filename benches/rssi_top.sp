@@ -17,6 +17,9 @@ VSN sn cm sin(0 {-amp/4} {freq})
 
 .tran 50p {36/freq}
 
+* the period as a node, for the control block
+VPERIOD period_node 0 {1/freq}
+
 .control
 set num_threads=1
 
@@ -25,7 +28,7 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 set rectifiers = ( xrec0 xrec1 xrec2 xrec3 xrec4 )
 set devices = ( xma1 xma2 xmb1 xmb2 xta xtb )
-save rssi vdd
+save rssi vdd period_node
 foreach rec $rectifiers
   foreach dev $devices
     save @m.xdut.xcore.xssi.{$rec}.{$dev}.msky130_fd_pr__nfet_01v8[vds]
@@ -39,8 +42,8 @@ run
 * Reading
 * ----------------------------------------------------------------------------
 * averaged over the last six periods
-let period = 1/300e6
-let stop = 36*period
+let period = v(period_node)[0]
+let stop = time[length(time) - 1]
 let start = stop - 6*period
 let reading = v(vdd) - v(rssi)
 meas tran top_avg avg reading from=$&start to=$&stop

@@ -12,18 +12,42 @@
 XREC0 T0P T0N RSSI NB VDD VSS rectifier
 XREC1 T1P T1N RSSI NB VDD VSS rectifier
 XREC2 T2P T2N RSSI NB VDD VSS rectifier
-XREC3 T3P T3N RSSI NB VDD VSS rectifier
-XREC4 T4P T4N RSSI NB VDD VSS rectifier
+XREC3 g3p g3n RSSI NB VDD VSS rectifier
+XREC4 g4p g4n RSSI NB VDD VSS rectifier
+
+* ----------------------------------------------------------------------------
+* Coupling of CH3 and the output stage
+* ----------------------------------------------------------------------------
+* The offset loop leaves some tens of millivolts between C3P and C3N, and
+* the output stage multiplies it by 2.6, enough to hold the last rectifier
+* part-way on with no input. Those two taps reach their rectifiers through
+* 0.25 pF, and the gates return through 200 kohm to the midpoint of a
+* 2 x 50 kohm divider across the tap, which sits at the tap's common mode
+* without its offset. The corner, 3.2 MHz, is below the lowest line of
+* PRBS7 at 622 Mb/s.
+XRD3P T3P m3 VSS sky130_fd_pr__res_high_po w=0.35 l=49.3
+XRD3N m3 T3N VSS sky130_fd_pr__res_high_po w=0.35 l=49.3
+XCC3P T3P g3p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+XCC3N T3N g3n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+XRB3P g3p m3 VSS sky130_fd_pr__res_high_po w=0.35 l=200.2
+XRB3N g3n m3 VSS sky130_fd_pr__res_high_po w=0.35 l=200.2
+
+XRD4P T4P m4 VSS sky130_fd_pr__res_high_po w=0.35 l=49.3
+XRD4N m4 T4N VSS sky130_fd_pr__res_high_po w=0.35 l=49.3
+XCC4P T4P g4p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+XCC4N T4N g4n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+XRB4P g4p m4 VSS sky130_fd_pr__res_high_po w=0.35 l=200.2
+XRB4N g4n m4 VSS sky130_fd_pr__res_high_po w=0.35 l=200.2
 
 * ----------------------------------------------------------------------------
 * Load and filter
 * ----------------------------------------------------------------------------
 * RSSI falls as the input grows, and the reading is VDD - V(RSSI). A pair
-* hands OUT no more than half of its tail on average, so the ten 2.5 uA
-* tails put at most 12.5 uA, 0.72 V, on the 57.6 kohm load; 400 mVppd reads
-* 0.59 V at ff, 1.62 V, 85 C, where the small devices keep 85 mV of margin
-* at the taps' peaks. IREF tracks res_high_po, so the drop holds over the
-* resistor corners.
+* hands OUT no more than half of its tail on average, so the ten tails of
+* IREF / 40 put at most IREF / 8 on the load, 9.6 times the reference
+* resistor: 0.72 V. 400 mVppd reads 0.59 V at ff, 1.62 V, 85 C, where the
+* small devices keep 85 mV of margin at the taps' peaks. IREF tracks
+* res_high_po, so the drop holds over the resistor corners.
 XRL VDD RSSI VSS sky130_fd_pr__res_high_po w=1.41 l=261.07
 
 * 0.25 pF: 17 ns with the load and its own capacitance
