@@ -20,10 +20,11 @@ VUI uinode 0 {ui}
 * DRVEN changes
 * ----------------------------------------------------------------------------
 * The driver starts on, is turned off and comes back on. Each state is held
-* for 600 bits, two PRBS7 periods beyond what the driver's branches need to
-* settle.
+* for 2500 bits, 2 us at 1.25 Gb/s: the master line's step moves the common
+* mode of the loop's filtered nodes, which takes more than a microsecond to
+* return.
 .param bits_first   = 1200
-.param bits_held    = 900
+.param bits_held    = 2500
 .param edge         = 1n
 .param t_first      = {bits_first*ui}
 .param t_second     = {t_first + bits_held*ui}

@@ -20,9 +20,7 @@ XSRC sp sn cm prbs7_source ui={ui} amp={amp} tr=125p
 * the bit period as a node, for the waveform file
 VUI uinode 0 {ui}
 
-* The step is held to 20 ps: with larger steps the lines' delay breakpoints
-* leave ngspice's step control stranded near a bit edge.
-.tran 5p {150*ui} 0 20p
+.tran 5p {150*ui}
 
 .control
 set num_threads=1

@@ -23,8 +23,11 @@ RSN sn inn 100
 CLP outp 0 50f
 CLN outn 0 50f
 
-* line load: 50 ohm lines of 200 ps into 50 ohm to VDD at the far end
-TLP doutp 0 farp 0 z0=50 td=200p
-TLN doutn 0 farn 0 z0=50 td=200p
+* line load: 50 ohm lines of 200 ps into 50 ohm to VDD at the far end. They
+* are lossless LTRA lines: the T element's delay breakpoints stall the step
+* control once the driver switches.
+OLP doutp 0 farp 0 line50
+OLN doutn 0 farn 0 line50
+.model line50 ltra r=0 g=0 l=10n c=4p len=1
 RFP farp vdd 50
 RFN farn vdd 50

@@ -1,8 +1,6 @@
 * ----------------------------------------------------------------------------
 * rssi.spice: successive-detection signal-strength indicator
 * ----------------------------------------------------------------------------
-.include rectifier.spice
-
 .subckt rssi T0P T0N T1P T1N T2P T2N T3P T3N T4P T4N RSSI NB VDD VSS
 
 * ----------------------------------------------------------------------------
