@@ -48,7 +48,7 @@ XRB4N g4n m4 VSS sky130_fd_pr__res_high_po w=0.35 l=49.3
 * hands OUT no more than half of its tail on average, so the ten tails of
 * IREF / 40 put at most IREF / 8 on the load, 9.6 times the reference
 * resistor: 0.72 V. 400 mVppd reads 0.59 V at ff, 1.62 V, 85 C, where the
-* small devices keep 85 mV of margin at the taps' peaks. IREF tracks
+* small devices keep 88 mV of margin at the taps' peaks. IREF tracks
 * res_high_po, so the drop holds over the resistor corners.
 XRL VDD RSSI VSS sky130_fd_pr__res_high_po w=1.41 l=261.07
 
