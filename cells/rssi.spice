@@ -21,19 +21,22 @@ XREC4 g4p g4n RSSI NB VDD VSS rectifier
 * The offset loop leaves some tens of millivolts between C3P and C3N, and
 * the output stage multiplies it by 2.6, enough to hold the last rectifier
 * part-way on with no input. Those two taps reach their rectifiers through
-* 1 pF, and the gates return through 50 kohm to the midpoint of a 2 x 50
-* kohm divider across the tap, which sits at the tap's common mode without
-* its offset. The corner, 3.2 MHz, is below the lowest line of PRBS7 at
-* 622 Mb/s. Each coupling capacitor is to be drawn with its bottom plate
-* on the gate, where its 10 fF to the substrate costs 1 % of the signal;
-* on the tap it would be twice the tap's load budget.
+* series capacitors, and the gates return to the midpoint of a divider
+* across the tap, which sits at the tap's common mode without its offset.
+* Each coupling capacitor is to be drawn with its bottom plate on the gate,
+* where its 10 fF to the substrate costs 1 % of the signal; on the tap it
+* would be twice the tap's load budget.
+
+* 50 kohm a side, 1 fF on the tap
 XRD3P T3P m3 VSS sky130_fd_pr__res_high_po w=0.35 l=49.3
 XRD3N m3 T3N VSS sky130_fd_pr__res_high_po w=0.35 l=49.3
+* 1 pF into 50 kohm: 3.2 MHz, below the lowest line of PRBS7 at 622 Mb/s
 XCC3P T3P g3p sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCC3N T3N g3n sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XRB3P g3p m3 VSS sky130_fd_pr__res_high_po w=0.35 l=49.3
 XRB3N g3n m3 VSS sky130_fd_pr__res_high_po w=0.35 l=49.3
 
+* as for CH3
 XRD4P T4P m4 VSS sky130_fd_pr__res_high_po w=0.35 l=49.3
 XRD4N m4 T4N VSS sky130_fd_pr__res_high_po w=0.35 l=49.3
 XCC4P T4P g4p sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
