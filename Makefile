@@ -18,11 +18,13 @@ EYE_RUN        := build/signoff/aarhop.sim.eye/spec/eye
 AC_RUN         := build/signoff/aarhop.sim.ac/spec/ac
 MODEL_RUN      := build/signoff/aarhop.sim.model/spec/model
 SPEED_RUN      := build/signoff/aarhop.sim.speed/spec/speed
+RSSI_RUN       := build/signoff/aarhop.sim.rssi/spec/rssi
+RSSI_CORNERS   := tt ss_cold ff_cold
 PIP_INSTALL    := -m pip install --quiet --disable-pip-version-check
 PIP            := $(PYTHON) $(PIP_INSTALL)
 
 .PHONY: test pytest layout layout-png extract model signoff pending eye ac-plot model-eye \
-        speed-plot stimulus clean test-packages plot-packages layout-packages
+        speed-plot rssi-plot stimulus clean test-packages plot-packages layout-packages
 
 test: pytest signoff pending
 
@@ -101,6 +103,9 @@ eye: plot-packages extract
 	$(SIGNOFF) sim signoff/aarhop.toml eye --corner tt --at speed=1
 	$(PYTHON) -m aarhop.plot $(EYE_RUN)/tt_speed_1.0/eye.txt doc/eye_tt_fast.png \
 	  --title "tt, 1.25 Gb/s, 10 mVppd PRBS7 (extracted)"
+	$(PYTHON) -m aarhop.plot $(EYE_RUN)/tt_speed_1.0/eye_dout.txt doc/eye_dout_tt_fast.png \
+	  --ylabel "v(far P) - v(far N) (mV)" \
+	  --title "tt, 1.25 Gb/s, far end of the 50 ohm lines (extracted core)"
 	$(SIGNOFF) sim signoff/aarhop.toml eye --corner tt --at speed=0
 	$(PYTHON) -m aarhop.plot $(EYE_RUN)/tt_speed_0.0/eye.txt doc/eye_tt_slow.png \
 	  --title "tt, 622 Mb/s, 10 mVppd PRBS7 (extracted)"
@@ -127,6 +132,19 @@ speed-plot: plot-packages extract
 	$(SIGNOFF) sim signoff/aarhop.toml speed --corner tt
 	$(PYTHON) -m aarhop.plot --toggle $(SPEED_RUN)/tt_speed_1/speed.txt doc/speed_toggle_tt.png \
 	  --title "tt, SPEED changed under 622 Mb/s PRBS7 at 10 mVppd (extracted)"
+
+# indicator reading at three corners, 1.25 Gb/s; each sim empties its run
+# folder, so the sweep is copied out between corners
+rssi-plot: plot-packages extract
+	@mkdir -p build/plots
+	@for corner in $(RSSI_CORNERS); do \
+	  echo "$(SIGNOFF) sim signoff/aarhop.toml rssi --corner $$corner --at speed=1 --samples 0"; \
+	  $(SIGNOFF) sim signoff/aarhop.toml rssi --corner $$corner --at speed=1 --samples 0 || exit 1; \
+	  cp $(RSSI_RUN)/$${corner}_speed_1.0/rssi.txt build/plots/rssi_$$corner.txt || exit 1; \
+	done
+	$(PYTHON) -m aarhop.plot_rssi doc/rssi_fast.png \
+	  $(foreach corner,$(RSSI_CORNERS),--curve $(corner) build/plots/rssi_$(corner).txt) \
+	  --title "Reading against a 300 MHz sine, 1.25 Gb/s (schematic indicator)"
 
 # the PWL stimulus is generated; this rewrites it
 stimulus:

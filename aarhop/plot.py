@@ -10,7 +10,7 @@ from aarhop import eye, toggle
 from aarhop.prbs import LEAD_IN_BITS, PATTERNS, PRBS7
 
 
-def plot_eye(wave_path, png_path, title, pattern=PRBS7):
+def plot_eye(wave_path, png_path, title, pattern=PRBS7, ylabel="v(OUTP) - v(OUTN) (mV)"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -35,7 +35,7 @@ def plot_eye(wave_path, png_path, title, pattern=PRBS7):
         axis.plot(time[select] - 2 * index, vout[select], color="tab:blue", linewidth=0.5)
     axis.set_xlim(0, 2)
     axis.set_xlabel("time (UI)")
-    axis.set_ylabel("v(OUTP) - v(OUTN) (mV)")
+    axis.set_ylabel(ylabel)
     summary = (f"swing {figures.swing_mvppd:.0f} mVppd, opening {figures.opening_pct:.1f} %, "
                f"jitter {figures.jitter_ui:.3f} UI")
     axis.set_title(f"{title}\n{summary}", fontsize=8)
@@ -99,6 +99,8 @@ def main(argv=None):
     parser.add_argument("png")
     parser.add_argument("--title", default="PRBS7 eye")
     parser.add_argument("--pattern", choices=sorted(PATTERNS), default="prbs7")
+    parser.add_argument("--ylabel", default="v(OUTP) - v(OUTN) (mV)",
+                        help="the eye's vertical axis")
     parser.add_argument("--toggle", action="store_true",
                         help="plot a SPEED toggle record instead of an eye")
     args = parser.parse_args(argv)
@@ -106,7 +108,7 @@ def main(argv=None):
         if args.toggle:
             plot_toggle(args.wave, args.png, args.title)
         else:
-            plot_eye(args.wave, args.png, args.title, PATTERNS[args.pattern])
+            plot_eye(args.wave, args.png, args.title, PATTERNS[args.pattern], args.ylabel)
     except eye.EyeError as error:
         print(f"aarhop.plot: {error}", file=sys.stderr)
         return 1

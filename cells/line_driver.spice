@@ -1,24 +1,14 @@
 * ----------------------------------------------------------------------------
 * line_driver.spice: CML pre-driver and 50 ohm line driver
 * ----------------------------------------------------------------------------
-* INP/INN are the output stage's OUTP/OUTN (the sampler's node). The
-* pre-driver's output qp follows INP and drives the main pair's device whose
-* drain is DOUTN, so DOUTP is in phase with INP. Every tail is unit mirrors of
-* the bias master (nfet_01v8 W=50 L=0.5, 100 uA nominal); half of each tail
-* is opened by SPEED and all of it by DRVEN, at the sources. The fixed halves'
-* gates sit on NBD, the SPEED halves' on NBDS, each fed from the master line
-* NB through a resistor of its own, so a DRVEN edge's gate-charge kick
-* reaches the master line only through that resistor and a SPEED edge's
-* never reaches the fixed halves; a capacitor from each switch gate line to
-* its branch returns most of that kick's charge. Real currents at tt, idle
-* input: 4.58 mA slow and 8.86 mA fast (benches/drive.sp); the units carry
-* 85 to 88 uA, not 100, because each loses about 5 mV to its source
-* switches.
 .subckt line_driver INP INN DOUTP DOUTN SPEED DRVEN NB VDD VSS
 
 * ----------------------------------------------------------------------------
 * Pre-driver
 * ----------------------------------------------------------------------------
+* qp follows INP and drives the main device on DOUTN, so DOUTP is in phase
+* with INP
+
 * 6 um: 7.2 to 8.0 fF a side onto OUTP/OUTN, driven differentially, with the
 * tail's 0.26 mA fast; wide enough that the slow mode's smallest input,
 * 0.48 Vppd at ss_hot_lowrc, still swings qp/qn past what the main pair needs

@@ -464,6 +464,97 @@ Device capacitances come from the transistor models in both cases.
    bench gave the same figures to the last digit both ways (44.2261 mV at
    ss_cold, fast), and the eye then took 27 s.
 
+3.34 Lines that stalled the step control
+   The line load was first two ngspice T elements of 200 ps. Once the driver
+   switched the lines, the 1.25 Gb/s eye at tt stopped at 22.4 ns with
+   "timestep too small", and the speed bench ran for over 25 minutes
+   without finishing. ngspice took thousands of femtosecond steps bunched
+   every 200 ps, at the lines' delay breakpoints, and the SPEED and DRVEN
+   sources, which carry picofarads of gate and almost no current, failed
+   the convergence test there. A 20 ps step limit let the eye finish but
+   not the speed bench. Fix: the lines are lossless LTRA lines of the same
+   impedance and delay (l = 10 nH, c = 4 pF, one unit long). Where the T
+   element did finish, both gave the same eye figures.
+
+3.35 Far-end swing of the planned tail
+   A main tail of 40 + 40 units gave 376 mVppd fast and 173 mVppd slow at
+   the far end at tt, against 400 and 200. Each unit carries 85 to 88 uA,
+   not 100, because its source switches drop about 5 mV, and ss_hot gives
+   0.9 of the typical swing. Fix: 49 + 49 units, the least that holds the
+   slow mode above 200 mVppd at ss_hot, and a pre-driver of 3 + 3 units
+   (0.52 / 0.26 mA instead of the plan's 1.2 / 0.6 mA), so the slow-mode
+   supply current stays within 12 mA.
+
+3.36 Return loss of the short main pair
+   With the main pair at L = 0.15 um, its output conductance left the
+   differential return loss at -10.1 dB at ff_cold, fast. Fix: L = 0.25 um,
+   160 um wide a side; the worst is then -13.5 dB at ff_cold.
+
+3.37 SPEED edge through the driver's branch
+   On a SPEED edge the SPEED halves' gate charge stepped NBDS, and through
+   its 7.5 kohm the master line moved 21 mV instead of 8.5 mV; the
+   amplifier's smallest bit after the change fell to 72.5 % of the slow
+   swing at tt, below the 80 % of its row. Fix: a 1 pF capacitor from each
+   switch gate line to its branch returns most of that charge, and 2 kohm
+   into each gate line makes the capacitor's charge arrive in step with the
+   switches'. The smallest bit is then at least 87.9 %.
+
+3.38 Tap offsets holding the last rectifiers on
+   With the loop closed, the offset left at C3P/C3N (22 mV sigma, 57 mV at
+   worst in eight samples) and at OUTP/OUTN (60 and 147 mV) held the CH3 and
+   output-stage rectifiers part-way on with no input, and the slow-mode low
+   end rose to 4 mVppd in some samples. Fix: those two taps reach their
+   rectifiers through 1 pF capacitors, and the gates return through 50 kohm
+   to the midpoint of a 2 x 50 kohm divider across the tap. The corner is
+   3.2 MHz, below the lowest line of PRBS7 at 622 Mb/s. The low end is then
+   1 mVppd fast and 2 mVppd slow in every sample. The feedback pair was not
+   changed.
+
+3.39 Indicator current
+   The plan gave the indicator 0.4 mA. Each tap may take about 5 fF a side,
+   which holds the rectifier devices to about 1 um, and at more than a few
+   microamperes they leave weak inversion and stop responding at small
+   inputs, which lost the low end at ff, 1.62 V, 85 C in the slow mode. The
+   indicator therefore draws ten tails of IREF / 40, 24 uA in all.
+
+3.40 PRBS7 against a sine of the same amplitude (limit missed)
+   The row asks that PRBS7 at 10 mVppd reads within 2 dB of a 300 MHz sine
+   of the same peak-to-peak amplitude. The rectifiers and their common load
+   respond to the mean of the rectified signal, and at the rectifiers that
+   are not limiting a square-like data signal has a mean of its peak while
+   a sine has 2/pi of it, 3.9 dB less. Attempts:
+
+   1. The indicator as built: +3.89 dB fast and +4.76 dB slow at tt
+      (``signoff sim signoff/aarhop.toml rssi_prbs --corner tt``, the
+      deck that compares the pattern with its own sines at 4 to 32 mVppd).
+      Against a sine of the same rms value the difference is 1.0 dB fast
+      and 1.9 dB slow (runs while designing).
+   2. A 1 pF capacitor on each pair's common source, meant to hold the
+      pair at its peak: the reading no longer moved with amplitude
+      (0.11 mV/dB over 4 to 32 mVppd, the same command). Taken out.
+   3. The same with 0.1 pF, a tenth of the hold: 0.21 mV/dB fast and
+      0.27 mV/dB slow, still no response (the same command). Taken out.
+
+   A peak-responding cell needs room for a hold node below the taps, which
+   the fast-mode taps at 1.07 V (1.62 V, ss, -40 C) do not leave. Both rows
+   stay pending, with +3.89 dB fast and +4.76 dB slow as their best figures.
+
+3.41 Planted fault on the CH3 tap not caught
+   The first fault for an open rectifier tap left CH3's coupling capacitors
+   out. The indicator lost little: 36.1 dB wide from 4 mVppd fast and from
+   2 mVppd slow at tt, and from 2 and 4 mVppd at ss_hot_lowrc, so no row
+   failed. CH3's cell covers a slice that its neighbours' cells partly
+   overlap. The fault now leaves the output stage's coupling capacitors out,
+   which lifts the slow-mode low end to 8 mVppd at ss_hot_lowrc.
+
+3.42 DRVEN testbench too short for the feedback nodes
+   With each DRVEN state held 600, then 900 bits at 1.25 Gb/s, the toggle
+   measurement stopped: the feedback nodes were still drifting by 1.3 to
+   1.4 mV in the settled window. The master line's step on a DRVEN edge
+   (15 mV) moves the common mode of CH3's outputs, which the filtered nodes
+   follow through 1 Mohm. Fix: each state is held 2500 bits (2 us) after a
+   1200-bit lead.
+
 4. Crossings
 ------------
 

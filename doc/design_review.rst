@@ -12,7 +12,9 @@ R3). The changed plan, with switched Rf1 segments, the drawn chain and the
 model, was reviewed once more by hand (C1 to C5). The plan after the
 specification was built, with source-switched tail halves, every block
 drawn, the line driver and the signal-strength indicator, was reviewed by
-hand and with single-device runs (D1 to D5). Every finding that held
+hand and with single-device runs (D1 to D5). The plan with its top assembly
+was reviewed once every block was drawn, and the landing after that (E1 to
+E4; the top's own findings wait for the top). Every finding that held
 is listed below with its failing case, severity, fix and the test or run
 that covers it. Figures are from ``signoff run
 signoff/aarhop.toml`` of 2026-12-22 with the extracted chain unless a row
@@ -212,23 +214,67 @@ names another run.
      - A DRVEN edge of the line driver would put about 2.5 pC on the master
        line.
      - high
-     - The driver's tails are to sit on their own resistor-fed branch.
-     - Not built yet: the line driver is the next block.
+     - The driver's and pre-driver's tails sit on two branches of their own,
+       NBD and NBDS, each fed from the master line through 7.5 kohm, with
+       their DRVEN and SPEED switches at the sources. A 1 pF capacitor from
+       each switch gate line to its branch returns most of the units' gate
+       charge, and 2 kohm into each gate line keeps the two in step.
+     - ``drven_*`` rows at tt (run S3): no bit lost at OUTP/OUTN when DRVEN
+       falls or rises, the smallest bit 96.3 and 90.1 % of the swing; the
+       ``drven`` bench prints the master line's step, 15.1 mV.
    * - D3
      - The signal-strength output cannot reach a window near VSS at 1.62 V,
        ss, -40 C.
      - medium
-     - The window is to be referred to VDD.
-     - Not built yet: the indicator is the next block.
+     - The reading is VDD - V(RSSI); the load is 9.6 times the reference
+       resistor, so the deepest reading is 0.72 V at every resistor corner.
+     - ``rssi_saturation_*`` and ``rssi_window_*`` rows at ss_cold and at
+       ff, 1.62 V, 85 C, both modes (E3).
    * - D4
      - Four taps give about 44 dB of range from 3 mVppd, not from the noise
        floor.
      - medium
-     - The plan states the range of four taps and names a fifth.
-     - Not built yet: the indicator is the next block.
+     - A fifth rectifier taps the output stage.
+     - ``rssi_low_end_*`` and ``rssi_width_*`` rows at every corner (E2).
    * - D5
      - Judging every row at both DRVEN levels would double the CI time.
      - low
-     - The driver-sensitive rows run with DRVEN high at every corner and low
-       at tt.
-     - Not built yet: the line driver is the next block.
+     - The rows that the driver's load can move run with DRVEN high at every
+       corner and low at tt (``*_driver_off`` rows); the ``drive`` bench
+       prints the pre-driver's input capacitance in both states.
+     - ``bw_*_driver_off``, the eye rows and ``idd_*_driver_off`` at tt; the
+       input capacitance is 7.7 fF a side with DRVEN high and 4.4 fF low
+       (run S3); CI's wall time in the README.
+   * - E1
+     - With one branch for all the driver's units, a SPEED edge would kick
+       the driver's fixed half too: the far-end swing would fall to 25 to
+       80 mVppd for 0.7 to 0.8 us.
+     - high
+     - Two branches: NBD for the fixed halves, NBDS for the SPEED halves,
+       whose sources go through a SPEED switch and a DRVEN switch in series.
+     - ``speed_dout_*`` rows at tt and ss_cold: the speed bench reads the
+       far end of the lines with the same figures as OUTP/OUTN (run S3).
+   * - E2
+     - The indicator's range cannot start at 3 mVppd at every corner.
+     - medium
+     - Five taps; the row asks for at least 30 dB whose low end is at
+       5 mVppd or below.
+     - ``rssi_low_end_*`` and ``rssi_width_*`` at every corner, both modes,
+       with the low end, width, slope and intercept printed by
+       ``aarhop.rssi_fit`` (run S3).
+   * - E3
+     - The indicator's window was sized at the corner with the most room.
+     - medium
+     - The indicator does not halve with SPEED; its full scale is held to
+       VDD - 0.72 V by the load's ratio to the reference resistor.
+     - ``rssi_saturation_*`` and ``rssi_window_*`` at 400 mVppd, ff, 1.62 V,
+       85 C and ss_cold, both modes (run S3).
+   * - E4
+     - DC offsets at the taps read as signal: 22 mV sigma at CH3's outputs
+       and 56 mV at OUTP/OUTN with the loop closed.
+     - medium
+     - The CH3 and output-stage taps reach their rectifiers through 1 pF
+       coupling capacitors, whose gates return to the tap's common mode, so
+       neither offset reaches them. The feedback pair was left as it is.
+     - ``rssi_low_end_mismatch_*``: 30 samples at tt in both modes, mean
+       plus 3 sigma of the low end (run S3).

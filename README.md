@@ -9,15 +9,21 @@ chain cancels the offset. It is built from nfet_01v8, nfet_01v8_lvt,
 res_high_po and cap_mim_m3_1 and simulated in ngspice 45.
 
 ```
- INP/INN ──► input stage ──► CH1 ──► CH2 ──► CH3 ──┬──► output stage ──► OUTP/OUTN
- (100 ohm a side,   ▲ feedback pair               │         (50 fF a side)
-  VCM 0.9 V)        └──── RC low-pass, 1 Mohm and 7.5 pF ◄─┘   offset loop
+ INP/INN ──► input stage ──► CH1 ──► CH2 ──► CH3 ──┬──► output stage ──┬──► OUTP/OUTN (sampler, 50 fF a side)
+ (100 ohm a side,   ▲ feedback pair               │                   └──► pre-driver ──► line driver ──► DOUTP/DOUTN
+  VCM 0.9 V)        └──── RC low-pass, 1 Mohm and 7.5 pF ◄─┘                                    (50 ohm lines; DRVEN)
+ taps: input stage, CH1, CH2, CH3, output stage ──► five rectifiers ──► load and filter ──► RSSI
  IREF ──► bias master ──► every tail; SPEED low opens the sources of half of each tail
 ```
 
 SPEED may change while data flows: the switched halves' gates sit on their
 own resistor-fed branch of the master line, so no bit is lost either way.
-Every block is drawn, clean in DRC and LVS, and simulated extracted.
+A CML line driver carries the data into 50 ohm lines (DOUTP/DOUTN, turned
+off by DRVEN), and a signal-strength indicator reads the swing at five
+points of the chain by successive detection (RSSI, referred to VDD). The
+five blocks of the amplifier are drawn, clean in DRC and LVS, and simulated
+extracted; the line driver and the indicator are simulated as their
+schematics.
 
 ## Results
 
@@ -83,8 +89,10 @@ The cells are listed below.
 
 | Cell | File | Function |
 |---|---|---|
-| `aarhop` | `cells/aarhop.spice` | top level, the core closed by the offset loop (INP INN OUTP OUTN SPEED IREF VDD VSS) |
+| `aarhop` | `cells/aarhop.spice` | top level, the core closed by the offset loop (INP INN OUTP OUTN DOUTP DOUTN RSSI SPEED DRVEN IREF VDD VSS) |
 | `aarhop_core` | `cells/aarhop_core.spice` | every block but the offset loop, with the wire loads between blocks (adds C3P C3N FBP FBN) |
+| `line_driver` | `cells/line_driver.spice` | CML pre-driver and 50 ohm line driver; DRVEN opens all of its tails, SPEED half |
+| `rssi`, `rectifier` | `cells/rssi.spice`, `cells/rectifier.spice` | five full-wave rectifiers of unbalanced pairs into one load and filter |
 | `bias` | `cells/bias.spice`, drawn by `layout/bias.py` | mirror master and the resistor-fed gate branch NBS of the switched halves |
 | `input_stage` | `cells/input_stage.spice`, drawn by `layout/input_stage.py` | degenerated lvt pair and the offset loop's feedback pair |
 | `ch_stage`, `ch_chain` | `cells/ch_stage.spice`, `cells/ch_chain.spice`, drawn by `layout/ch_chain.py` | three modified Cherry-Hooper stages; SPEED shorts Rf1 in each |
