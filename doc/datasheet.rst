@@ -14,13 +14,20 @@ section 2), between a degenerated input pair and an output pair. An RC
 low-pass around the chain cancels the offset. Half of every tail is switched
 at its sources by SPEED, which may change while data flows. The circuit uses
 nfet_01v8, nfet_01v8_lvt, res_high_po and cap_mim_m3_1 only, with no PMOS
-and no logic, and every block is drawn (section 12).
+and no logic, and every block of the amplifier is drawn (section 12).
+
+A CML line driver behind the output stage carries the data into 50 ohm
+lines (section 13), and a signal-strength indicator reads the swing at five
+points of the signal path (section 14). Both are simulated as their
+schematics; they are not drawn yet.
 
 ::
 
    INP/INN --> input stage --> CH1 --> CH2 --> CH3 --+--> output stage --> OUTP/OUTN
                    ^ feedback pair                  |
                    +---- RC low-pass, 1 Mohm, 7.5 pF <--+     offset loop
+   OUTP/OUTN --> pre-driver --> line driver --> DOUTP/DOUTN (50 ohm lines, DRVEN)
+   input stage, CH1, CH2, CH3, output stage --> five rectifiers --> RSSI
    IREF --> bias master --> every tail; SPEED low opens the sources of half of each tail
 
 2. Ports
@@ -43,10 +50,22 @@ The ports of the top cell ``aarhop`` are listed below in netlist order.
      - output
      - common mode VDD - 0.3 V fast, VDD - 0.15 V slow
      - data to the sampler, 50 fF a side
+   * - DOUTP, DOUTN
+     - output
+     - CML, 50 ohm to VDD on chip a side
+     - data into 50 ohm lines, in phase with OUTP/OUTN (section 13)
+   * - RSSI
+     - output
+     - VDD - 0.72 V to VDD
+     - signal strength; VDD - V(RSSI) rises with the input in dB (section 14)
    * - SPEED
      - input
      - 0 or VDD, may change under data
      - 1 selects 1.25 Gb/s, 0 selects 622 Mb/s (section 8)
+   * - DRVEN
+     - input
+     - 0 or VDD, may change under data
+     - 1 turns the line driver on
    * - IREF
      - input
      - 100 uA into a diode near 0.7 V
@@ -81,11 +100,12 @@ them are listed in the following table.
    * - Mark
      - Netlist
    * - extracted
-     - the whole amplifier with every block as drawn: Magic's capacitance
-       extraction, plus the isolated wells' junctions in the chain
-       (``make extract``), the netlist that every row of
-       ``signoff/aarhop.toml`` and ``signoff/crossings.toml`` judges; the
-       wire loads between blocks are estimates
+     - the whole amplifier with every block of the signal path and the bias
+       as drawn: Magic's capacitance extraction, plus the isolated wells'
+       junctions in the chain (``make extract``), the netlist that every row
+       of ``signoff/aarhop.toml`` and ``signoff/crossings.toml`` judges; the
+       wire loads between blocks are estimates, and from run S3 on the line
+       driver and the indicator are their schematics
    * - schematic
      - the whole amplifier with every block from its schematic, with
        estimated wire loads and well junctions
@@ -98,6 +118,10 @@ them are listed in the following table.
 
    * - Run
      - Command
+   * - S3
+     - ``signoff run signoff/aarhop.toml`` at commit 4a80323, 2026-12-23,
+       with the line driver and the indicator: every row met but the two
+       PRBS rows of the indicator (section 14); the model rows were not run
    * - S2
      - ``make test`` in CI (``.ci/run``) on a clean clone at commit def8ba4,
        2026-12-23: ``signoff run`` on every configuration in ``signoff/``,
@@ -113,7 +137,8 @@ them are listed in the following table.
 ----------------------
 
 The figures at tt (1.8 V, 27 C) are given in the following table, from run
-S2 (extracted unless marked).
+S3 with DRVEN high (extracted unless marked; the model's figures are from
+run S2, before the line driver and the indicator were added).
 
 .. list-table:: Typical performance
    :header-rows: 1
@@ -124,13 +149,13 @@ S2 (extracted unless marked).
      - Limit
      - Source
    * - Differential gain (dB)
-     - 48.4
-     - 40.6
+     - 48.2
+     - 40.4
      - 30 min
      - extracted
    * - Upper -3 dB frequency (MHz)
-     - 1686
-     - 1159
+     - 1611
+     - 1126
      - 1000 / 450 min
      - extracted
    * - Upper -3 dB frequency (MHz)
@@ -139,13 +164,13 @@ S2 (extracted unless marked).
      - within 10% of extracted
      - model
    * - Lower -3 dB frequency (kHz)
-     - 244
-     - 124
+     - 237
+     - 120
      - 1000 max
      - extracted
    * - Peaking (dB)
-     - 0.026
-     - 0.014
+     - 0.061
+     - 0.087
      - 1 max
      - extracted
    * - Offset-loop phase margin (deg)
@@ -154,23 +179,23 @@ S2 (extracted unless marked).
      - 60 min
      - extracted
    * - Offset-loop gain T0
-     - 23.7
-     - 11.6
+     - 23.6
+     - 11.5
      -
      - extracted
    * - Output swing, 10 mVppd PRBS7 (mVppd)
-     - 1180
-     - 611
+     - 1166
+     - 603
      - 300 min
      - extracted
    * - Vertical eye opening (%)
-     - 97.6
-     - 99.6
+     - 97.4
+     - 99.3
      - 70 min
      - extracted
    * - Peak-to-peak jitter, PRBS7 (UI)
      - 0.003
-     - 0.002
+     - 0.003
      - 0.2 max
      - extracted
    * - Peak-to-peak jitter, PRBS 2^11-1 (UI)
@@ -185,19 +210,24 @@ S2 (extracted unless marked).
      - extracted
    * - Input-referred noise, 10 kHz to 1 GHz (uVrms)
      - 151
-     - 166
+     - 167
      - 300 max
      - extracted
    * - Offset, mean +/- 3 sigma, 30 samples (mV)
-     - -0.57 to 0.72
-     - -1.04 to 1.24
+     - -0.58 to 0.73
+     - -1.06 to 1.26
      - +/-3 max
      - extracted
    * - Supply current (mA)
-     - 11.6
-     - 6.3
+     - 20.5
+     - 10.9
      - 25 / 12 max
      - extracted
+
+With DRVEN low the supply current at tt is 11.7 mA fast and 6.3 mA slow,
+and the upper -3 dB frequency 1624 and 1132 MHz (run S3). The pre-driver and
+the indicator's taps cost 75 MHz of the fast-mode bandwidth at tt against
+run S2 (1686 MHz).
 
 Run S1, with only the chain drawn and the tails switched at their gates,
 gave 48.8 / 40.6 dB, 1718 / 1071 MHz, 155 / 172 uVrms and 12.1 / 6.3 mA for
@@ -224,7 +254,7 @@ The PRBS7 eyes at tt, 10 mVppd, are plotted below (``make eye``, extracted).
 ---------------------------
 
 The worst figure of each row over the five corners is given in the following
-table, from run S2 (extracted).
+table, from run S3 with DRVEN high (extracted; the model's rows from run S2).
 
 .. list-table:: Worst case over corners, extracted
    :header-rows: 1
@@ -233,28 +263,28 @@ table, from run S2 (extracted).
      - Worst, fast / slow
      - At
    * - Gain (dB)
-     - 43.8 / 35.2
+     - 43.6 / 35.0
      - ss_hot_lowrc
    * - Upper -3 dB frequency (MHz)
-     - 1260 / 842
+     - 1209 / 821
      - ss_hot
    * - Lower -3 dB frequency (kHz)
-     - 310 / 168
-     - ss_cold
+     - 301 / 163
+     - ss_cold, ff_cold
    * - Peaking (dB)
-     - 0.060 / 0.029
-     - ss_cold
+     - 0.090 / 0.110
+     - ss_hot
    * - Offset-loop phase margin (deg)
      - 90.4 / 92.3
      - ss_cold
    * - Output swing (mVppd)
-     - 1055 / 476
+     - 1039 / 465
      - ss_hot_lowrc
    * - Eye opening (%)
      - 96.7 / 98.2
      - ss_hot, ss_cold
    * - Jitter (UI)
-     - 0.010 / 0.004
+     - 0.011 / 0.005
      - ss_cold
    * - Bit errors
      - 0 / 0
@@ -272,7 +302,7 @@ table, from run S2 (extracted).
      - 134 / 193
      - crossing
    * - Gain, ff, 1.62 V, 85 C (dB)
-     - 40.2 / 32.1
+     - 40.0 / 31.9
      - crossing
    * - Model against transistors, -3 dB (%)
      - 2.31 / 3.59
@@ -281,14 +311,14 @@ table, from run S2 (extracted).
      - 0.011 / 0.008
      - ss_cold (model)
 
-The offset-loop gain T0 spans 6.6 (ss_hot_lowrc, slow) to 36.8 (ss_cold,
+The offset-loop gain T0 spans 6.6 (ss_hot_lowrc, slow) to 36.6 (ss_cold,
 fast).
 
 The same rows are repeated at five supply, temperature and passive
 crossings outside the locked corners (``signoff/crossings.toml``), and the
 eye, noise and offset rows at the first two. The figures are given in the
-following table, fast / slow, from run S2 (extracted). Every one meets its
-row.
+following table, fast / slow, from run S2 (extracted), before the line
+driver and the indicator were added. Every one meets its row.
 
 .. list-table:: Crossings, extracted
    :header-rows: 1
@@ -709,7 +739,12 @@ the crossings of section 6. The speed switch changes the Cherry-Hooper
 stages' Rf1 segment only, and the stage loads, the input-stage loads and
 the output-stage loads stay unswitched, for the reasons given in that list.
 The wire loads between blocks are estimates, because no top assembly is
-drawn. No row is out of reach.
+drawn. The line driver and the indicator are simulated as their schematics
+and are not drawn. The indicator reads PRBS7 at 10 mVppd 3.9 dB (fast) and
+4.8 dB (slow) above a sine of the same peak-to-peak amplitude, against
+2 dB (section 14); three attempts are recorded in the design notes,
+section 3.40, and the two rows stay open with those figures. The driver
+and indicator rows are not run at the crossings.
 
 12. Layout
 ----------
@@ -761,3 +796,158 @@ layout-png``). No top assembly is drawn.
 .. image:: blocks_layout.png
 
 .. image:: ch_chain_layout.png
+
+13. Line driver
+---------------
+
+The line driver takes OUTP/OUTN through a CML pre-driver (a 6 um lvt pair
+with 1.6 kohm loads and 3 + 3 tail units) and drives DOUTP/DOUTN from an lvt
+pair, 160 um by 0.25 um a side, into 50 ohm res_high_po back-terminations
+to VDD. Each side therefore sees 25 ohm with the line's far-end
+termination. The main tail is 49 + 49 units, 8.3 mA fast and 4.3 mA slow
+at tt. SPEED opens one half of each tail and DRVEN all of it, at the
+sources. The fixed halves' gates sit on NBD and the SPEED halves' on NBDS,
+each fed from the master line through 7.5 kohm, so a DRVEN or SPEED edge
+kicks only the branch that switches. A 1 pF capacitor from each switch's
+gate line to its branch returns most of the units' gate charge. The
+pre-driver adds 7.7 fF a side to OUTP/OUTN at tt with DRVEN high (run S3)
+and 4.4 fF with DRVEN low (``signoff sim signoff/aarhop.toml drive --corner
+tt --at drven=0``).
+
+The testbench load is, per side, a lossless 50 ohm line of 200 ps into
+50 ohm to VDD. The figures are given in the following table, from run S3
+(extracted amplifier, schematic driver), fast / slow.
+
+.. list-table:: Line driver, 10 mVppd PRBS7 at the input
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Worst over the five corners
+     - Limit
+   * - Far-end swing (mVppd)
+     - 526 / 237
+     - 464 / 215 (ss_hot)
+     - 400 / 200 min
+   * - Far-end eye opening (%)
+     - 95.8 / 95.8
+     - 95.1 / 93.9 (ss_cold)
+     - 70 min
+   * - Far-end jitter (UI)
+     - 0.038 / 0.006
+     - 0.063 / 0.013 (ss_hot)
+     - 0.2 max
+   * - Far-end bit errors
+     - 0 / 0
+     - 0 / 0
+     - 0
+   * - Return loss, 50 MHz to 1 GHz (dB)
+     - -18.3 / -20.4
+     - -13.5 / -14.7 (ff_cold)
+     - -10 max
+   * - Driver current, idle (mA)
+     - 8.86 / 4.58
+     - 10.8 / 5.6 (ff_cold, most)
+     -
+   * - Least saturation margin (mV)
+     - 459 / 584
+     - 298 / 517 (ss_cold)
+     - 0 min
+
+With DRVEN low the driver draws 0.66 nA at ff_cold (limit 10 uA). DRVEN
+changed under 1.25 Gb/s data at tt loses no bit at OUTP/OUTN; the smallest
+bit is 96.3 % of the swing after DRVEN falls and 90.1 % after it rises,
+against 80 %, and the master line steps by 15.1 mV. With SPEED changed
+under data and DRVEN high, no bit is lost at the far end at tt or ss_cold,
+the far-end swing is within 10 % within 67 ns going slow and 236 ns going
+fast, and the smallest far-end bit is at least 94.7 % of the slow swing
+(rows ``speed_dout_*``, run S3). The supply current at tt is 20.5 mA fast
+and 10.9 mA slow with DRVEN high, within 25 and 12 mA.
+
+The far-end eye at tt is plotted below (``make eye``, extracted amplifier,
+schematic driver).
+
+.. image:: eye_dout_tt_fast.png
+
+14. Signal-strength indicator
+-----------------------------
+
+The indicator reads the swing at five points: the input stage's output, the
+outputs of CH1, CH2 and CH3, and the output stage's output. At each, a
+full-wave rectifier of two unbalanced nfet_01v8 pairs (1 um and 2 um wide,
+each on a tail of IREF / 40) steers more of its tails into RSSI as its
+input grows. The five currents add in one res_high_po load of 9.6 times
+the reference resistor, filtered by 0.25 pF to VDD. The reading is
+VDD - V(RSSI), at most 0.72 V at every resistor corner, because IREF tracks
+res_high_po. The CH3 and output-stage taps reach their rectifiers through
+1 pF, with the gates returned to the tap's common mode, so the offsets that
+the loop leaves there do not read as signal. The indicator does not halve
+with SPEED and draws 24 uA. An AC deck run while designing, not a row,
+gave 2.8 fF a side on each direct tap and 4.6 fF on the two coupled taps at
+tt, 1 GHz.
+
+A 300 MHz sine is stepped from 1 to 256 mVppd in 6 dB steps. The range is
+the widest run of steps over which the reading stays within 2 dB of its own
+straight line (``aarhop.rssi_fit``). The figures are given in the following
+table, from run S3 (extracted amplifier, schematic indicator), fast / slow.
+The intercept is the input, in dB above 1 mVppd, at which the fitted line
+reads zero.
+
+.. list-table:: Indicator range over the corners
+   :header-rows: 1
+
+   * - Corner
+     - Low end (mVppd)
+     - Width (dB)
+     - Slope (mV/dB)
+     - Intercept (dB)
+   * - tt
+     - 1 / 2
+     - 48.2 / 42.1
+     - 5.58 / 6.31
+     - -45.6 / -33.0
+   * - ss_cold
+     - 1 / 1
+     - 48.2 / 48.2
+     - 4.26 / 4.68
+     - -50.2 / -39.9
+   * - ss_hot
+     - 1 / 2
+     - 48.2 / 42.1
+     - 5.19 / 5.84
+     - -43.7 / -30.5
+   * - ss_hot_lowrc
+     - 1 / 4
+     - 48.2 / 36.1
+     - 5.53 / 6.50
+     - -38.1 / -23.4
+   * - ff_cold
+     - 1 / 2
+     - 48.2 / 42.1
+     - 6.06 / 6.83
+     - -45.0 / -33.6
+
+The limits are a low end of 5 mVppd or below and a width of at least 30 dB.
+Over the corners the slope spans 4.26 to 6.83 mV/dB and the intercept
+-50.2 to -23.4 dB. The slope and intercept differ between the modes,
+because the chain's gain ahead of each tap changes with SPEED. Over 30
+mismatch samples at tt, the low end is at most 2.7 mVppd fast and 2.8 mVppd
+slow at mean plus 3 sigma, and the reading with no input is 237 mV
+(sigma 29 mV) fast and 236 mV (sigma 28 mV) slow.
+
+At 400 mVppd, every tap limits. At ff, 1.62 V, 85 C the reading is 590 and
+576 mV, and the conducting rectifier devices keep 100 and 88 mV of
+saturation margin; at ss_cold the reading is 423 and 415 mV with 293 and
+396 mV of margin. After a 20 dB step of the input (5 to 50 mVppd and back)
+the reading settles within 10 % in 37 and 36 ns at tt.
+
+PRBS7 at 10 mVppd reads 3.9 dB (fast) and 4.8 dB (slow) above a sine of
+the same peak-to-peak amplitude at tt, against 2 dB. The rectifiers respond
+to the mean of the rectified signal, and a square-like data signal stands
+up to 3.9 dB above a sine of the same peak there. The rows stay open
+(section 11).
+
+The reading at tt, ss_cold and ff_cold in the fast mode is plotted below
+(``make rssi-plot``, extracted amplifier, schematic indicator).
+
+.. image:: rssi_fast.png

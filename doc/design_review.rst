@@ -243,8 +243,10 @@ names another run.
        corner and low at tt (``*_driver_off`` rows); the ``drive`` bench
        prints the pre-driver's input capacitance in both states.
      - ``bw_*_driver_off``, the eye rows and ``idd_*_driver_off`` at tt; the
-       input capacitance is 7.7 fF a side with DRVEN high and 4.4 fF low
-       (run S3); CI's wall time in the README.
+       input capacitance is 7.7 fF a side with DRVEN high (run S3) and
+       4.4 fF low (``signoff sim signoff/aarhop.toml drive --corner tt
+       --at drven=0``), so DRVEN high is the heavier state; CI's wall time
+       in the README.
    * - E1
      - With one branch for all the driver's units, a SPEED edge would kick
        the driver's fixed half too: the far-end swing would fall to 25 to

@@ -28,39 +28,45 @@ schematics.
 ## Results
 
 The main figures are given below. **Extracted** is the whole amplifier with
-every block as drawn (Magic's capacitance extraction, plus the isolated
+its five blocks as drawn (Magic's capacitance extraction, plus the isolated
 wells' junctions in the chain, `make extract`), the netlist that every row
-judges; the wire loads between blocks are estimates. **Model** is the
-Verilog-A model fitted to that netlist at each corner, or the half-circuit
-module. Every figure is from run S2, CI's `make test` on a clean clone at
-commit def8ba4 on 2026-12-23, which gave SIGNOFF PASS on all seven
-configurations. Worst is the worst of the five corners.
+judges; the wire loads between blocks are estimates, and the line driver and
+the indicator are their schematics. **Model** is the Verilog-A model fitted
+to that netlist at each corner, or the half-circuit module. Figures marked
+S3 are from `signoff run signoff/aarhop.toml` at commit 4a80323 on
+2026-12-23, with DRVEN high; those marked S2 are from CI's `make test` at
+commit def8ba4, before the line driver and the indicator were added. Worst
+is the worst of the five corners.
 
 | Figure | 1.25 Gb/s, tt | 1.25 Gb/s, worst | 622 Mb/s, tt | 622 Mb/s, worst | Limit | Source |
 |---|---|---|---|---|---|---|
-| Differential gain | 48.4 dB | 43.8 dB | 40.6 dB | 35.2 dB | at least 30 dB | extracted |
-| Upper -3 dB frequency | 1686 MHz | 1260 MHz | 1159 MHz | 842 MHz | at least 1000 / 450 MHz | extracted |
-| Lower -3 dB frequency | 244 kHz | 310 kHz | 124 kHz | 168 kHz | at most 1000 kHz | extracted |
-| Output swing, 10 mVppd PRBS7 | 1180 mVppd | 1055 mVppd | 611 mVppd | 476 mVppd | at least 300 mVppd | extracted |
-| Eye opening | 97.6 % | 96.7 % | 99.6 % | 98.2 % | at least 70 % | extracted |
-| Jitter, peak to peak | 0.003 UI | 0.010 UI | 0.002 UI | 0.004 UI | at most 0.2 UI | extracted |
-| Bit errors, one PRBS7 period | 0 | 0 | 0 | 0 | 0 | extracted |
-| Eye at 400 mVppd: errors, opening, jitter | 0, 98.5 %, 0.080 UI | not run | 0, 98.3 %, 0.086 UI | not run | 0, 70 %, 0.2 UI | extracted |
-| Input-referred noise, 10 kHz to 1 GHz | 151 uVrms | 178 uVrms | 166 uVrms | 206 uVrms | at most 300 uVrms | extracted |
-| Offset, mean +/- 3 sigma, 30 samples | -0.57 to 0.72 mV | tt only | -1.04 to 1.24 mV | tt only | within +/-3 mV | extracted |
-| Supply current | 11.6 mA | tt only | 6.3 mA | tt only | at most 25 / 12 mA | extracted |
-| Model -3 dB frequency against transistors | 0.41 % | 2.31 % | 1.28 % | 3.59 % | at most 10 % | model |
-| Model PRBS 2^11-1 jitter | 0.010 UI | 0.011 UI | 0.007 UI | 0.008 UI | at most 0.15 UI (stretch) | model |
-| Half-circuit -3 dB frequency against ngspice, CH2 | 9.3 % | tt only | 5.2 % | tt only | at most 15 % | model |
+| Differential gain | 48.2 dB | 43.6 dB | 40.4 dB | 35.0 dB | at least 30 dB | extracted, S3 |
+| Upper -3 dB frequency | 1611 MHz | 1209 MHz | 1126 MHz | 821 MHz | at least 1000 / 450 MHz | extracted, S3 |
+| Lower -3 dB frequency | 237 kHz | 301 kHz | 120 kHz | 163 kHz | at most 1000 kHz | extracted, S3 |
+| Output swing, 10 mVppd PRBS7 | 1166 mVppd | 1039 mVppd | 603 mVppd | 465 mVppd | at least 300 mVppd | extracted, S3 |
+| Eye opening | 97.4 % | 96.7 % | 99.3 % | 98.2 % | at least 70 % | extracted, S3 |
+| Jitter, peak to peak | 0.003 UI | 0.011 UI | 0.003 UI | 0.005 UI | at most 0.2 UI | extracted, S3 |
+| Bit errors, one PRBS7 period | 0 | 0 | 0 | 0 | 0 | extracted, S3 |
+| Eye at 400 mVppd: errors, opening, jitter | 0, 98.5 %, 0.081 UI | not run | 0, 98.6 %, 0.083 UI | not run | 0, 70 %, 0.2 UI | extracted, S3 |
+| Input-referred noise, 10 kHz to 1 GHz | 151 uVrms | 178 uVrms | 167 uVrms | 206 uVrms | at most 300 uVrms | extracted, S3 |
+| Offset, mean +/- 3 sigma, 30 samples | -0.58 to 0.73 mV | tt only | -1.06 to 1.26 mV | tt only | within +/-3 mV | extracted, S3 |
+| Supply current, DRVEN high | 20.5 mA | tt only | 10.9 mA | tt only | at most 25 / 12 mA | extracted, S3 |
+| Far-end swing, 50 ohm lines | 526 mVppd | 464 mVppd | 237 mVppd | 215 mVppd | at least 400 / 200 mVppd | extracted, S3 |
+| Far-end eye: opening, jitter, errors | 95.8 %, 0.038 UI, 0 | 95.1 %, 0.063 UI, 0 | 95.8 %, 0.006 UI, 0 | 93.9 %, 0.013 UI, 0 | 70 %, 0.2 UI, 0 | extracted, S3 |
+| Driver return loss, 50 MHz to 1 GHz | -18.3 dB | -13.5 dB | -20.4 dB | -14.7 dB | at most -10 dB | extracted, S3 |
+| Indicator range within 2 dB: low end, width | 1 mVppd, 48.2 dB | 1 mVppd, 48.2 dB | 2 mVppd, 42.1 dB | 4 mVppd, 36.1 dB | 5 mVppd, 30 dB | extracted, S3 |
+| Indicator, PRBS7 against a sine at 10 mVppd | +3.9 dB | tt only | +4.8 dB | tt only | within +/-2 dB (open) | extracted, S3 |
+| Model -3 dB frequency against transistors | 0.41 % | 2.31 % | 1.28 % | 3.59 % | at most 10 % | model, S2 |
+| Model PRBS 2^11-1 jitter | 0.010 UI | 0.011 UI | 0.007 UI | 0.008 UI | at most 0.15 UI (stretch) | model, S2 |
+| Half-circuit -3 dB frequency against ngspice, CH2 | 7.5 % | tt only | 6.8 % | tt only | at most 15 % | model, S3 |
 
-A change of SPEED under 622 Mb/s data, run at tt and ss_cold, is given
-below (rows `speed_*`, run S2, extracted). No bit is lost in either
-direction.
-
-| Change | Swing within 10 % | Smallest bit, share of the slow swing | Limits |
-|---|---|---|---|
-| To 622 Mb/s | 128 ns at tt, 11 ns at ss_cold | 98.1 % at tt, 97.3 % at ss_cold | 1 us, 80 % |
-| To 1.25 Gb/s | 623 ns at tt, 694 ns at ss_cold | 89.9 % at tt, 94.2 % at ss_cold | 1 us, 80 % |
+A change of SPEED under 622 Mb/s data, run at tt and ss_cold with the
+driver on, loses no bit at OUTP/OUTN or at the far end of the lines (rows
+`speed_*` and `speed_dout_*`, run S3). At OUTP/OUTN the swing is within
+10 % within 158 ns going slow and 691 ns going fast, and the smallest bit
+is at least 90.0 % of the slow swing, against 1 us and 80 %. A change of
+DRVEN under 1.25 Gb/s data at tt loses no bit at OUTP/OUTN, with the
+smallest bit at 90.1 % of the swing (rows `drven_*`, run S3).
 
 The same small-signal, loop and headroom rows hold at five crossings outside
 the locked corners, and the eye, noise and offset rows at ff, 1.62 V, 85 C
@@ -68,16 +74,21 @@ and at ss, 1.98 V, -40 C with high resistors and low capacitors
 (`signoff/crossings.toml`, run S2). The input common-mode range that holds
 every device in saturation at every corner is 0.85 to 1.0 V. The datasheet,
 `doc/datasheet.rst`, holds the ports, the worst cases, the crossings, the
-input range, the speed change, the model, the half-circuit module and the
-layout. The design notes (`doc/design_notes.rst`) hold the level plan, node
-capacitances, the switched tails, the drawn blocks and the design failures
-met, and `doc/design_review.rst` the review findings.
+input range, the speed change, the model, the half-circuit module, the
+layout, the line driver and the indicator. The design notes
+(`doc/design_notes.rst`) hold the level plan, node capacitances, the
+switched tails, the drawn blocks and the design failures met, and
+`doc/design_review.rst` the review findings.
 
 ![AC magnitude at tt, extracted](doc/ac_tt.png)
 
 ![Typical eye at 1.25 Gb/s, extracted](doc/eye_tt_fast.png)
 
 ![SPEED changed under data at tt, extracted](doc/speed_toggle_tt.png)
+
+![Far-end eye at 1.25 Gb/s behind the line driver, extracted amplifier](doc/eye_dout_tt_fast.png)
+
+![Indicator reading at three corners, 1.25 Gb/s](doc/rssi_fast.png)
 
 ![Model PRBS 2^11-1 eye at 1.25 Gb/s](doc/model_eye_tt_fast.png)
 
@@ -114,10 +125,11 @@ make layout      # draw every block, build/gds/*.gds
 make extract     # Magic's netlists of every block, with the chain's well junctions
 make layout-png  # pictures of the drawn chain and of the five blocks, doc/*_layout.png
 make model       # compile the Verilog-A model, build/model/aarhop.osdi
-make eye         # typical PRBS7 eyes in both modes, doc/eye_tt_*.png
+make eye         # typical PRBS7 eyes in both modes and at the lines' far end, doc/eye_*tt_*.png
 make ac-plot     # typical AC magnitude in both modes, doc/ac_tt.png
 make model-eye   # the model's typical PRBS 2^11-1 eyes, doc/model_eye_tt_*.png
 make speed-plot  # SPEED changed both ways under data at tt, doc/speed_toggle_tt.png
+make rssi-plot   # indicator reading at tt, ss_cold and ff_cold, doc/rssi_fast.png
 make test        # pytest, then signoff run on every configuration, then the pending list
 ```
 
