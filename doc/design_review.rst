@@ -242,7 +242,8 @@ names another run.
      - The rows that the driver's load can move run with DRVEN high at every
        corner and low at tt (``*_driver_off`` rows); the ``drive`` bench
        prints the pre-driver's input capacitance in both states.
-     - ``bw_*_driver_off``, the eye rows and ``idd_*_driver_off`` at tt; the
+     - ``bw_*_driver_off``, the eye rows and ``idd_*_driver_off`` at tt, and
+       ``drv_input_cap`` and ``drv_input_cap_driver_off`` (at most 10 fF); the
        input capacitance is 7.7 fF a side with DRVEN high (run S3) and
        4.4 fF low (``signoff sim signoff/aarhop.toml drive --corner tt
        --at drven=0``), so DRVEN high is the heavier state; CI's wall time
