@@ -138,13 +138,15 @@ fails: numpy and matplotlib for the plots, numpy, pytest and klayout for
 `make test`, and klayout for the layout commands. The layout scripts run on
 `PYTHON_EXE` when it is set, otherwise on `PYTHON` (default `python3`).
 `make test` is what CI runs (`.ci/run`, which also installs make and patch).
-The last clean-clone run of `.ci/run` on 2026-12-23, at commit def8ba4,
-with an empty HOME, took 370 s of wall time on 8 cores and gave SIGNOFF
-PASS on all seven configurations. On that clone, each with an empty HOME,
-`make layout` took 3 s, `make extract` 16 s, `make layout-png` 2 s, `make
-model` under a second, `make eye` 88 s, `make ac-plot` 29 s, `make
-model-eye` 70 s and `make speed-plot` 82 s, and every plot came out byte for byte equal to the
-committed one.
+The last clean-clone run of `.ci/run` on 2026-12-23, at commit 98cd39a,
+with an empty HOME beside the shared folder, took 887 s of wall time on
+8 cores: 297 pytest tests passed, six configurations gave SIGNOFF PASS and
+`signoff/aarhop.toml` gave SIGNOFF OPEN, with 107 of its 109 rows met, all
+seven planted faults caught and only the indicator's two PRBS rows open, as
+`signoff/pending` lists them. In that run the model's -3 dB frequency was
+within 1.49 % (fast) and 2.98 % (slow) of the transistors at every corner.
+The plot targets were run on the working tree at that commit (`make eye`,
+`make rssi-plot`, `make ac-plot`), not on the clean clone.
 
 ## Tools
 
