@@ -273,16 +273,16 @@ def measure(wave, pattern=PRBS7):
                       crossings=int(output_crossings.size))
 
 
-def _plain(value, digits):
+def plain(value, digits):
     # Adding 0.0 after rounding turns a -0.0 into 0.0.
     return f"{round(value, digits) + 0.0:.{digits}f}"
 
 
 def format_figures(figures, prefix=""):
     lines = [
-        f"{prefix}swing_mvppd = {_plain(figures.swing_mvppd, 1)}",
-        f"{prefix}opening_pct = {_plain(figures.opening_pct, 1)}",
-        f"{prefix}jitter_ui = {_plain(figures.jitter_ui, 3)}",
+        f"{prefix}swing_mvppd = {plain(figures.swing_mvppd, 1)}",
+        f"{prefix}opening_pct = {plain(figures.opening_pct, 1)}",
+        f"{prefix}jitter_ui = {plain(figures.jitter_ui, 3)}",
         f"{prefix}errors = {figures.errors}",
     ]
     return "\n".join(lines) + "\n"

@@ -358,8 +358,7 @@ def run(setting):
 
 
 def format_figures(figures):
-    return "".join(f"{name} = {round(value, digits) + 0.0:.{digits}f}\n"
-                   for name, value, digits in figures)
+    return "".join(f"{name} = {eye.plain(value, digits)}\n" for name, value, digits in figures)
 
 
 def main(argv=None):

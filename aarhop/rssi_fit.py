@@ -157,8 +157,7 @@ def figures(fit, prbs_error=None):
 
 
 def format_figures(fit, prbs_error=None):
-    # adding 0.0 after rounding turns -0.0 into 0.0
-    lines = [f"{name} = {round(value, digits) + 0.0:.{digits}f}"
+    lines = [f"{name} = {eye.plain(value, digits)}"
              for name, value, digits in figures(fit, prbs_error)]
     return "\n".join(lines) + "\n"
 

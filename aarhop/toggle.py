@@ -366,8 +366,7 @@ def figures(results, errors, edges=DIRECTIONS, prefix=""):
 def format_figures(results, errors, edges=DIRECTIONS, prefix=""):
     lines = []
     for name, value, digits in figures(results, errors, edges, prefix):
-        # adding 0.0 after rounding turns -0.0 into 0.0
-        text = str(value) if digits is None else f"{round(value, digits) + 0.0:.{digits}f}"
+        text = str(value) if digits is None else eye.plain(value, digits)
         lines.append(f"{name} = {text}")
     return "\n".join(lines) + "\n"
 
