@@ -138,15 +138,17 @@ fails: numpy and matplotlib for the plots, numpy, pytest and klayout for
 `make test`, and klayout for the layout commands. The layout scripts run on
 `PYTHON_EXE` when it is set, otherwise on `PYTHON` (default `python3`).
 `make test` is what CI runs (`.ci/run`, which also installs make and patch).
-The last clean-clone run of `.ci/run` on 2026-12-23, at commit 98cd39a,
-with an empty HOME beside the shared folder, took 887 s of wall time on
+The last clean-clone run of `.ci/run` on 2026-12-23, at commit 61992b2,
+with an empty HOME beside the shared folder, took 996 s of wall time on
 8 cores: 297 pytest tests passed, six configurations gave SIGNOFF PASS and
 `signoff/aarhop.toml` gave SIGNOFF OPEN, with 107 of its 109 rows met, all
 seven planted faults caught and only the indicator's two PRBS rows open, as
-`signoff/pending` lists them. In that run the model's -3 dB frequency was
-within 1.49 % (fast) and 2.98 % (slow) of the transistors at every corner.
-The plot targets were run on the working tree at that commit (`make eye`,
-`make rssi-plot`, `make ac-plot`), not on the clean clone.
+`signoff/pending` lists them. The run before it, at 98cd39a, put the
+model's -3 dB frequency within 1.49 % (fast) and 2.98 % (slow) of the
+transistors at every corner. On the 61992b2 clone, with an empty HOME,
+`make eye` and `make rssi-plot` took 4.5 minutes together, and their plots
+came out byte for byte equal to the committed ones; `make ac-plot` was run
+on the working tree only.
 
 ## Tools
 
