@@ -15,6 +15,7 @@ import numpy as np
 from aarhop.halfcircuit import (HALF_POWER, HalfCircuitError, Stage, crossing_frequency,
                                 feedback_resistance, node_x_gain, predict, read_values, require)
 from aarhop.ngspice import BenchError, run_deck
+from aarhop.spice_number import SpiceNumberError, spice_number as parse_number
 
 ROOT            = Path(__file__).resolve().parents[1]
 LEVELS          = ("cells/aarhop_core.spice", "cells/aarhop.spice", "benches/fixture.spice")
@@ -43,9 +44,6 @@ JUNCTIONS       = {"capbd": "d", "capbs": "s"}
 CONDUCTANCES    = ("gm", "gds", "gmbs")
 DEVICE_PARAMS   = CONDUCTANCES + INTRINSIC + tuple(OVERLAPS) + tuple(JUNCTIONS)
 
-SPICE_SCALE     = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
-                   "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER_PATTERN  = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
 
 
 # ----------------------------------------------------------------------------
@@ -61,10 +59,10 @@ class Element:
 
 
 def spice_number(text):
-    match = NUMBER_PATTERN.match(text.lower())
-    if not match:
-        raise BenchError(f"'{text}' is not a SPICE number")
-    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+    try:
+        return parse_number(text)
+    except SpiceNumberError as exc:
+        raise BenchError(str(exc)) from None
 
 
 def subckt_elements(text, cell):

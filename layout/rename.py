@@ -4,6 +4,9 @@
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from aarhop.spice_number import SpiceNumberError, spice_number  # noqa: E402
+
 # Magic numbers every finger X0, X1 and so on, and may list a drain as source.
 # Each finger is given the name of the schematic device on the same nets (the
 # first one, where parallel devices share them), the first finger exactly that
@@ -145,21 +148,10 @@ def merge_parallel(text):
     return "\n".join(lines) + "\n"
 
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
 def spice_value(text):
-    """A SPICE number with its scale letter, as Magic writes them (1.15356k)."""
-    lower = text.lower()
-    for suffix in ("meg", "f", "p", "n", "u", "m", "k", "g"):
-        if lower.endswith(suffix):
-            try:
-                return float(lower[:-len(suffix)]) * SCALE[suffix]
-            except ValueError:
-                break
     try:
-        return float(lower)
-    except ValueError:
+        return spice_number(text)
+    except SpiceNumberError:
         raise RenameError(f"'{text}' is not a number") from None
 
 
