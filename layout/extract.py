@@ -117,6 +117,24 @@ def role(nets, model):
     sys.exit(f"extract: no role for {model} {' '.join(nets)}")
 
 
+def junction_lines(found, prefix=""):
+    """Capacitor lines of the wells' junctions, kit less Magic's share, on the
+    nets named prefix + label. Prints the table and stores each well's addition."""
+    lines = ["", "* isolated p-well junctions to the deep n-well (VDD), kit less Magic's share"]
+    print(f"{'net':8} {'area um2':>9} {'edge um':>8} {'kit fF':>7} {'Magic fF':>8} {'added fF':>8} {'hand fF':>8}")
+    for net in sorted(found):
+        well = found[net]
+        kit = junction_ff(well["area"], well["perimeter"])
+        magic_part = MAGIC_CJ * well["area"]
+        width, height = well["box"]
+        hand = junction_ff(width * height, 2 * (width + height))
+        added = well["added"] = kit - magic_part
+        scale = "sw_pw_dnw_cj / 3.824e-4"
+        lines.append(f"CJ{net} {prefix}{net} VDD {{{kit:.3f}e-15 * {scale} - {magic_part:.3f}e-15}}")
+        print(f"{net:8} {well['area']:9.1f} {well['perimeter']:8.2f} {kit:7.1f} {magic_part:8.1f} {added:8.1f} {hand:8.1f}")
+    return lines
+
+
 # ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
@@ -143,19 +161,7 @@ def main(gds, magic, out):
             line = " ".join([f"X{key}_{counts[key]}", *nets, model, *params])
         body.append(line)
 
-    junctions = ["", "* isolated p-well junctions to the deep n-well (VDD), kit less Magic's share"]
-    print(f"{'net':8} {'area um2':>9} {'edge um':>8} {'kit fF':>7} {'Magic fF':>8} {'added fF':>8} {'hand fF':>8}")
-    for net in sorted(found):
-        well = found[net]
-        kit = junction_ff(well["area"], well["perimeter"])
-        magic_part = MAGIC_CJ * well["area"]
-        width, height = well["box"]
-        hand = junction_ff(width * height, 2 * (width + height))
-        added = well["added"] = kit - magic_part
-        scale = "sw_pw_dnw_cj / 3.824e-4"
-        junctions.append(f"CJ{net} {net} VDD {{{kit:.3f}e-15 * {scale} - {magic_part:.3f}e-15}}")
-        print(f"{net:8} {well['area']:9.1f} {well['perimeter']:8.2f} {kit:7.1f} {magic_part:8.1f} {added:8.1f} {hand:8.1f}")
-
+    junctions = junction_lines(found)
     # capacitance that extraction puts on the first stage's nets, junctions at tt
     totals = {net: well["added"] for net, well in found.items()}
     for line in body:
