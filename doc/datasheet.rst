@@ -233,8 +233,10 @@ Run S1, with only the chain drawn and the tails switched at their gates,
 gave 48.8 / 40.6 dB, 1718 / 1071 MHz, 155 / 172 uVrms and 12.1 / 6.3 mA for
 the same rows. The source switches take 8 to 11 % of each switched unit's
 current (design notes, section 7), in line with the 0.4 dB and 0.5 mA that
-the fast mode lost. The slow-mode bandwidth rose by 8 %, which was not
-traced to one block. The drawn chain alone, driven by the
+the fast mode lost. The slow-mode bandwidth rose by 8 %, and the input
+stage accounts for it: the off half of its pair's tail now keeps its gates
+on NBS, which puts the switches' node capacitance across the degeneration
+(design notes, section 9). The drawn chain alone, driven by the
 input stage and loaded by the output stage and the offset loop, has an
 upper -3 dB frequency of 1785 MHz at tt and at least 1272 MHz (ss_hot) over
 the corners in the fast mode (run S2, ``signoff/ch_chain.toml``, extracted).

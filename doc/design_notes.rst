@@ -1031,3 +1031,61 @@ brought it to 6155 MHz. The copy ratio reads 0.937 drawn against 0.928 on
 the schematic at tt, because the drawn master is four 12.5 um fingers and
 the probe one 50 um device.
 
+
+9. Slow-mode bandwidth from run S1 to S2
+----------------------------------------
+
+The slow-mode upper -3 dB frequency at tt rose from 1071 MHz in run S1 to
+1159 MHz in run S2, while the fast mode fell from 1718 to 1686 MHz. The
+``ac`` bench was run at tt in both modes at each commit between the two
+runs (``signoff sim signoff/aarhop.toml ac --corner tt --at speed=0,1
+--samples 0``, each commit built with ``make extract``), as given in the
+following table.
+
+.. list-table:: Upper -3 dB frequency at tt between runs S1 and S2
+   :header-rows: 1
+
+   * - Commit
+     - Change
+     - Slow (MHz)
+     - Fast (MHz)
+   * - 8455afe (S1)
+     - chain drawn, tails switched at their gates
+     - 1071.3
+     - 1718.3
+   * - f5f545c
+     - every tail's SPEED half switched at its sources, chain redrawn
+     - 1138.4
+     - 1671.1
+   * - 0d7308d
+     - offset loop drawn
+     - 1148.8
+     - 1685.4
+   * - 30ad123
+     - input stage drawn
+     - 1160.4
+     - 1689.5
+   * - def8ba4 (S2)
+     - every block judged extracted, fingers merged
+     - 1159.3
+     - 1685.7
+
+The step at f5f545c is in the circuit, not the layout: with every block
+simulated from its schematic the slow mode goes from 1263 to 1369 MHz
+across that commit (``--schematic``). At f5f545c the source-switched units
+of one block at a time were returned to gate switching, gate and source on
+VSS, in a scratch copy. The input stage alone moves it back, to 1263.3 MHz,
+exactly the S1 figure; the chain and the output stage move nothing, and in
+the input stage only the pair's tails do (the feedback pair's tail moves
+nothing). Gates on VSS with the sources left on za and zb give the same
+1263.3 MHz, so it is the gate bias of the off units that matters.
+
+In the slow mode the input pair's off units keep their gates on NBS while
+their switches hold no current, so their drain and source settle together
+and the channels stay weakly on. The capacitance of za and zb (the switches'
+drains and the units' sources) then hangs on the pair's sources sa and sb.
+Across Rdeg that capacitance bypasses the degeneration at high frequency,
+which lifts the input stage's gain there and the whole slow-mode
+bandwidth with it. In the fast mode the same units carry current in both
+designs, and the switches' drop costs the 2.7 % of fast bandwidth. The
+offset loop's and the input stage's drawings added 1 % each.

@@ -141,3 +141,67 @@ def test_garbled_junction_fails():
     with pytest.raises(rename.RenameError, match="not a number"):
         rename.merge_parallel("X1 d g s b sky130_fd_pr__nfet_01v8 ad=1x w=1 l=0.5\n"
                               "X2 d g s b sky130_fd_pr__nfet_01v8 ad=1 w=1 l=0.5\n")
+
+
+# ----------------------------------------------------------------------------
+# Whole hierarchy, flat extraction
+# ----------------------------------------------------------------------------
+FLAT_SCHEMATIC = (CASES / "flat_schematic.spice").read_text()
+FLAT_EXTRACTED = (CASES / "flat_extracted.spice").read_text()
+
+
+def flat_renamed():
+    devices = rename.flat_devices(FLAT_SCHEMATIC, "top")
+    text, counts = rename.rename(None, FLAT_EXTRACTED, devices)
+    return {line.split()[0]: line.split() for line in text.splitlines() if line.startswith(("x", "X"))}, counts
+
+
+def test_flat_devices_take_their_paths_and_flat_nets():
+    devices = rename.flat_devices(FLAT_SCHEMATIC, "top")
+    names = {name: (drain, source) for name, drain, source in devices.values()}
+    assert names == {
+        "xcore_xp1_xmp": ("xcore_mn", "xcore_xp1_s"), "xcore_xp1_xmn": ("xcore_mp", "xcore_xp1_s"),
+        "xcore_xp1_xt": ("xcore_xp1_s", "vss"), "xcore_xp2_xmp": ("outn", "xcore_xp2_s"),
+        "xcore_xp2_xmn": ("outp", "xcore_xp2_s"), "xcore_xp2_xt": ("xcore_xp2_s", "vss")}
+
+
+def test_flat_gates_follow_the_ports_up():
+    devices = rename.flat_devices(FLAT_SCHEMATIC, "top")
+    gates = {name: key[1] for key, (name, _, _) in devices.items()}
+    assert gates["xcore_xp1_xmp"] == "inp"
+    assert gates["xcore_xp2_xmp"] == "xcore_mp"
+    assert gates["xcore_xp2_xt"] == "nb"
+
+
+def test_flat_fingers_named_by_path_in_schematic_order():
+    lines, counts = flat_renamed()
+    assert counts == {"xcore_xp1_xmp": 2, "xcore_xp1_xmn": 1, "xcore_xp1_xt": 1, "xcore_xp2_xmp": 1,
+                      "xcore_xp2_xmn": 1, "xcore_xp2_xt": 1, "XDUMMY": 1}
+    # X0 listed the tail node as drain: turned round; extracted case kept
+    assert lines["xcore_xp1_xmp"][1:5] == ["xcore_mn", "INP", "xcore_xp1_s", "VSS"]
+    assert lines["xcore_xp2_xt"][1:4] == ["xcore_xp2_s", "NB", "VSS"]
+    assert "ad=14.5" in lines["xcore_xp2_xt"] and "as=7.25" in lines["xcore_xp2_xt"]
+    assert "X7" in lines and "XDUMMY_1" in lines
+
+
+def test_flat_device_on_a_wrong_net_fails():
+    with pytest.raises(rename.RenameError, match="X5 .*no schematic device"):
+        rename.rename(None, FLAT_EXTRACTED.replace("X5 OUTP xcore_mn", "X5 OUTP xcore_mp"),
+                      rename.flat_devices(FLAT_SCHEMATIC, "top"))
+
+
+def test_flat_device_missing_fails():
+    text = "\n".join(line for line in FLAT_EXTRACTED.splitlines() if not line.startswith("X6 "))
+    with pytest.raises(rename.RenameError, match="xcore_xp2_xt"):
+        rename.rename(None, text, rename.flat_devices(FLAT_SCHEMATIC, "top"))
+
+
+def test_flat_unknown_top_fails():
+    with pytest.raises(rename.RenameError, match="no subcircuit missing_top"):
+        rename.flat_devices(FLAT_SCHEMATIC, "missing_top")
+
+
+def test_flat_instance_with_a_net_missing_fails():
+    broken = FLAT_SCHEMATIC.replace("XLD OUTP OUTN VDD VSS load", "XLD OUTP OUTN VDD load")
+    with pytest.raises(rename.RenameError, match="xld: 3 nets for load"):
+        rename.flat_devices(broken, "top")
