@@ -19,9 +19,17 @@ from aarhop.spice_number import SpiceNumberError, spice_number as parse_number
 
 ROOT            = Path(__file__).resolve().parents[1]
 LEVELS          = ("cells/aarhop_core.spice", "cells/aarhop.spice", "benches/fixture.spice")
+TOP_LEVELS      = ("benches/fixture.spice",)
 CHAIN_CELL      = "ch_chain"
 CHAIN_PATH      = "xdut.xcore.xch"
-CORE_PATH       = "xdut.xcore"
+CORE_PATH       = "xdut.xcore."
+
+# With the whole top drawn the netlist is one flat aarhop, whose chain nets
+# and devices carry their path (xcore_xch_xch2_xa, xcore_xch_xch2_xm1a).
+TOP_CELL        = "aarhop"
+TOP_CHAIN       = "xcore_xch_"
+TOP_CORE        = "xcore_"
+TOP_FINGER      = re.compile(r"^xcore_xch_(xch\d)_x(m1|m3|m5|sw)([ab])(?:_(\d+))?$")
 STAGE           = "xch2"
 NEXT_STAGE      = "xch3"
 INPUT_NETS      = ("o1p", "o1n")
@@ -56,6 +64,7 @@ class Element:
     nets:  tuple
     model: str = ""
     value: object = None
+    path:  str = ""
 
 
 def spice_number(text):
@@ -101,6 +110,29 @@ def subckt_elements(text, cell):
     if not closed:
         raise BenchError(f"no subcircuit {cell} in the netlist")
     return elements
+
+
+def chain_net(net):
+    """A net of the flat top as the chain's own netlist names it."""
+    for prefix in (TOP_CHAIN, TOP_CORE):
+        if net.startswith(prefix):
+            return net[len(prefix):]
+    return net
+
+
+def chain_elements(text):
+    """Elements of the chain's netlist, or of the flat top seen as the chain
+    sees it (fingers by role, nets without their path), and whether it is the top."""
+    if re.search(rf"^\s*\.subckt\s+{CHAIN_CELL}\b", text, re.IGNORECASE | re.MULTILINE):
+        return subckt_elements(text, CHAIN_CELL), False
+    view = []
+    for element in subckt_elements(text, TOP_CELL):
+        match = TOP_FINGER.match(element.name)
+        name = (f"x{match.group(1)}_{match.group(2)}{match.group(3)}_{match.group(4) or 1}"
+                if match else element.name)
+        view.append(Element(name, tuple(chain_net(net) for net in element.nets), element.model,
+                            element.value, path=f"xdut.{element.name}"))
+    return view, True
 
 
 def is_mosfet(element):
@@ -297,29 +329,33 @@ def paper_capacitance(stage):
 # Decks
 # ----------------------------------------------------------------------------
 
+def instance(element):
+    return element.path or f"{CHAIN_PATH}.{element.name}"
+
+
 def device_vector(element, param):
-    return f"@m.{CHAIN_PATH}.{element.name}.m{element.model}[{param}]"
+    return f"@m.{instance(element)}.m{element.model}[{param}]"
 
 
 def resistor_vectors(element):
-    base = f"{CHAIN_PATH}.{element.name}.x0"
+    base = f"{instance(element)}.x0"
     return {"rhead": f"@r.{base}.rhead[resistance]", "rbody": f"@r.{base}.rbody[resistance]",
             "c0": f"@c.{base}.xc0.c0[capacitance]", "c1": f"@c.{base}.xc1.c0[capacitance]"}
 
 
 def capacitor_vector(element):
-    return f"@c.{CHAIN_PATH}.{element.name}[capacitance]"
+    return f"@c.{instance(element)}[capacitance]"
 
 
-def deck_head(title, header, netlist):
+def deck_head(title, header, netlist, top=False):
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / level}" for level in LEVELS]
+    lines += [f".include {ROOT / level}" for level in (TOP_LEVELS if top else LEVELS)]
     lines += ["", "XDUT inp inn outp outn doutp doutn rssi speed drven iref vdd 0 aarhop", ""]
     return lines
 
 
-def op_deck(header, netlist, devices, resistors, capacitors):
-    lines = deck_head("halfcircuit op: small-signal values of CH2", header, netlist)
+def op_deck(header, netlist, devices, resistors, capacitors, top=False):
+    lines = deck_head("halfcircuit op: small-signal values of CH2", header, netlist, top)
     lines += ["VINP sp 0 0.9", "VINN sn 0 0.9", "", ".control", "set num_threads=1", "set width=4096", "op"]
     for element in devices:
         lines.append("print " + " ".join(device_vector(element, param) for param in DEVICE_PARAMS))
@@ -331,9 +367,10 @@ def op_deck(header, netlist, devices, resistors, capacitors):
     return "\n".join(lines)
 
 
-def ac_deck(header, netlist, result):
-    probe = {net: f"{CORE_PATH}.{net}" for net in INPUT_NETS + OUTPUT_NETS}
-    lines = deck_head("halfcircuit ac: response of CH2 in the amplifier", header, netlist)
+def ac_deck(header, netlist, result, top=False):
+    core = f"xdut.{TOP_CORE}" if top else CORE_PATH
+    probe = {net: f"{core}{net}" for net in INPUT_NETS + OUTPUT_NETS}
+    lines = deck_head("halfcircuit ac: response of CH2 in the amplifier", header, netlist, top)
     lines += ["VINP sp 0 dc 0.9 ac 0.5", "VINN sn 0 dc 0.9 ac 0.5 180", "", ".control", "set num_threads=1",
               "save " + " ".join(probe.values()),
               f"ac dec {AC_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}",
@@ -490,7 +527,7 @@ def run(folder, header, netlist, speed):
         text = netlist.read_text()
     except OSError as exc:
         raise BenchError(f"cannot read {netlist}: {exc.strerror or exc}")
-    elements = subckt_elements(text, CHAIN_CELL)
+    elements, top = chain_elements(text)
     groups = fingers(elements, STAGE)
     for role in FINGER_ROLES:
         for suffix in "ab":
@@ -504,7 +541,7 @@ def run(folder, header, netlist, speed):
     expressions = [element for element in elements
                    if element.name.startswith("c") and element.value is None and touches(element, roles)]
     op_path = folder / "halfcircuit_op.sp"
-    op_path.write_text(op_deck(header, netlist, devices, resistors, expressions))
+    op_path.write_text(op_deck(header, netlist, devices, resistors, expressions, top))
     op_text = run_deck(op_path, folder / "halfcircuit_op.log")
     values = short_values(read_values(op_text, "halfcircuit_op.log"), devices, resistors, expressions,
                           "halfcircuit_op.log")
@@ -519,7 +556,7 @@ def run(folder, header, netlist, speed):
 
     # stage response
     ac_path = folder / "halfcircuit_ac.sp"
-    ac_path.write_text(ac_deck(header, netlist, "halfcircuit_ac.txt"))
+    ac_path.write_text(ac_deck(header, netlist, "halfcircuit_ac.txt", top))
     run_deck(ac_path, folder / "halfcircuit_ac.log", ["halfcircuit_ac.txt"])
     freq, response = read_ac(folder / "halfcircuit_ac.txt")
     gain, bw_hz = simulated_response(freq, response)

@@ -20,6 +20,8 @@ MODEL_VA  = ROOT / "model" / "aarhop.va"
 OSDI      = ROOT / "build" / "model" / "aarhop.osdi"
 CELLS     = [ROOT / "cells" / "aarhop_core.spice", ROOT / "cells" / "aarhop.spice",
              ROOT / "benches" / "fixture.spice"]
+TOP_CELLS = [ROOT / "benches" / "fixture.spice"]
+TOP_CELL  = re.compile(r"^\s*\.subckt\s+aarhop\s", re.IGNORECASE | re.MULTILINE)
 
 # stage outputs in the closed amplifier (aarhop) and in the open core
 STAGES        = ("in", "ch1", "ch2", "ch3", "out")
@@ -35,6 +37,15 @@ OPEN_PROBES   = {
     "ch1": ("xdut.o1p", "xdut.o1n"),
     "ch2": ("xdut.o2p", "xdut.o2n"),
     "ch3": ("c3p", "c3n"),
+    "out": ("outp", "outn"),
+}
+
+# the drawn top is one flat aarhop, whose inner nets carry their path
+TOP_PROBES    = {
+    "in":  ("xdut.xcore_i1p", "xdut.xcore_i1n"),
+    "ch1": ("xdut.xcore_o1p", "xdut.xcore_o1n"),
+    "ch2": ("xdut.xcore_o2p", "xdut.xcore_o2n"),
+    "ch3": ("xdut.c3p", "xdut.c3n"),
     "out": ("outp", "outn"),
 }
 
@@ -57,10 +68,15 @@ class Setting:
     corner:  str
     vdd:     float
     speed:   float
+    top:     bool = False
 
     @property
     def ui(self):
         return UI_FAST if self.speed > 0.5 else UI_SLOW
+
+    @property
+    def cells(self):
+        return TOP_CELLS if self.top else CELLS
 
 
 def setting_from(environ):
@@ -73,13 +89,13 @@ def setting_from(environ):
         vdd, speed = float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_SPEED"])
     except ValueError:
         raise BenchError("SIGNOFF_VDD or SIGNOFF_SPEED is not a number") from None
-    setting = Setting(run_dir=Path(environ["SIGNOFF_DIR"]), header=Path(environ["SIGNOFF_HEADER"]),
-                      netlist=Path(environ["SIGNOFF_NETLIST"]), corner=environ["SIGNOFF_CORNER"],
-                      vdd=vdd, speed=speed)
-    for path in (setting.run_dir, setting.header, setting.netlist, *CELLS):
+    netlist = Path(environ["SIGNOFF_NETLIST"])
+    for path in (Path(environ["SIGNOFF_DIR"]), Path(environ["SIGNOFF_HEADER"]), netlist, *CELLS):
         if not path.exists():
             raise BenchError(f"{path} does not exist")
-    return setting
+    return Setting(run_dir=Path(environ["SIGNOFF_DIR"]), header=Path(environ["SIGNOFF_HEADER"]),
+                   netlist=netlist, corner=environ["SIGNOFF_CORNER"], vdd=vdd, speed=speed,
+                   top=bool(TOP_CELL.search(netlist.read_text())))
 
 
 # ----------------------------------------------------------------------------
@@ -109,7 +125,7 @@ def echoed(log_text, name):
 
 
 def transistor_head(setting, title):
-    includes = [setting.header, setting.netlist, *CELLS]
+    includes = [setting.header, setting.netlist, *setting.cells]
     return "\n".join([f"* {title}", *[f".include {path}" for path in includes]])
 
 
@@ -135,13 +151,13 @@ VINN sn 0 dc 0.9 ac 0.5 180
 
 .control
 set num_threads=1
-save {probe_saves(CLOSED_PROBES)}
+save {probe_saves(closed_probes(setting))}
 op
 let out_cm = (v(outp) + v(outn)) / 2
 echo "out_cm = $&out_cm"
 
 ac dec 50 1k 20g
-{probe_lets(CLOSED_PROBES)}
+{probe_lets(closed_probes(setting))}
 set wr_singlescale
 set wr_vecnames
 wrdata transistor_ac.txt {" ".join(STAGES)}
@@ -150,14 +166,28 @@ wrdata transistor_ac.txt {" ".join(STAGES)}
 """
 
 
+def closed_probes(setting):
+    return TOP_PROBES if setting.top else CLOSED_PROBES
+
+
+def open_loop(setting):
+    """The amplifier with its offset loop opened for the difference alone."""
+    if setting.top:
+        # The drawn top holds the loop: a source across its filtered nodes
+        # holds both feedback gates together, and the loop's resistors set
+        # their common mode.
+        return "XDUT inp inn outp outn doutp doutn rssi speed drven iref vdd 0 aarhop\nVFB xdut.fbp xdut.fbn 0"
+    # Both feedback gates sit on the mean of CH3's outputs through two
+    # resistors that carry no current.
+    return ("XDUT inp inn outp outn doutp doutn rssi c3p c3n fb fb speed drven iref vdd 0 aarhop_core\n"
+            "RFBP c3p fb 1meg\nRFBN c3n fb 1meg")
+
+
 def transistor_dc_deck(setting):
-    # The loop is opened for the difference alone: both feedback gates sit on
-    # the mean of CH3's outputs through two resistors that carry no current.
+    probes = TOP_PROBES if setting.top else OPEN_PROBES
     return f"""{transistor_head(setting, "model fit: limiting sweep with the offset loop opened")}
 
-XDUT inp inn outp outn doutp doutn rssi c3p c3n fb fb speed drven iref vdd 0 aarhop_core
-RFBP c3p fb 1meg
-RFBN c3n fb 1meg
+{open_loop(setting)}
 
 VCM cm 0 0.9
 VHALF sp cm dc 0
@@ -165,10 +195,10 @@ EHALF sn cm sp cm -1
 
 .control
 set num_threads=1
-save sp sn {probe_saves(OPEN_PROBES)}
+save sp sn {probe_saves(probes)}
 dc vhalf {-SWEEP_HALF} {SWEEP_HALF} {SWEEP_STEP}
 let source = v(sp) - v(sn)
-{probe_lets(OPEN_PROBES)}
+{probe_lets(probes)}
 set wr_singlescale
 set wr_vecnames
 wrdata transistor_dc.txt source {" ".join(STAGES)}

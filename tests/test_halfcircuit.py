@@ -402,3 +402,42 @@ def test_environment_must_be_complete(monkeypatch):
         bench.environment()
     monkeypatch.setenv("SIGNOFF_SPEED", "1.0")
     assert bench.environment()[3] == 1
+
+
+# ----------------------------------------------------------------------------
+# The flat top seen as the chain
+# ----------------------------------------------------------------------------
+def top_view():
+    return bench.chain_elements((CASES / "halfcircuit_top.spice").read_text())
+
+
+def test_top_fingers_take_role_names_and_keep_their_paths():
+    elements, top = top_view()
+    assert top
+    named = {element.name: element for element in elements}
+    assert named["xxch2_m1a_1"].path == "xdut.xcore_xch_xch2_xm1a"
+    assert named["xxch2_m1a_1"].nets == ("xch2_xa", "o1p", "xch2_s1", "vss")
+    assert named["xxch2_swb_1"].nets == ("xch2_fb", "speed", "xch2_mb", "xch2_fb")
+    assert bench.fingers(elements, "xch2") == {("m1", "a"): ["xxch2_m1a_1"], ("sw", "b"): ["xxch2_swb_1"]}
+
+
+def test_top_probes_reach_the_flat_instances():
+    elements, _ = top_view()
+    named = {element.name: element for element in elements}
+    assert bench.device_vector(named["xxch2_m1a_1"], "gm") == \
+        "@m.xdut.xcore_xch_xch2_xm1a.msky130_fd_pr__nfet_01v8_lvt[gm]"
+    assert bench.capacitor_vector(named["cjxch2_fa"]) == "@c.xdut.cjxch2_fa[capacitance]"
+    assert "xdut.xcore_o1p" in bench.ac_deck("h.spice", "n.spice", "out.txt", top=True)
+    assert "aarhop.spice" not in bench.ac_deck("h.spice", "n.spice", "out.txt", top=True)
+
+
+def test_chain_netlist_keeps_its_own_paths():
+    elements, top = bench.chain_elements((CASES / "halfcircuit_chain.spice").read_text())
+    assert not top
+    finger = next(element for element in elements if element.name.startswith("xxch2_m1a"))
+    assert bench.device_vector(finger, "gm").startswith("@m.xdut.xcore.xch.xxch2_m1a")
+
+
+def test_netlist_with_neither_cell_fails():
+    with pytest.raises(bench.BenchError, match="no subcircuit aarhop"):
+        bench.chain_elements(".subckt other a b\n.ends\n")

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -145,3 +146,27 @@ def test_figures_print_one_number_each():
     text = model_bench.format_figures([("bw_error_pct", 1.23456, 3), ("prbs11_errors", 0, 0),
                                        ("loop_t0", -0.0001, 2)])
     assert text == "bw_error_pct = 1.235\nprbs11_errors = 0\nloop_t0 = 0.00\n"
+
+
+# ----------------------------------------------------------------------------
+# The drawn top
+# ----------------------------------------------------------------------------
+
+def test_flat_top_in_the_netlist_is_found(tmp_path):
+    env = environment(tmp_path)
+    netlist = Path(env["SIGNOFF_NETLIST"])
+    assert not model_bench.setting_from(env).top
+    netlist.write_text("* aarhop, extracted by the project\n.subckt aarhop INP INN VDD VSS\n.ends\n")
+    assert model_bench.setting_from(env).top
+
+
+def test_top_decks_probe_the_flat_nets_and_hold_the_loop_open(tmp_path):
+    top = Setting(run_dir=tmp_path, header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                  corner="tt", vdd=1.8, speed=1.0, top=True)
+    closed = model_bench.transistor_ac_deck(top)
+    opened = model_bench.transistor_dc_deck(top)
+    assert "let ch1 = v(xdut.xcore_o1p) - v(xdut.xcore_o1n)" in closed
+    assert "let ch2 = v(xdut.xcore_o2p) - v(xdut.xcore_o2n)" in opened
+    assert "VFB xdut.fbp xdut.fbn 0" in opened and "aarhop_core" not in opened
+    for deck in (closed, opened):
+        assert "aarhop.spice" not in deck and "fixture.spice" in deck
