@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CHAIN_GDS      := build/gds/ch_chain.gds
 CHAIN_MAGIC    := build/extracted/ch_chain.magic.spice
 CHAIN_OWN      := build/extracted/ch_chain.own.spice
-BLOCKS         := input_stage output_stage bias offset_loop
+BLOCKS         := input_stage output_stage bias offset_loop rssi
 # blocks with transistors, whose fingers take their schematic names
 RENAMED        := input_stage output_stage bias
 MODEL_VA       := model/aarhop.va

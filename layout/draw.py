@@ -292,3 +292,41 @@ def narrow_resistor(sheet, x, y, size):
     centre, top = x + size[0] / 2, y + 2 * HEAD + size[1]
     sheet.rect("rpm", centre - RPM_MIN / 2, y - 0.2, centre + RPM_MIN / 2, top + 0.2)
     return heads
+
+
+# ----------------------------------------------------------------------------
+# Fingers with gate contacts of their own
+# ----------------------------------------------------------------------------
+def finger_row(sheet, x0, y0, wf, length, strips, reach, down=None, up=None, lvt=True):
+    """Fingers on one diffusion with no gate bar, for gates too short to carry
+    one: reach holds the (y1, y2) that each finger's poly must span to reach
+    its own contact. strips, down and up as in fet_row(). Returns the strip
+    centres and each gate's left edge."""
+    down, up = down or {}, up or {}
+    pitch = length + SD
+    width = len(reach) * pitch + SD
+    xs = [x0 + SD / 2 + k * pitch for k in range(len(reach) + 1)]
+    gates = [x0 + SD + k * pitch for k in range(len(reach))]
+
+    sheet.rect("diff", x0, y0, x0 + width, y0 + wf)
+    sheet.rect("nsdm", x0 - 0.125, y0 - 0.125, x0 + width + 0.125, y0 + wf + 0.125)
+    if lvt:
+        sheet.rect("lvtn", gates[0] - 0.18, y0 - 0.18, gates[-1] + length + 0.18, y0 + wf + 0.18)
+
+    for x, net in zip(xs, strips):
+        sheet.rect("li", x - 0.085, y0, x + 0.085, y0 + wf)
+        sheet.cuts("licon", x - 0.085, y0, x + 0.085, y0 + wf, 0, 0.12)
+        sheet.cuts("mcon", x - 0.085, y0, x + 0.085, y0 + wf, 0, 0.12)
+        sheet.rect("met1", x - 0.13, down.get(net, y0), x + 0.13, up.get(net, y0 + wf))
+
+    for gx, (y1, y2) in zip(gates, reach):
+        sheet.rect("poly", gx, min(y1, y0 - 0.13), gx + length, max(y2, y0 + wf + 0.13))
+    return xs, gates, width
+
+
+def gate_contact(sheet, x1, y1, x2, y2):
+    """A poly pad with one licon under li. Its NPC is left to the caller, one
+    box over every contact of a row, so that no NPC notch is left between them."""
+    sheet.rect("poly", x1, y1, x2, y2)
+    sheet.rect("li", x1, y1, x2, y2)
+    sheet.cuts("licon", x1, y1, x2, y2, 0.05, 0.08)
