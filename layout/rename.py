@@ -71,10 +71,82 @@ def schematic_devices(text):
 
 
 # ----------------------------------------------------------------------------
+# Whole hierarchy
+# ----------------------------------------------------------------------------
+# A drawn top is extracted flat, with its inner nets named by their path
+# (xcore/xin/sa becomes xcore_xin_sa). Its devices take the same path names,
+# xcore_xin_xt1an1 for XT1AN1 of the input stage, so a bench probes
+# @m.xdut.xcore_xin_xt1an1 where it probed @m.xdut.xcore.xin.xt1an1.
+def subcircuits(text):
+    """Name to (ports, element lines) of every subcircuit, continuations joined."""
+    joined = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("+") and joined:
+            joined[-1] += " " + stripped[1:]
+        elif stripped and not stripped.startswith("*"):
+            joined.append(stripped)
+    cells, current = {}, None
+    for line in joined:
+        fields = line.split()
+        head = fields[0].lower()
+        if head == ".subckt":
+            current = fields[1].lower()
+            cells[current] = ([f for f in fields[2:] if "=" not in f], [])
+        elif head == ".ends":
+            current = None
+        elif current is not None and not head.startswith("."):
+            cells[current][1].append(fields)
+    return cells
+
+
+def flat_devices(text, top):
+    """Signature to (path name, drain, source) of every transistor under top,
+    with nets as the flat extraction names them, in lower case."""
+    cells = subcircuits(text)
+    if top.lower() not in cells:
+        raise RenameError(f"no subcircuit {top} in the schematic")
+    devices = {}
+
+    def walk(cell, prefix, nets, depth):
+        if depth > 20:
+            raise RenameError(f"{cell}: the hierarchy is deeper than 20 levels")
+        ports, lines = cells[cell]
+        local = {port.lower(): net for port, net in zip(ports, nets)}
+
+        def flat(net):
+            net = net.lower()
+            return local.get(net) or (f"{prefix}_{net}" if prefix else net)
+
+        for fields in lines:
+            positional = [f for f in fields if "=" not in f]
+            name, model = fields[0].lower(), positional[-1].lower()
+            path = f"{prefix}_{name}" if prefix else name
+            if model in cells:
+                if len(positional) - 2 != len(cells[model][0]):
+                    raise RenameError(f"{path}: {len(positional) - 2} nets for {model}")
+                walk(model, path, [flat(net) for net in positional[1:-1]], depth + 1)
+                continue
+            parsed = transistor(fields)
+            if parsed is None:
+                continue
+            flat_nets = [flat(net) for net in parsed[0]]
+            devices.setdefault(signature(flat_nets, parsed[1]), (path, flat_nets[0], flat_nets[2]))
+
+    walk(top.lower(), "", [port.lower() for port in cells[top.lower()][0]], 0)
+    if not devices:
+        raise RenameError(f"no transistor under {top}")
+    return devices
+
+
+# ----------------------------------------------------------------------------
 # Extracted netlist
 # ----------------------------------------------------------------------------
-def rename(schematic_text, extracted_text):
-    devices = schematic_devices(schematic_text)
+def rename(schematic_text, extracted_text, devices=None):
+    """Fingers named after the schematic's devices, by the block's own
+    schematic, or by the signatures given (flat_devices, compared in lower case)."""
+    flat = devices is not None
+    devices = devices if flat else schematic_devices(schematic_text)
     counts = {}
     out = []
     for line in extracted_text.splitlines():
@@ -88,11 +160,11 @@ def rename(schematic_text, extracted_text):
         if drain == gate == source:
             name = "XDUMMY"
         else:
-            key = signature(nets, model)
+            key = signature([net.lower() for net in nets] if flat else nets, model)
             if key not in devices:
                 raise RenameError(f"{fields[0]} ({' '.join(nets)} {model}) has no schematic device")
             name, first, _ = devices[key]
-            if drain != first:
+            if (drain.lower() if flat else drain) != first:
                 nets = [source, gate, drain, body]
                 params = swap_params(params)
         counts[name] = counts.get(name, 0) + 1
