@@ -38,10 +38,10 @@ op
 * Tail currents
 * ----------------------------------------------------------------------------
 * real currents of each tail half, fixed halves on NBD, SPEED halves on NBDS
-let tail_main_fixed_ma = @m.xdut.xcore.xdrv.xtmf.msky130_fd_pr__nfet_01v8[id] * 1e3
-let tail_main_speed_ma = @m.xdut.xcore.xdrv.xtms.msky130_fd_pr__nfet_01v8[id] * 1e3
-let tail_pre_fixed_ma = @m.xdut.xcore.xdrv.xtpf.msky130_fd_pr__nfet_01v8[id] * 1e3
-let tail_pre_speed_ma = @m.xdut.xcore.xdrv.xtps.msky130_fd_pr__nfet_01v8[id] * 1e3
+let tail_main_fixed_ma = @m.xdut.xcore_xdrv_xtmf.msky130_fd_pr__nfet_01v8[id] * 1e3
+let tail_main_speed_ma = @m.xdut.xcore_xdrv_xtms.msky130_fd_pr__nfet_01v8[id] * 1e3
+let tail_pre_fixed_ma = @m.xdut.xcore_xdrv_xtpf.msky130_fd_pr__nfet_01v8[id] * 1e3
+let tail_pre_speed_ma = @m.xdut.xcore_xdrv_xtps.msky130_fd_pr__nfet_01v8[id] * 1e3
 let driver_ma = tail_main_fixed_ma + tail_main_speed_ma + tail_pre_fixed_ma + tail_pre_speed_ma
 echo "tail_main_fixed_ma = $&tail_main_fixed_ma"
 echo "tail_main_speed_ma = $&tail_main_speed_ma"
@@ -50,9 +50,9 @@ echo "tail_pre_speed_ma = $&tail_pre_speed_ma"
 echo "driver_ma = $&driver_ma"
 
 * one main-tail unit against the master, and the DRVEN switch's drop
-let unit_main_ua = @m.xdut.xcore.xdrv.xtmf.msky130_fd_pr__nfet_01v8[id] / (@m.xdut.xcore.xdrv.xtmf.msky130_fd_pr__nfet_01v8[w] * @m.xdut.xcore.xdrv.xtmf.msky130_fd_pr__nfet_01v8[m]) * 50e-6 * 1e6
+let unit_main_ua = @m.xdut.xcore_xdrv_xtmf.msky130_fd_pr__nfet_01v8[id] / (@m.xdut.xcore_xdrv_xtmf.msky130_fd_pr__nfet_01v8[w] * @m.xdut.xcore_xdrv_xtmf.msky130_fd_pr__nfet_01v8[m]) * 50e-6 * 1e6
 let iref_ua = i(vsense) * 1e6
-let switch_drop_main_mv = v(xdut.xcore.xdrv.zmf) * 1e3
+let switch_drop_main_mv = v(xdut.xcore_xdrv_zmf) * 1e3
 echo "unit_main_ua = $&unit_main_ua"
 echo "iref_ua = $&iref_ua"
 echo "switch_drop_main_mv = $&switch_drop_main_mv"
@@ -83,14 +83,14 @@ if $driver_on = 1
   let sat_margin = 10
   set worst = none
   foreach dev $lvt_devices
-    let margin = @m.xdut.xcore.xdrv.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xdrv.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let margin = @m.xdut.xcore_xdrv_{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore_xdrv_{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     if margin < sat_margin
       let sat_margin = margin
       set worst = $dev
     end
   end
   foreach dev $std_devices
-    let margin = @m.xdut.xcore.xdrv.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xdrv.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+    let margin = @m.xdut.xcore_xdrv_{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore_xdrv_{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
     if margin < sat_margin
       let sat_margin = margin
       set worst = $dev

@@ -31,9 +31,9 @@ set devices = ( xma1 xma2 xmb1 xmb2 xta xtb )
 save rssi vdd period_node
 foreach rec $rectifiers
   foreach dev $devices
-    save @m.xdut.xcore.xssi.{$rec}.{$dev}.msky130_fd_pr__nfet_01v8[vds]
-    save @m.xdut.xcore.xssi.{$rec}.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
-    save @m.xdut.xcore.xssi.{$rec}.{$dev}.msky130_fd_pr__nfet_01v8[id]
+    save @m.xdut.xcore_xssi_{$rec}_{$dev}.msky130_fd_pr__nfet_01v8[vds]
+    save @m.xdut.xcore_xssi_{$rec}_{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xdut.xcore_xssi_{$rec}_{$dev}.msky130_fd_pr__nfet_01v8[id]
   end
 end
 run
@@ -60,9 +60,9 @@ let sat_margin = 10
 set worst = none
 foreach rec $rectifiers
   foreach dev $devices
-    set pvds = "@m.xdut.xcore.xssi.{$rec}.{$dev}.msky130_fd_pr__nfet_01v8[vds]"
-    set pvdsat = "@m.xdut.xcore.xssi.{$rec}.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]"
-    set pid = "@m.xdut.xcore.xssi.{$rec}.{$dev}.msky130_fd_pr__nfet_01v8[id]"
+    set pvds = "@m.xdut.xcore_xssi_{$rec}_{$dev}.msky130_fd_pr__nfet_01v8[vds]"
+    set pvdsat = "@m.xdut.xcore_xssi_{$rec}_{$dev}.msky130_fd_pr__nfet_01v8[vdsat]"
+    set pid = "@m.xdut.xcore_xssi_{$rec}_{$dev}.msky130_fd_pr__nfet_01v8[id]"
     let margin_wave = $pvds - $pvdsat + 10*(abs($pid) lt 1e-7)
     meas tran margin min margin_wave from=$&start to=$&stop
     if margin < sat_margin

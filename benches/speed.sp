@@ -47,7 +47,7 @@ VT2 t2node 0 {t_second}
 
 .control
 set num_threads=1
-save outp outn farp farn sp sn speed_pin uinode xdut.fbp xdut.fbn iref xdut.xcore.nbs t1node t2node
+save outp outn farp farn sp sn speed_pin uinode xdut.fbp xdut.fbn iref xdut.xcore_nbs t1node t2node
 run
 
 * start check: the loop's filtered nodes at time zero
@@ -68,12 +68,12 @@ meas tran nb_min1 min v(iref) from=t1 to=t1b
 meas tran nb_before2 find v(iref) at=t2a
 meas tran nb_max2 max v(iref) from=t2 to=t2b
 meas tran nb_min2 min v(iref) from=t2 to=t2b
-meas tran nbs_before1 find v(xdut.xcore.nbs) at=t1a
-meas tran nbs_max1 max v(xdut.xcore.nbs) from=t1 to=t1b
-meas tran nbs_min1 min v(xdut.xcore.nbs) from=t1 to=t1b
-meas tran nbs_before2 find v(xdut.xcore.nbs) at=t2a
-meas tran nbs_max2 max v(xdut.xcore.nbs) from=t2 to=t2b
-meas tran nbs_min2 min v(xdut.xcore.nbs) from=t2 to=t2b
+meas tran nbs_before1 find v(xdut.xcore_nbs) at=t1a
+meas tran nbs_max1 max v(xdut.xcore_nbs) from=t1 to=t1b
+meas tran nbs_min1 min v(xdut.xcore_nbs) from=t1 to=t1b
+meas tran nbs_before2 find v(xdut.xcore_nbs) at=t2a
+meas tran nbs_max2 max v(xdut.xcore_nbs) from=t2 to=t2b
+meas tran nbs_min2 min v(xdut.xcore_nbs) from=t2 to=t2b
 let master_step1 = max(nb_max1 - nb_before1, nb_before1 - nb_min1)
 let master_step2 = max(nb_max2 - nb_before2, nb_before2 - nb_min2)
 let master_step_mv = max(master_step1, master_step2) * 1e3
