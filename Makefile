@@ -7,6 +7,12 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CHAIN_GDS      := build/gds/ch_chain.gds
 CHAIN_MAGIC    := build/extracted/ch_chain.magic.spice
 CHAIN_OWN      := build/extracted/ch_chain.own.spice
+TOP_GDS        := build/gds/aarhop.gds
+TOP_MAGIC      := build/extracted/aarhop.magic.spice
+TOP_OWN        := build/extracted/aarhop.own.spice
+TOP_CELLS      := cells/aarhop.spice cells/aarhop_core.spice cells/bias.spice cells/input_stage.spice \
+                  cells/ch_chain.spice cells/ch_stage.spice cells/output_stage.spice \
+                  cells/offset_loop.spice cells/line_driver.spice cells/rssi.spice cells/rectifier.spice
 BLOCKS         := input_stage output_stage bias offset_loop rssi
 # blocks with transistors, whose fingers take their schematic names
 RENAMED        := input_stage output_stage bias
@@ -58,7 +64,9 @@ layout: layout-packages
 
 # Magic's netlists. The chain gets its well junctions and role names ("own"
 # left empty makes signoff write Magic's netlist, not the project's); the
-# other blocks' fingers take the names of their schematic devices.
+# other blocks' fingers take the names of their schematic devices. The top
+# gets the chain's junctions and path names for every finger, and prints
+# its wiring capacitance against the blocks' own.
 extract: layout
 	$(SIGNOFF) extract signoff/ch_chain.toml ch_chain -D own=
 	cp build/extracted/ch_chain.spice $(CHAIN_MAGIC)
@@ -71,6 +79,10 @@ extract: layout
 	  $(PYTHON) layout/rename.py cells/$$block.spice build/extracted/$$block.spice \
 	    build/extracted/$$block.own.spice || exit 1; \
 	done
+	$(SIGNOFF) extract signoff/aarhop_top.toml aarhop -D own=
+	cp build/extracted/aarhop.spice $(TOP_MAGIC)
+	$(KLAYOUT_PYTHON) layout/extract_top.py $(TOP_GDS) $(TOP_MAGIC) $(TOP_OWN) $(TOP_CELLS) \
+	  ch_chain=$(CHAIN_MAGIC) $(foreach block,$(BLOCKS),$(block)=build/extracted/$(block).spice)
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(CHAIN_GDS) doc/ch_chain_layout.png
