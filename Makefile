@@ -96,12 +96,20 @@ $(MODEL_OSDI): $(MODEL_VA)
 	@mkdir -p $(dir $@)
 	openvaf $(MODEL_VA) -o $@
 
-# every configuration, whole; SIGNOFF OPEN (exit 0) leaves only pending rows
+# every configuration, whole; SIGNOFF OPEN (exit 0) leaves only pending rows.
+# The configurations run SIGNOFF_JOBS at a time, the whole amplifier's first,
+# because the blocks' DRC and LVS run on one core each while its benches
+# fill the rest; each one's output is printed when it ends.
+SIGNOFF_JOBS   ?= 3
+SIGNOFF_ORDER  := signoff/aarhop.toml signoff/crossings.toml $(filter-out signoff/aarhop.toml signoff/crossings.toml,$(CONFIGS))
+
 signoff: extract model
-	@for config in $(CONFIGS); do \
-	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	@$(MAKE) --no-print-directory -j$(SIGNOFF_JOBS) --output-sync=target \
+	  $(patsubst signoff/%.toml,signoff-%,$(SIGNOFF_ORDER))
+
+signoff-%:
+	@echo "== $(SIGNOFF) run signoff/$*.toml"
+	@$(SIGNOFF) run signoff/$*.toml
 
 pending:
 	@echo "== signoff/pending"
