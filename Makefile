@@ -7,9 +7,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CHAIN_GDS      := build/gds/ch_chain.gds
 CHAIN_MAGIC    := build/extracted/ch_chain.magic.spice
 CHAIN_OWN      := build/extracted/ch_chain.own.spice
-BLOCKS         := input_stage output_stage bias offset_loop
+BLOCKS         := input_stage output_stage bias offset_loop line_driver
 # blocks with transistors, whose fingers take their schematic names
-RENAMED        := input_stage output_stage bias
+RENAMED        := input_stage output_stage bias line_driver
 MODEL_VA       := model/aarhop.va
 MODEL_OSDI     := build/model/aarhop.osdi
 CONFIGS        := $(wildcard signoff/*.toml)

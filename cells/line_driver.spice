@@ -24,8 +24,8 @@ XRPN VDD qn VSS sky130_fd_pr__res_high_po w=1.41 l=5.741
 
 * 3 + 3 units (0.52 mA fast, 0.26 mA slow at tt): the least that holds the
 * slow mode's swing; every unit more costs the main tail 0.09 mA of budget
-XTPF sp NBD zpf VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=3 mult=3
-XTPS sp NBDS zps1 VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=3 mult=3
+XTPF sp nbd zpf VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=3 mult=3
+XTPS sp nbds zps1 VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=3 mult=3
 
 * Source switches, lvt L=0.15. The fixed half's DRVEN switch is 12.5 um a
 * unit, as the other tails' SPEED switches. The SPEED half has a SPEED and a
@@ -60,8 +60,8 @@ XRBN4 VDD DOUTN VSS sky130_fd_pr__res_high_po w=5.73 l=2.25
 * swing is least at ss_hot, 0.9 of tt: IREF falls 14 % with the high
 * resistors while the back-terminations' rise counts only against the far
 * end's ideal 50 ohm. 49 holds 215 mVppd slow there, 7 % over 200.
-XTMF sm NBD zmf VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=49 mult=49
-XTMS sm NBDS zms1 VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=49 mult=49
+XTMF sm nbd zmf VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=49 mult=49
+XTMS sm nbds zms1 VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=49 mult=49
 
 * source switches as the pre-driver's: 12.5 um a unit alone, 25 um a unit
 * for each of the series pair
@@ -76,8 +76,8 @@ XSMD zms2 gd VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12.5 L=0.15 nf=1 ad=3.625 as=
 * (about 13 pF of gate): after a DRVEN rise the main tail is within 1 % in
 * 0.43 to 0.54 us fast and 0.27 to 0.42 us slow; 5 kohm gained 0.14 us for
 * a master-line step a third larger
-XRBD NB NBD VSS sky130_fd_pr__res_high_po w=0.35 l=6.571
-XRBDS NB NBDS VSS sky130_fd_pr__res_high_po w=0.35 l=6.571
+XRBD NB nbd VSS sky130_fd_pr__res_high_po w=0.35 l=6.571
+XRBDS NB nbds VSS sky130_fd_pr__res_high_po w=0.35 l=6.571
 
 * 1.0 pF (2 fF/um2, 22.21 um a side) from each switch gate line to its
 * branch: a switch edge of 1.8 V puts back about 1.8 pC of the 2.6 pC the
@@ -86,8 +86,8 @@ XRBDS NB NBDS VSS sky130_fd_pr__res_high_po w=0.35 l=6.571
 * line's step on a SPEED edge from 21 mV to 7.8 mV, what the amplifier had
 * without the driver (8.5 mV); 1.5 pF overshot, the SPEED half then
 * carrying 2.6 times its current for 50 ns
-XCCD gd NBD sky130_fd_pr__cap_mim_m3_1 w=22.211 l=22.211
-XCCS gs NBDS sky130_fd_pr__cap_mim_m3_1 w=22.211 l=22.211
+XCCD gd nbd sky130_fd_pr__cap_mim_m3_1 w=22.211 l=22.211
+XCCS gs nbds sky130_fd_pr__cap_mim_m3_1 w=22.211 l=22.211
 
 * 2 kohm each: the switches' gates (2 to 3 pF) and the capacitors above move
 * together, in about 6 ns, so the capacitors' charge meets the units'

@@ -292,3 +292,15 @@ def narrow_resistor(sheet, x, y, size):
     centre, top = x + size[0] / 2, y + 2 * HEAD + size[1]
     sheet.rect("rpm", centre - RPM_MIN / 2, y - 0.2, centre + RPM_MIN / 2, top + 0.2)
     return heads
+
+
+# ----------------------------------------------------------------------------
+# Substrate tap without metal
+# ----------------------------------------------------------------------------
+def substrate_tap(sheet, x1, y1, x2, y2):
+    """A contacted p tap strip with li only. It reaches VSS through the
+    substrate, so met1 strips of any net may cross it."""
+    sheet.rect("tap", x1, y1, x2, y2)
+    sheet.rect("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    sheet.rect("li", x1, y1, x2, y2)
+    sheet.cuts("licon", x1, y1, x2, y2, 0.12, 0.06)
