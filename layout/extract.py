@@ -58,7 +58,8 @@ def wells(gds):
         while not shapes.at_end():
             shape = shapes.shape()
             if shape.is_text() and FOLLOWER.match(shape.text_string):
-                point = shapes.trans() * shape.text_pos
+                # the text, not its position, takes the instance's displacement
+                point = (shapes.trans() * shape.text).trans.disp
                 labels.append((shape.text_string, point.x * dbu, point.y * dbu))
             shapes.next()
 

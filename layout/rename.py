@@ -64,6 +64,7 @@ def schematic_devices(text):
         if parsed is None:
             continue
         nets, model, _ = parsed
+        nets = [net.lower() for net in nets]
         devices.setdefault(signature(nets, model), (fields[0].upper(), nets[0], nets[2]))
     if not devices:
         raise RenameError("no transistor in the schematic")
@@ -144,7 +145,8 @@ def flat_devices(text, top):
 # ----------------------------------------------------------------------------
 def rename(schematic_text, extracted_text, devices=None):
     """Fingers named after the schematic's devices, by the block's own
-    schematic, or by the signatures given (flat_devices, compared in lower case)."""
+    schematic or by the signatures given (flat_devices). Nets compare in lower
+    case, as signoff writes a block's inner nets."""
     flat = devices is not None
     devices = devices if flat else schematic_devices(schematic_text)
     counts = {}
@@ -160,11 +162,11 @@ def rename(schematic_text, extracted_text, devices=None):
         if drain == gate == source:
             name = "XDUMMY"
         else:
-            key = signature([net.lower() for net in nets] if flat else nets, model)
+            key = signature([net.lower() for net in nets], model)
             if key not in devices:
                 raise RenameError(f"{fields[0]} ({' '.join(nets)} {model}) has no schematic device")
             name, first, _ = devices[key]
-            if (drain.lower() if flat else drain) != first:
+            if drain.lower() != first:
                 nets = [source, gate, drain, body]
                 params = swap_params(params)
         counts[name] = counts.get(name, 0) + 1

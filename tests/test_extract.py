@@ -57,6 +57,23 @@ def test_wells_area_perimeter_and_names(tmp_path):
     assert found["xch1_fb"]["perimeter"] == pytest.approx(24.0)
 
 
+def test_wells_found_through_an_instance(tmp_path):
+    # the chain placed in a top with an offset: labels must move with it
+    gds = tmp_path / "wells.gds"
+    write_wells(gds, [(0, 0, 10, 5), (30, 0, 34, 8)],
+                [("xch1_fb", 31, 4), ("xch1_fa", 5, 2)])
+    layout = db.Layout()
+    layout.read(str(gds))
+    chain = layout.cell("ch_chain")
+    top = layout.create_cell("aarhop")
+    top.insert(db.DCellInstArray(chain.cell_index(), db.DTrans(100.0, 60.0)))
+    placed = tmp_path / "top.gds"
+    layout.write(str(placed))
+    found = extract.wells(str(placed))
+    assert found["xch1_fa"]["area"] == pytest.approx(50.0)
+    assert found["xch1_fb"]["area"] == pytest.approx(32.0)
+
+
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(Exception):
         extract.wells(str(tmp_path / "none.gds"))

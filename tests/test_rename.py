@@ -205,3 +205,10 @@ def test_flat_instance_with_a_net_missing_fails():
     broken = FLAT_SCHEMATIC.replace("XLD OUTP OUTN VDD VSS load", "XLD OUTP OUTN VDD load")
     with pytest.raises(rename.RenameError, match="xld: 3 nets for load"):
         rename.flat_devices(broken, "top")
+
+
+def test_nets_compare_in_any_case():
+    # signoff writes inner nets in lower case whatever the schematic's case
+    lines, counts = rename.rename(SCHEMATIC.replace(" s ", " S "), EXTRACTED)
+    assert counts["XMP"] == 2
+    assert lines.count("XTS1 s NBS z VSS") == 1
