@@ -13,9 +13,9 @@ TOP_OWN        := build/extracted/aarhop.own.spice
 TOP_CELLS      := cells/aarhop.spice cells/aarhop_core.spice cells/bias.spice cells/input_stage.spice \
                   cells/ch_chain.spice cells/ch_stage.spice cells/output_stage.spice \
                   cells/offset_loop.spice cells/line_driver.spice cells/rssi.spice cells/rectifier.spice
-BLOCKS         := input_stage output_stage bias offset_loop rssi
+BLOCKS         := input_stage output_stage bias offset_loop rssi line_driver
 # blocks with transistors, whose fingers take their schematic names
-RENAMED        := input_stage output_stage bias
+RENAMED        := input_stage output_stage bias line_driver
 MODEL_VA       := model/aarhop.va
 MODEL_OSDI     := build/model/aarhop.osdi
 CONFIGS        := $(wildcard signoff/*.toml)
