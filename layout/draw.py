@@ -292,3 +292,46 @@ def narrow_resistor(sheet, x, y, size):
     centre, top = x + size[0] / 2, y + 2 * HEAD + size[1]
     sheet.rect("rpm", centre - RPM_MIN / 2, y - 0.2, centre + RPM_MIN / 2, top + 0.2)
     return heads
+
+
+# ----------------------------------------------------------------------------
+# Upper metals
+# ----------------------------------------------------------------------------
+LAYERS.update({"via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20)})
+TEXT.update({"met4": (71, 5), "met5": (72, 5)})
+CUTS.update({"via3": (0.20, 0.20), "via4": (0.80, 0.80)})
+METALS += ["met4", "met5"]
+STACK.update({"met4": ("via3", 0.09), "met5": ("via4", 0.31)})
+
+# Margins that keep two cut arrays drawn in touching boxes a cut space apart
+CUT_HALF_SPACE = {"via1": 0.085, "via2": 0.10, "via3": 0.10, "via4": 0.40}
+
+
+def boxes(region):
+    """Rectangles (um) that tile a Manhattan region."""
+    pieces = []
+    for polygon in region.merged().each():
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = piece.bbox()
+            pieces.append((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000))
+    return pieces
+
+
+def cut_region(sheet, layer, region):
+    """Cuts over every rectangle of a region, kept a half space inside each
+    one; a rectangle too small for one cut is left without."""
+    for box in boxes(region):
+        try:
+            sheet.cuts(layer, *box, CUT_HALF_SPACE[layer])
+        except ValueError:
+            pass
+
+
+def supply_strap(sheet, region, landing=None):
+    """Met4 and met5 over a region joined by via4, with via3 down onto the
+    landing region of met3 where one is given."""
+    for layer in ("met4", "met5"):
+        sheet.shapes(layer).insert(region)
+    cut_region(sheet, "via4", region)
+    if landing is not None:
+        cut_region(sheet, "via3", landing & region)
