@@ -2,6 +2,7 @@
 # aarhop.py: top assembly of the drawn blocks
 # ----------------------------------------------------------------------------
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 import klayout.db as db
@@ -17,55 +18,67 @@ LOWER_VSS  = 5.0        # VSS strap along the south edge, under the loop
 LOWER_GAP  = 1.5
 TRACK      = 0.6        # every signal and bias strap
 PITCH      = 1.2        # channel tracks
-CHANNEL    = 8.6        # loop top to the signal row
-G1         = 8.0        # input stage to chain: seven risers
+RISER      = 1.0        # risers side by side
+G1         = 9.1        # input stage to chain: seven risers
 G2         = 6.0        # chain to output stage: NBS and the CH3 pair
 G3         = 10.0       # output stage to line driver
-DRIVER     = 150.0      # place kept for the line driver
+DRIVER     = 178.0      # place kept for the line driver
 VSS_BAND   = 14.0       # holds 1 mV from the chain's middle to either end
 VDD_BAND   = 10.0
 PIN_STRAP  = 12.0       # VSS pin to the signal row
 MASTER     = 1.0        # master's source strap, IREF only
 STUB_NB    = 20.0       # heights of the input stage's NB and NBS stubs
 STUB_NBS   = 22.0
+CELL_GAP   = 1.0        # between indicator cells
+TAP_SHIFT  = 12.0       # CH1 and CH2 taps west of their output labels, clear of met3
+HOLE       = 0.5        # met4 of the VSS strap kept back from a tap's drop
+MIM_CLEAR  = 2.0        # other met3 kept from a coupling cell's plates
 
 # channel tracks from the loop up; CH3's pair nearest the loop's heads
-TRACKS = ["C3", "FBP", "FBN", "SPEED", "NB", "NBS"]
+TRACKS = ["C3", "FBP", "FBN", "T3P", "T3N", "T4P", "T4N", "SPEED", "NB", "NBS", "RSSI", "VDDL", "VSSL"]
+CHANNEL = 1.1 + len(TRACKS) * PITCH + 0.9
 
 # risers between the input stage and the chain, west to east
 G1_RISERS = ["SPEED", "FBP", "FBN", "i1p", "i1n", "NB", "NBS"]
 
+# an indicator cell's supplies, from the riser next to the cell outwards
+FEEDS = ["OUT", "NB", "VDD", "VSS"]
+FEED_TRACKS = {"OUT": "RSSI", "NB": "NB", "VDD": "VDDL", "VSS": "VSSL"}
+
 LABELS = {(68, 5): (68, 20), (69, 5): (69, 20), (70, 5): (70, 20)}
 NET_LAYERS = [(68, 20), (69, 20), (70, 20)]
 NET_VIAS = [(68, 44), (69, 44)]
+LAYER_NAMES = {(68, 20): "met1", (69, 20): "met2", (70, 20): "met3"}
 
 
 def snap(value):
     return round(value / 0.005) * 0.005
 
 
+def region(*rects):
+    return db.Region([db.Box(*(nm(v) for v in rect)) for rect in rects]).merged()
+
+
 # ----------------------------------------------------------------------------
 # Blocks and their pins
 # ----------------------------------------------------------------------------
 class Block:
-    """A block's GDS read into the top layout, with its labelled pins."""
+    """One placed instance of a drawn cell, with its labelled pins."""
 
     def __init__(self, layout, name):
         self.layout, self.name = layout, name
-        layout.read(str(GDS / f"{name}.gds"))
         self.cell = layout.cell(name)
         self.bbox = self.cell.dbbox()
-        self.trans = db.DTrans()
 
     def place(self, top, trans):
         shift = db.DVector(snap(trans.disp.x) - trans.disp.x, snap(trans.disp.y) - trans.disp.y)
-        trans = db.DTrans(shift) * trans
-        self.trans = trans
-        top.insert(db.DCellInstArray(self.cell.cell_index(), trans))
-        self.box = self.bbox.transformed(trans)
+        self.trans = db.DTrans(shift) * trans
+        top.insert(db.DCellInstArray(self.cell.cell_index(), self.trans))
+        self.box = self.bbox.transformed(self.trans)
+        return self
 
-    def _to_top(self, region):
-        return region.transformed(self.trans.to_itype(self.layout.dbu))
+    def _to_top(self, shapes):
+        return shapes.transformed(self.trans.to_itype(self.layout.dbu))
 
     def label(self, name):
         """The label's point in top coordinates and its drawing layer."""
@@ -79,16 +92,19 @@ class Block:
                     return point, self.trans.to_itype(self.layout.dbu) * point, drawing
         raise KeyError(f"{self.name} has no pin {name}")
 
+    def layer(self, name):
+        return LAYER_NAMES[self.label(name)[2]]
+
     def pin(self, name):
-        """The merged metal under the block's label, in top coordinates."""
+        """The merged metal under the label, in top coordinates."""
         point, _, drawing = self.label(name)
         metal = db.Region(self.cell.begin_shapes_rec(self.layout.find_layer(*drawing))).merged()
         spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
         return self._to_top(metal.interacting(spot))
 
     def edge(self, name, side):
-        """The pin's extent along its own outermost edge on one side, as
-        (low, high, edge)."""
+        """(low, high, edge): the pin's extent along its own outermost edge
+        on one side."""
         box = self.pin(name).bbox()
         strip = {"west": db.Box(box.left, box.bottom, box.left + 10, box.top),
                  "east": db.Box(box.right - 10, box.bottom, box.right, box.top),
@@ -100,15 +116,15 @@ class Block:
         return part.left / 1000, part.right / 1000, (box.bottom if side == "south" else box.top) / 1000
 
     def part(self, name, window):
-        """The rectangle of the pin inside a window (um) that lies across
-        the label's x."""
+        """The rectangle of the pin inside a window that lies across the
+        label's x."""
         x = self.label(name)[1].x / 1000
-        for box in boxes(self.pin(name) & db.Region(db.Box(*(nm(v) for v in window)))):
+        for box in boxes(self.pin(name) & region(window)):
             if box[0] <= x <= box[2]:
                 return box
         raise KeyError(f"{self.name}: {name} does not cross the window {window}")
 
-    def net(self, name, layer):
+    def net(self, name, layer=(70, 20)):
         """Every shape of a labelled net on one metal, met1 to met3 joined
         through their vias."""
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.cell, []))
@@ -123,41 +139,65 @@ class Block:
             l2n.connect(metals[k], via)
             l2n.connect(via, metals[k + 1])
         l2n.extract_netlist()
-        circuit = l2n.netlist().circuit_by_name(self.name)
-        found = circuit.net_by_name(name)
+        found = l2n.netlist().circuit_by_name(self.name).net_by_name(name)
         if found is None:
             raise KeyError(f"{self.name} has no net {name}")
-        index = NET_LAYERS.index(layer)
-        return self._to_top(l2n.shapes_of_net(found, metals[index], True))
+        return self._to_top(l2n.shapes_of_net(found, metals[NET_LAYERS.index(layer)], True))
 
 
 # ----------------------------------------------------------------------------
 # Straps
 # ----------------------------------------------------------------------------
 class Straps:
-    """Horizontal straps in met2, vertical straps in met3, via2 where they
-    meet, so any two straps of different nets may cross."""
+    """Horizontal straps in met2 and vertical straps in met3, so that any
+    two straps of different nets may cross; via2 where a net turns."""
 
     def __init__(self, sheet):
         self.sheet = sheet
-
-    def horizontal(self, y1, y2, x1, x2):
-        self.sheet.rect("met2", x1, y1, x2, y2)
-
-    def vertical(self, x1, x2, y1, y2):
-        self.sheet.rect("met3", x1, y1, x2, y2)
 
     def via(self, x1, y1, x2, y2):
         self.sheet.cuts("via2", x1, y1, x2, y2, 0.085, 0.065)
 
     def corner(self, horizontal, vertical):
-        """An L: a met2 run (y1, y2, x1, x2) and a met3 run (x1, x2, y1, y2)
-        joined where they overlap."""
-        self.horizontal(*horizontal)
-        self.vertical(*vertical)
+        """An L of a met2 run (y1, y2, x1, x2) and a met3 run (x1, x2, y1, y2)."""
         y1, y2, hx1, hx2 = horizontal
         x1, x2, vy1, vy2 = vertical
+        self.sheet.rect("met2", hx1, y1, hx2, y2)
+        self.sheet.rect("met3", x1, vy1, x2, vy2)
         self.via(max(x1, min(hx1, hx2)), max(y1, min(vy1, vy2)), min(x2, max(hx1, hx2)), min(y2, max(vy1, vy2)))
+
+    def onto(self, layer, x1, y1, x2, y2):
+        """Cuts from a pin on layer up to met3 over the box."""
+        if layer == "met1":
+            self.sheet.rect("met2", x1, y1, x2, y2)
+            self.sheet.cuts("via1", x1, y1, x2, y2, 0.085, 0.055)
+        if layer in ("met1", "met2"):
+            self.via(x1, y1, x2, y2)
+
+
+class Channel:
+    """Met2 tracks between the rows. Each riser that meets a track is
+    recorded, and the track is drawn from its first riser to its last."""
+
+    def __init__(self, sheet, bottom):
+        self.sheet, self.bottom = sheet, bottom
+        self.risers = defaultdict(list)
+
+    def y(self, net):
+        row = TRACKS.index("C3" if net in ("C3P", "C3N") else net)
+        y = self.bottom + 1.1 + row * PITCH
+        return y, y + TRACK
+
+    def meet(self, net, x1, x2=None, via=True):
+        self.risers[net].append((x1, x1 + TRACK if x2 is None else x2, via))
+
+    def draw(self, straps):
+        for net, risers in self.risers.items():
+            y1, y2 = self.y(net)
+            self.sheet.rect("met2", min(r[0] for r in risers), y1, max(r[1] for r in risers), y2)
+            for x1, x2, via in risers:
+                if via:
+                    straps.via(x1, y1, x2, y2)
 
 
 def main(path):
@@ -167,29 +207,39 @@ def main(path):
     top = sheet.cell
     straps = Straps(sheet)
 
-    names = ["input_stage", "ch_chain", "output_stage", "bias", "offset_loop"]
-    blocks = {name: Block(layout, name) for name in names}
-    inp, chain, out, bias, loop = (blocks[name] for name in names)
+    # the indicator's own top cell is replaced by its subcells placed here
+    for name in ("input_stage", "ch_chain", "output_stage", "bias", "offset_loop", "rssi"):
+        layout.read(str(GDS / f"{name}.gds"))
+    layout.delete_cell(layout.cell("rssi").cell_index())
+    inp, chain, out, bias, loop = (Block(layout, name) for name in
+                                   ("input_stage", "ch_chain", "output_stage", "bias", "offset_loop"))
 
     # ------------------------------------------------------------------------
     # Placement
     # ------------------------------------------------------------------------
     loop_top = LOWER_VSS + LOWER_GAP + loop.bbox.height()
+    channel = Channel(sheet, loop_top)
     row_y = loop_top + CHANNEL
 
     inp.place(top, db.DTrans(-inp.bbox.left, row_y))
     chain.place(top, db.DTrans(inp.box.right + G1 - chain.bbox.left, row_y))
     out.place(top, db.DTrans(chain.box.right + G2 - out.bbox.left, row_y))
     driver_x = out.box.right + G3
-    width = driver_x + DRIVER
     height = chain.box.top
 
-    # risers in the gaps, each TRACK wide
-    g1 = {net: inp.box.right + 0.7 + k * 1.0 for k, net in enumerate(G1_RISERS)}
+    # risers in the gaps; the input-side tap pair matches the rectifier's pins
+    probe = Block(layout, "rssi_rectifier")
+    probe.trans = db.DTrans()
+    pin_pitch = snap(sum(probe.edge("INN", "north")[:2]) / 2 - sum(probe.edge("INP", "north")[:2]) / 2)
+    g1, x = {}, inp.box.right + 0.7
+    for net in G1_RISERS:
+        g1[net] = x
+        x += pin_pitch if net == "i1p" else RISER
+    chain_west = chain.edge("INP", "west")[2]
     chain_east = chain.edge("OUTP", "east")[2]
     g2 = {"NBS": chain_east + 0.7, "C3P": chain_east + 2.2, "C3N": chain_east + 3.6}
     out_east = out.edge("OUTP", "east")[2]
-    g3 = {"SPEED": out_east + 0.7, "OUTP": out_east + 2.2, "OUTN": out_east + 3.4}
+    g3 = {"SPEED": out_east + 0.7, "OUTP": out_east + 2.2, "OUTN": out_east + 3.4, "VDDL": out_east + 4.6}
 
     # loop mirrored, its sensing heads up, centred under the CH3 pair
     centre = snap((g2["C3P"] + g2["C3N"] + TRACK) / 2)
@@ -197,55 +247,53 @@ def main(path):
                               loop_top + loop.bbox.bottom))
 
     # bias under the chain's middle, its top level with the loop's
-    middle = snap((chain.edge("INP", "west")[2] + chain_east) / 2)
+    middle = snap((chain_west + chain_east) / 2)
     bias.place(top, db.DTrans(middle - (bias.bbox.left + bias.bbox.right) / 2, loop_top - bias.bbox.top))
-
-    def track(net):
-        y = loop_top + 1.1 + TRACKS.index(net) * PITCH
-        return y, y + TRACK
 
     # ------------------------------------------------------------------------
     # Input stage to CH1 (i1p, i1n)
     # ------------------------------------------------------------------------
     # The input stage puts OUTP above OUTN and the chain INP below INN, so
-    # i1p drops past i1n on met3.
+    # i1p drops past i1n on met3. Both risers go on down to the first
+    # rectifier.
+    rect_top = loop_top - CELL_GAP
     for net, source, sink in (("i1p", "OUTP", "INP"), ("i1n", "OUTN", "INN")):
         y1, y2, x_out = inp.edge(source, "east")
         z1, z2, x_in = chain.edge(sink, "west")
         x = g1[net]
-        straps.corner((y1, y2, x_out, x + TRACK), (x, x + TRACK, z1, y2))
+        straps.corner((y1, y2, x_out, x + TRACK), (x, x + TRACK, rect_top - TRACK, y2))
         straps.corner((z1, z2, x, x_in), (x, x + TRACK, z1, y2))
 
     # ------------------------------------------------------------------------
     # CH3 to the output stage and to the loop's heads (C3P, C3N)
     # ------------------------------------------------------------------------
-    c3_y = track("C3")
+    c3_bottom = channel.y("C3")[0]
     for net, source, sink, head in (("C3P", "OUTP", "INP", "SENP"), ("C3N", "OUTN", "INN", "SENN")):
         y1, y2, x_chain = chain.edge(source, "east")
         z1, z2, x_out = out.edge(sink, "west")
         x = g2[net]
-        straps.corner((y1, y2, x_chain, x + TRACK), (x, x + TRACK, c3_y[0], y2))
-        straps.corner((z1, z2, x, x_out), (x, x + TRACK, c3_y[0], y2))
+        straps.corner((y1, y2, x_chain, x + TRACK), (x, x + TRACK, c3_bottom, y2))
+        straps.corner((z1, z2, x, x_out), (x, x + TRACK, c3_bottom, y2))
+        channel.meet(net, x)
+        channel.meet("T3" + net[-1], x)
 
-        # head: via1 onto its met1, met2 up to the channel track
+        # head: via1 onto its met1, met2 up into the track
         sense = loop.pin(head).bbox().to_dtype(layout.dbu)
         sheet.cuts("via1", sense.left, sense.bottom, sense.right, sense.top, 0.055, 0.085)
-        sheet.rect("met2", sense.left, sense.bottom, sense.right, c3_y[1])
-        straps.corner((*c3_y, min(sense.left, x), max(sense.right, x + TRACK)), (x, x + TRACK, c3_y[0], c3_y[1]))
+        sheet.rect("met2", sense.left, sense.bottom, sense.right, c3_bottom + TRACK)
+        channel.meet(net, sense.left, sense.right, via=False)
 
     # ------------------------------------------------------------------------
     # Loop's filtered nodes to the feedback pair (FBP, FBN)
     # ------------------------------------------------------------------------
-    loop_box = loop.box
     for net in ("FBP", "FBN"):
-        bus = loop.part(net, (loop_box.left, loop_top - 2.6, loop_box.right, loop_top))
+        bus = loop.part(net, (loop.box.left, loop_top - 2.6, loop.box.right, loop_top))
         y1, y2, x_inp = inp.edge(net, "east")
-        x = g1[net]
-        ty = track(net)
+        x, ty = g1[net], channel.y(net)
         sheet.rect("met3", bus[0], bus[1], bus[2], ty[1])
-        straps.corner((*ty, x, bus[2]), (bus[0], bus[2], ty[0], ty[1]))
-        straps.corner((*ty, x, x + TRACK), (x, x + TRACK, ty[0], y2))
+        channel.meet(net, bus[0], bus[2])
         straps.corner((y1, y2, x_inp, x + TRACK), (x, x + TRACK, ty[0], y2))
+        channel.meet(net, x)
 
     # ------------------------------------------------------------------------
     # Master line (NB) and switched branch (NBS)
@@ -254,24 +302,22 @@ def main(path):
     # behind its other pins, so each is fed by a met4 stub across the block.
     iref = bias.part("IREF", (bias.box.left, bias.box.bottom, bias.box.right, bias.box.top))
     nbs = bias.pin("NBS").bbox().to_dtype(layout.dbu)
-    feeds = {"NB": ((iref[0] + 0.3, iref[0] + 0.3 + TRACK), iref), "NBS": ((nbs.right - TRACK, nbs.right), None)}
+    feeds = {"NB": (iref[0] + 0.3, iref[1], iref[3]), "NBS": (nbs.right - TRACK, nbs.bottom, nbs.top)}
     for net, stub in (("NB", STUB_NB), ("NBS", STUB_NBS)):
-        ty, x = track(net), g1[net]
-        (fx1, fx2), bus = feeds[net]
+        ty, x = channel.y(net), g1[net]
         y1, y2, x_chain = chain.edge(net, "west")
         rise = max(y2, row_y + stub + 0.8)
-        straps.corner((*ty, x, fx2), (x, x + TRACK, ty[0], rise))
         straps.corner((y1, y2, x, x_chain), (x, x + TRACK, ty[0], rise))
+        channel.meet(net, x)
 
         # bias end: via2 on its met2, met3 up to the track
-        low = bus[1] if bus else nbs.bottom
-        high = bus[3] if bus else nbs.top
-        straps.corner((*ty, fx1, fx2), (fx1, fx2, low - 0.1, ty[1]))
-        sheet.cuts("via2", fx1, low, fx2, high, 0.065, 0.04 if high - low < 0.4 else 0.085)
+        fx, low, high = feeds[net]
+        sheet.rect("met3", fx, low - 0.1, fx + TRACK, ty[1])
+        sheet.cuts("via2", fx, low, fx + TRACK, high, 0.065, 0.04 if high - low < 0.4 else 0.085)
+        channel.meet(net, fx)
 
         # met4 stub onto the input stage's riser
-        riser = inp.net(net, (70, 20)) & db.Region(db.Box(*(nm(v) for v in (
-            inp.box.left, row_y + stub, inp.box.left + 5.0, row_y + stub + 0.8))))
+        riser = (inp.net(net) & region((inp.box.left, row_y + stub, inp.box.left + 5.0, row_y + stub + 0.8)))
         riser = riser.bbox().to_dtype(layout.dbu)
         sheet.rect("met4", riser.left, row_y + stub, x + TRACK, row_y + stub + 0.8)
         for left, right in ((riser.left, riser.right), (x, x + TRACK)):
@@ -289,58 +335,152 @@ def main(path):
     # ------------------------------------------------------------------------
     # SPEED
     # ------------------------------------------------------------------------
-    ty = track("SPEED")
-    straps.horizontal(*ty, g1["SPEED"], g3["SPEED"] + TRACK)
+    ty = channel.y("SPEED")
     y1, y2, x_inp = inp.edge("SPEED", "east")
     x = g1["SPEED"]
     sheet.rect("met3", x_inp, y1, x + TRACK, y2)
     z1, z2, x_chain = chain.edge("SPEED", "west")
-    straps.corner((*ty, x, x + TRACK), (x, x + TRACK, ty[0], z2))
     straps.corner((z1, z2, x, x_chain), (x, x + TRACK, ty[0], z2))
+    channel.meet("SPEED", x)
     z1, z2, x_out = out.edge("SPEED", "east")
     x = g3["SPEED"]
-    straps.corner((*ty, x, x + TRACK), (x, x + TRACK, ty[0], z2))
     straps.corner((z1, z2, x_out, x + TRACK), (x, x + TRACK, ty[0], z2))
+    channel.meet("SPEED", x)
 
     # ------------------------------------------------------------------------
-    # Outputs to the north edge
+    # Outputs to the north edge and down to the last tap
     # ------------------------------------------------------------------------
     for net in ("OUTP", "OUTN"):
         y1, y2, x_out = out.edge(net, "east")
         x = g3[net]
-        straps.corner((y1, y2, x_out, x + TRACK), (x, x + TRACK, y1, height))
+        straps.corner((y1, y2, x_out, x + TRACK), (x, x + TRACK, channel.y("T4" + net[-1])[0], height))
+        channel.meet("T4" + net[-1], x)
         sheet.label("met3", net, x + TRACK / 2, height - 0.3)
+
+    # ------------------------------------------------------------------------
+    # Indicator
+    # ------------------------------------------------------------------------
+    def feed(cell, side, start, rails_to=None):
+        """A cell's four supply rails out to risers beside it and up to
+        their channel tracks. rails_to carries the rails on across other
+        cells from the risers."""
+        for k, name in enumerate(FEEDS):
+            y1, y2, edge = cell.edge(name, side)
+            x = start + k * RISER if side == "east" else start - k * RISER - TRACK
+            layer = cell.layer(name)
+            far = rails_to if rails_to is not None else edge
+            sheet.rect(layer, min(far, x), y1, max(far, x + TRACK), y2)
+            sheet.rect("met3", x, y1, x + TRACK, channel.y(FEED_TRACKS[name])[1])
+            straps.onto(layer, x, y1, x + TRACK, y2)
+            channel.meet(FEED_TRACKS[name], x)
+
+    def rectifier(x_inp, y_top, centre=None):
+        """A rectifier whose INP pin's north edge starts at x_inp, or which
+        is centred on centre."""
+        cell = Block(layout, "rssi_rectifier")
+        cell.trans = db.DTrans()
+        if centre is None:
+            x = x_inp - cell.edge("INP", "north")[0]
+        else:
+            x = snap(centre - cell.bbox.center().x)
+        return cell.place(top, db.DTrans(x, y_top - cell.bbox.top))
+
+    def pad(cell, name, x):
+        """A met2 pad of riser width over a pin's north end."""
+        x1, x2, y_pin = cell.edge(name, "north")
+        box = (x, y_pin - TRACK, x + TRACK, y_pin)
+        sheet.rect("met2", min(x, x1), box[1], max(x + TRACK, x2), box[3])
+        return box
+
+    # first tap under the input stage's outputs, its supplies east of G1
+    first = rectifier(g1["i1p"], rect_top)
+    for net, pin in (("i1p", "INP"), ("i1n", "INN")):
+        straps.via(*pad(first, pin, g1[net]))
+    feed(first, "east", chain.box.left + 1.0, rails_to=first.box.right)
+
+    # CH1 and CH2 taps: met4 drops from their tracks, through a hole in the
+    # VSS strap's met4, onto rectifiers at the top of the lower row
+    holes = []
+    for stage in ("o1", "o2"):
+        label_x = chain.label(stage + "p")[1].x / 1000
+        xp, xn = snap(label_x - TAP_SHIFT), snap(label_x - TAP_SHIFT + pin_pitch)
+        cell = rectifier(xp, rect_top)
+        for x, net, pin in ((xp, stage + "p", "INP"), (xn, stage + "n", "INN")):
+            y1, y2, _ = chain.edge(net, "west")
+            box = pad(cell, pin, x)
+            sheet.stack("met2", "met4", x, y1, x + TRACK, y2)
+            sheet.stack("met2", "met4", *box)
+            sheet.rect("met4", x, box[1], x + TRACK, y2)
+        holes.append((xp - HOLE, row_y - 1.0, xn + TRACK + HOLE, row_y + VSS_BAND + 1.0))
+        feed(cell, "east", cell.box.right + 1.0)
+
+    # CH3 and output taps: coupling cells east of the loop, each rectifier
+    # under its cell, rails shared by both and the load
+    couple = Block(layout, "rssi_coupling")
+    couple.trans = db.DTrans()
+    feeds_x = loop.box.right + len(FEEDS) * RISER + 0.5
+    couple_x = feeds_x + MIM_CLEAR
+    couple_y = rect_top - couple.bbox.top
+    coupled = []
+    for tap in ("T3", "T4"):
+        cell = Block(layout, "rssi_coupling").place(top, db.DTrans(couple_x - couple.bbox.left, couple_y))
+        under = rectifier(None, cell.box.bottom - CELL_GAP, cell.box.center().x)
+        for gate, pin in (("GP", "INP"), ("GN", "INN")):
+            x1, x2, y_pin = under.edge(pin, "north")
+            sheet.rect("met2", x1, y_pin, x2, cell.edge(gate, "south")[2] + 0.5)
+        # each tap's met3 pad, on the top plate's tab, carried up to its track
+        for side in ("P", "N"):
+            tab = cell.net("T" + side).bbox().to_dtype(layout.dbu)
+            sheet.rect("met3", tab.left, tab.bottom, tab.right, channel.y(tap + side)[1])
+            channel.meet(tap + side, tab.left, tab.right)
+        coupled.append(under)
+        couple_x = cell.box.right + MIM_CLEAR
+    load = Block(layout, "rssi_load")
+    load.place(top, db.DTrans(couple_x - load.bbox.left, coupled[0].box.bottom))
+    feed(coupled[0], "west", feeds_x, rails_to=coupled[-1].box.right)
+    for name in ("OUT", "VDD"):
+        y1, y2, _ = coupled[-1].edge(name, "east")
+        sheet.rect(coupled[-1].layer(name), coupled[-1].box.right, y1, load.edge(
+            "RSSI" if name == "OUT" else "VDD", "west")[2], y2)
 
     # ------------------------------------------------------------------------
     # Supplies
     # ------------------------------------------------------------------------
-    def region(*rects):
-        return db.Region([db.Box(*(nm(v) for v in rect)) for rect in rects]).merged()
-
     signal = [inp, chain, out]
     landing = db.Region()
     for block in signal:
-        landing += block.net("VSS", (70, 20))
+        landing += block.net("VSS")
     vss = region((inp.box.left, row_y, out.box.right, row_y + VSS_BAND),
                  (middle - PIN_STRAP / 2, 0, middle + PIN_STRAP / 2, row_y),
-                 (middle - PIN_STRAP / 2, 0, loop_box.right, LOWER_VSS))
+                 (middle - PIN_STRAP / 2, 0, loop.box.right, LOWER_VSS))
 
     # loop's tap ring down into the south strap
-    ring = (loop_box.left + 1.0, 1.0, loop_box.right - 1.0, LOWER_VSS - 0.5)
-    sheet.rect("met1", ring[0], ring[1], ring[2], loop_box.bottom + 0.7)
+    ring = (loop.box.left + 1.0, 1.0, loop.box.right - 1.0, LOWER_VSS - 0.5)
+    sheet.rect("met1", ring[0], ring[1], ring[2], loop.box.bottom + 0.7)
     sheet.stack("met1", "met3", *ring)
-    supply_strap(sheet, vss, landing + region(ring))
+    supply_strap(sheet, vss, landing + region(ring), region(*holes))
+
+    # indicator's VSS track onto the pin strap, clear of the master strap
+    ty = channel.y("VSSL")
+    sheet.stack("met2", "met4", middle + 2.0, ty[0], middle + 2.0 + 2 * TRACK, ty[1])
+    channel.meet("VSSL", middle + 2.0, middle + 2.0 + 2 * TRACK, via=False)
 
     landing = db.Region()
     for block in signal:
-        landing += block.net("VDD", (70, 20))
-    rails = {block: block.net("VDD", (70, 20)).bbox().to_dtype(layout.dbu).bottom for block in signal}
+        landing += block.net("VDD")
+    rails = {block: block.net("VDD").bbox().to_dtype(layout.dbu).bottom for block in signal}
     vdd = region(*[(block.box.left, rails[block], block.box.right, height) for block in signal],
                  (inp.box.left, height - VDD_BAND, driver_x, height))
     supply_strap(sheet, vdd, landing)
 
+    # indicator's VDD track up to the VDD strap
+    x = g3["VDDL"]
+    sheet.rect("met3", x, channel.y("VDDL")[0], x + TRACK, height - 0.5)
+    sheet.cuts("via3", x, height - VDD_BAND, x + TRACK, height - 0.5, 0.1)
+    channel.meet("VDDL", x)
+
     # master's source on its own strap to the chain's VSS at its middle
-    rail = bias.net("VSS", (70, 20)).bbox().to_dtype(layout.dbu)
+    rail = bias.net("VSS").bbox().to_dtype(layout.dbu)
     sheet.rect("met3", middle - MASTER / 2, rail.bottom, middle + MASTER / 2, row_y + 0.5)
 
     # ------------------------------------------------------------------------
@@ -350,12 +490,18 @@ def main(path):
         y1, y2, x_inp = inp.edge(net, "west")
         sheet.label("met2", net, x_inp + 0.2, (y1 + y2) / 2)
     for net, x in (("SPEED", bias.box.left - 6.0), ("IREF", bias.box.left - 3.0)):
-        ty = track("SPEED" if net == "SPEED" else "NB")
-        straps.corner((*ty, x, x + TRACK), (x, x + TRACK, 0, ty[1]))
+        track = "SPEED" if net == "SPEED" else "NB"
+        sheet.rect("met3", x, 0, x + TRACK, channel.y(track)[1])
+        channel.meet(track, x)
         sheet.label("met3", net, x + TRACK / 2, 0.3)
+    sheet.rect("met3", feeds_x - TRACK, 0, feeds_x, coupled[0].edge("OUT", "west")[1])
+    sheet.label("met3", "RSSI", feeds_x - TRACK / 2, 0.3)
     sheet.label("met4", "VSS", middle, 1.0)
     sheet.label("met4", "VDD", driver_x - G3 / 2, height - 1.0)
 
+    channel.draw(straps)
+
+    width = driver_x + DRIVER
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(path)
     print(f"aarhop: {width:.2f} x {height:.2f} um, {width * height / 1e6:.4f} mm2, {path}")

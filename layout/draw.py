@@ -365,11 +365,13 @@ def cut_region(sheet, layer, region):
             pass
 
 
-def supply_strap(sheet, region, landing=None):
+def supply_strap(sheet, region, landing=None, holes=None):
     """Met4 and met5 over a region joined by via4, with via3 down onto the
-    landing region of met3 where one is given."""
-    for layer in ("met4", "met5"):
-        sheet.shapes(layer).insert(region)
-    cut_region(sheet, "via4", region)
+    landing region of met3 where one is given. Holes are kept out of met4
+    only, for straps that cross under met5."""
+    lower = region - holes if holes is not None else region
+    sheet.shapes("met4").insert(lower)
+    sheet.shapes("met5").insert(region)
+    cut_region(sheet, "via4", lower)
     if landing is not None:
-        cut_region(sheet, "via3", landing & region)
+        cut_region(sheet, "via3", landing & lower)
