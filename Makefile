@@ -7,6 +7,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CHAIN_GDS      := build/gds/ch_chain.gds
 CHAIN_MAGIC    := build/extracted/ch_chain.magic.spice
 CHAIN_OWN      := build/extracted/ch_chain.own.spice
+TOP_GDS        := build/gds/aarhop.gds
+TOP_LEF        := build/lef/aarhop.lef
+MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS         := input_stage output_stage bias offset_loop rssi
 # blocks with transistors, whose fingers take their schematic names
 RENAMED        := input_stage output_stage bias
@@ -55,6 +58,13 @@ layout: layout-packages
 	  echo "$(KLAYOUT_PYTHON) layout/$$block.py build/gds/$$block.gds"; \
 	  $(KLAYOUT_PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; \
 	done
+	$(KLAYOUT_PYTHON) layout/aarhop.py $(TOP_GDS)
+	@# the top's abstract: every label a pin, all other metal obstruction
+	@mkdir -p $(dir $(TOP_LEF))
+	@rm -f $(TOP_LEF)
+	printf 'gds read %s\nload aarhop\nselect top cell\nport makeall\nlef write %s -hide\nquit -noprompt\n' \
+	  $(TOP_GDS) $(TOP_LEF) | magic -dnull -noconsole -rcfile $(MAGICRC) > build/lef/magic.log 2>&1
+	@test -s $(TOP_LEF) || { echo "no LEF written, see build/lef/magic.log"; exit 1; }
 
 # Magic's netlists. The chain gets its well junctions and role names ("own"
 # left empty makes signoff write Magic's netlist, not the project's); the
@@ -76,6 +86,7 @@ layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(CHAIN_GDS) doc/ch_chain_layout.png
 	$(KLAYOUT_PYTHON) layout/plot.py --row doc/blocks_layout.png build/gds/input_stage.gds \
 	  $(CHAIN_GDS) build/gds/output_stage.gds build/gds/bias.gds build/gds/offset_loop.gds
+	$(KLAYOUT_PYTHON) layout/plot.py $(TOP_GDS) doc/aarhop_layout.png
 
 # behavioural model for ngspice
 model: $(MODEL_OSDI)
