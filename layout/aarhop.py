@@ -17,11 +17,12 @@ GDS = Path("build/gds")
 LOWER_VSS  = 5.0        # VSS strap along the south edge, under the loop
 LOWER_GAP  = 1.5
 TRACK      = 0.6        # every signal and bias strap
-PITCH      = 1.2        # channel tracks
-RISER      = 1.0        # risers side by side
-G1         = 9.1        # input stage to chain: seven risers
-G2         = 6.0        # chain to output stage: NBS and the CH3 pair
-G3         = 10.0       # output stage to line driver
+PITCH      = 1.4        # channel tracks
+RISER      = 1.2        # risers side by side
+SPREAD     = 2.0        # a signal riser's pitch to its neighbours
+G1         = 11.5       # input stage to chain: seven risers
+G2         = 7.5        # chain to output stage: NBS and the CH3 pair
+G3         = 12.0       # output stage to line driver
 DRIVER     = 178.0      # place kept for the line driver
 VSS_BAND   = 14.0       # holds 1 mV from the chain's middle to either end
 VDD_BAND   = 10.0
@@ -35,7 +36,7 @@ HOLE       = 0.5        # met4 of the VSS strap kept back from a tap's drop
 MIM_CLEAR  = 2.0        # other met3 kept from a coupling cell's plates
 
 # channel tracks from the loop up; CH3's pair nearest the loop's heads
-TRACKS = ["C3", "FBP", "FBN", "T3P", "T3N", "T4P", "T4N", "SPEED", "NB", "NBS", "RSSI", "VDDL", "VSSL"]
+TRACKS = ["C3", "FBP", "FBN", "T4P", "T4N", "SPEED", "NB", "NBS", "RSSI", "VDDL", "VSSL"]
 CHANNEL = 1.1 + len(TRACKS) * PITCH + 0.9
 
 # risers between the input stage and the chain, west to east
@@ -234,12 +235,13 @@ def main(path):
     g1, x = {}, inp.box.right + 0.7
     for net in G1_RISERS:
         g1[net] = x
-        x += pin_pitch if net == "i1p" else RISER
+        x += pin_pitch if net == "i1p" else SPREAD if net in ("FBN", "i1n") else RISER
     chain_west = chain.edge("INP", "west")[2]
     chain_east = chain.edge("OUTP", "east")[2]
-    g2 = {"NBS": chain_east + 0.7, "C3P": chain_east + 2.2, "C3N": chain_east + 3.6}
+    g2 = {"NBS": chain_east + 0.7, "C3P": chain_east + 2.3, "C3N": chain_east + 2.3 + SPREAD + TRACK}
     out_east = out.edge("OUTP", "east")[2]
-    g3 = {"SPEED": out_east + 0.7, "OUTP": out_east + 2.2, "OUTN": out_east + 3.4, "VDDL": out_east + 4.6}
+    g3 = {"SPEED": out_east + 0.7, "FEEDS": out_east + 2.9, "OUTP": out_east + 7.9, "OUTN": out_east + 9.1,
+          "VDDL": out_east + 10.3}
 
     # loop mirrored, its sensing heads up, centred under the CH3 pair
     centre = snap((g2["C3P"] + g2["C3N"] + TRACK) / 2)
@@ -275,7 +277,6 @@ def main(path):
         straps.corner((y1, y2, x_chain, x + TRACK), (x, x + TRACK, c3_bottom, y2))
         straps.corner((z1, z2, x, x_out), (x, x + TRACK, c3_bottom, y2))
         channel.meet(net, x)
-        channel.meet("T3" + net[-1], x)
 
         # head: via1 onto its met1, met2 up into the track
         sense = loop.pin(head).bbox().to_dtype(layout.dbu)
@@ -370,7 +371,8 @@ def main(path):
             layer = cell.layer(name)
             far = rails_to if rails_to is not None else edge
             sheet.rect(layer, min(far, x), y1, max(far, x + TRACK), y2)
-            sheet.rect("met3", x, y1, x + TRACK, channel.y(FEED_TRACKS[name])[1])
+            track = channel.y(FEED_TRACKS[name])
+            sheet.rect("met3", x, min(y1, track[0]), x + TRACK, max(y2, track[1]))
             straps.onto(layer, x, y1, x + TRACK, y2)
             channel.meet(FEED_TRACKS[name], x)
 
@@ -414,34 +416,48 @@ def main(path):
         holes.append((xp - HOLE, row_y - 1.0, xn + TRACK + HOLE, row_y + VSS_BAND + 1.0))
         feed(cell, "east", cell.box.right + 1.0)
 
-    # CH3 and output taps: coupling cells east of the loop, each rectifier
-    # under its cell, rails shared by both and the load
+    # CH3 tap over the output stage: coupling cell turned so that its tap
+    # pins face the pair's two rows below it, the rectifier turned over on top
     couple = Block(layout, "rssi_coupling")
     couple.trans = db.DTrans()
+    c3_rows = {"C3P": out.box.top + 1.0, "C3N": out.box.top + 1.0 + SPREAD}
+    base = out.box.top + 1.5 + SPREAD + TRACK
+    third = Block(layout, "rssi_coupling").place(top, db.DTrans(
+        db.DTrans.M0, out.edge("INP", "west")[2] - couple.bbox.left, base + couple.bbox.top))
+    for net, side in (("C3P", "P"), ("C3N", "N")):
+        y = c3_rows[net]
+        tab = third.net("T" + side).bbox().to_dtype(layout.dbu)
+        straps.corner((y, y + TRACK, g2[net], tab.right), (g2[net], g2[net] + TRACK, y, y + TRACK))
+        straps.corner((y, y + TRACK, g2[net], tab.right), (tab.left, tab.right, y, tab.top))
+    probe_rect = Block(layout, "rssi_rectifier")
+    probe_rect.trans = db.DTrans()
+    above = Block(layout, "rssi_rectifier").place(top, db.DTrans(
+        db.DTrans.M0, snap(third.box.center().x - probe_rect.bbox.center().x),
+        third.box.top + CELL_GAP + probe_rect.bbox.top))
+    for gate, pin in (("GP", "INP"), ("GN", "INN")):
+        x1, x2, y_pin = above.edge(pin, "south")
+        sheet.rect("met2", x1, third.edge(gate, "north")[2] - 0.5, x2, y_pin)
+    feed(above, "east", g3["FEEDS"], rails_to=above.box.right)
+
+    # output tap: coupling cell east of the loop, its rectifier under it and
+    # the load beside them on the same rails
     feeds_x = loop.box.right + len(FEEDS) * RISER + 0.5
-    couple_x = feeds_x + MIM_CLEAR
-    couple_y = rect_top - couple.bbox.top
-    coupled = []
-    for tap in ("T3", "T4"):
-        cell = Block(layout, "rssi_coupling").place(top, db.DTrans(couple_x - couple.bbox.left, couple_y))
-        under = rectifier(None, cell.box.bottom - CELL_GAP, cell.box.center().x)
-        for gate, pin in (("GP", "INP"), ("GN", "INN")):
-            x1, x2, y_pin = under.edge(pin, "north")
-            sheet.rect("met2", x1, y_pin, x2, cell.edge(gate, "south")[2] + 0.5)
-        # each tap's met3 pad, on the top plate's tab, carried up to its track
-        for side in ("P", "N"):
-            tab = cell.net("T" + side).bbox().to_dtype(layout.dbu)
-            sheet.rect("met3", tab.left, tab.bottom, tab.right, channel.y(tap + side)[1])
-            channel.meet(tap + side, tab.left, tab.right)
-        coupled.append(under)
-        couple_x = cell.box.right + MIM_CLEAR
+    cell = Block(layout, "rssi_coupling").place(top, db.DTrans(
+        feeds_x + MIM_CLEAR - couple.bbox.left, rect_top - couple.bbox.top))
+    last = rectifier(None, cell.box.bottom - CELL_GAP, cell.box.center().x)
+    for gate, pin in (("GP", "INP"), ("GN", "INN")):
+        x1, x2, y_pin = last.edge(pin, "north")
+        sheet.rect("met2", x1, y_pin, x2, cell.edge(gate, "south")[2] + 0.5)
+    for side in ("P", "N"):
+        tab = cell.net("T" + side).bbox().to_dtype(layout.dbu)
+        sheet.rect("met3", tab.left, tab.bottom, tab.right, channel.y("T4" + side)[1])
+        channel.meet("T4" + side, tab.left, tab.right)
     load = Block(layout, "rssi_load")
-    load.place(top, db.DTrans(couple_x - load.bbox.left, coupled[0].box.bottom))
-    feed(coupled[0], "west", feeds_x, rails_to=coupled[-1].box.right)
+    load.place(top, db.DTrans(cell.box.right + MIM_CLEAR - load.bbox.left, last.box.bottom))
+    feed(last, "west", feeds_x, rails_to=last.box.right)
     for name in ("OUT", "VDD"):
-        y1, y2, _ = coupled[-1].edge(name, "east")
-        sheet.rect(coupled[-1].layer(name), coupled[-1].box.right, y1, load.edge(
-            "RSSI" if name == "OUT" else "VDD", "west")[2], y2)
+        y1, y2, _ = last.edge(name, "east")
+        sheet.rect(last.layer(name), last.box.right, y1, load.edge("RSSI" if name == "OUT" else "VDD", "west")[2], y2)
 
     # ------------------------------------------------------------------------
     # Supplies
@@ -469,7 +485,9 @@ def main(path):
     for block in signal:
         landing += block.net("VDD")
     rails = {block: block.net("VDD").bbox().to_dtype(layout.dbu).bottom for block in signal}
-    vdd = region(*[(block.box.left, rails[block], block.box.right, height) for block in signal],
+    vdd = region((inp.box.left, rails[inp], inp.box.right, height),
+                 (out.box.left, rails[out], out.box.right, out.box.top),
+                 (out.box.right, rails[out], driver_x, height),
                  (inp.box.left, height - VDD_BAND, driver_x, height))
     supply_strap(sheet, vdd, landing)
 
@@ -494,7 +512,7 @@ def main(path):
         sheet.rect("met3", x, 0, x + TRACK, channel.y(track)[1])
         channel.meet(track, x)
         sheet.label("met3", net, x + TRACK / 2, 0.3)
-    sheet.rect("met3", feeds_x - TRACK, 0, feeds_x, coupled[0].edge("OUT", "west")[1])
+    sheet.rect("met3", feeds_x - TRACK, 0, feeds_x, last.edge("OUT", "west")[1])
     sheet.label("met3", "RSSI", feeds_x - TRACK / 2, 0.3)
     sheet.label("met4", "VSS", middle, 1.0)
     sheet.label("met4", "VDD", driver_x - G3 / 2, height - 1.0)
