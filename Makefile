@@ -10,9 +10,9 @@ CHAIN_OWN      := build/extracted/ch_chain.own.spice
 TOP_GDS        := build/gds/aarhop.gds
 TOP_LEF        := build/lef/aarhop.lef
 MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-BLOCKS         := input_stage output_stage bias offset_loop rssi
+BLOCKS         := input_stage output_stage bias offset_loop rssi line_driver
 # blocks with transistors, whose fingers take their schematic names
-RENAMED        := input_stage output_stage bias
+RENAMED        := input_stage output_stage bias line_driver
 MODEL_VA       := model/aarhop.va
 MODEL_OSDI     := build/model/aarhop.osdi
 CONFIGS        := $(wildcard signoff/*.toml)
