@@ -14,7 +14,7 @@ GDS = Path("build/gds")
 # ----------------------------------------------------------------------------
 # Floorplan (um)
 # ----------------------------------------------------------------------------
-LOWER_VSS  = 5.0        # VSS strap along the south edge, under the loop
+LOWER_VSS  = 12.0       # the line driver's VSS strap along the south edge
 LOWER_GAP  = 1.5
 TRACK      = 0.6        # every signal and bias strap
 PITCH      = 1.4        # channel tracks
@@ -22,8 +22,7 @@ RISER      = 1.2        # risers side by side
 SPREAD     = 2.0        # a signal riser's pitch to its neighbours
 G1         = 11.5       # input stage to chain: seven risers
 G2         = 7.5        # chain to output stage: NBS and the CH3 pair
-G3         = 12.0       # output stage to line driver
-DRIVER     = 178.0      # place kept for the line driver
+G3         = 13.5       # output stage to line driver
 VSS_BAND   = 14.0       # holds 1 mV from the chain's middle to either end
 VDD_BAND   = 10.0
 PIN_STRAP  = 12.0       # VSS pin to the signal row
@@ -36,7 +35,7 @@ HOLE       = 0.5        # met4 of the VSS strap kept back from a tap's drop
 MIM_CLEAR  = 2.0        # other met3 kept from a coupling cell's plates
 
 # channel tracks from the loop up; CH3's pair nearest the loop's heads
-TRACKS = ["C3", "FBP", "FBN", "T4P", "T4N", "SPEED", "NB", "NBS", "RSSI", "VDDL", "VSSL"]
+TRACKS = ["C3", "FBP", "FBN", "T4P", "T4N", "SPEED", "NB", "NBS", "RSSI", "VDDL", "VSSL", "DRVEN"]
 CHANNEL = 1.1 + len(TRACKS) * PITCH + 0.9
 
 # risers between the input stage and the chain, west to east
@@ -209,11 +208,11 @@ def main(path):
     straps = Straps(sheet)
 
     # the indicator's own top cell is replaced by its subcells placed here
-    for name in ("input_stage", "ch_chain", "output_stage", "bias", "offset_loop", "rssi"):
+    names = ["input_stage", "ch_chain", "output_stage", "line_driver", "bias", "offset_loop"]
+    for name in names + ["rssi"]:
         layout.read(str(GDS / f"{name}.gds"))
     layout.delete_cell(layout.cell("rssi").cell_index())
-    inp, chain, out, bias, loop = (Block(layout, name) for name in
-                                   ("input_stage", "ch_chain", "output_stage", "bias", "offset_loop"))
+    inp, chain, out, driver, bias, loop = (Block(layout, name) for name in names)
 
     # ------------------------------------------------------------------------
     # Placement
@@ -225,7 +224,8 @@ def main(path):
     inp.place(top, db.DTrans(-inp.bbox.left, row_y))
     chain.place(top, db.DTrans(inp.box.right + G1 - chain.bbox.left, row_y))
     out.place(top, db.DTrans(chain.box.right + G2 - out.bbox.left, row_y))
-    driver_x = out.box.right + G3
+    driver.place(top, db.DTrans(out.box.right + G3 - driver.bbox.left, row_y))
+    driver_x = driver.box.left
     height = chain.box.top
 
     # risers in the gaps; the input-side tap pair matches the rectifier's pins
@@ -241,7 +241,7 @@ def main(path):
     g2 = {"NBS": chain_east + 0.7, "C3P": chain_east + 2.3, "C3N": chain_east + 2.3 + SPREAD + TRACK}
     out_east = out.edge("OUTP", "east")[2]
     g3 = {"SPEED": out_east + 0.7, "FEEDS": out_east + 2.9, "OUTP": out_east + 7.9, "OUTN": out_east + 9.1,
-          "VDDL": out_east + 10.3}
+          "VDDL": out_east + 10.3, "DRVEN": out_east + 11.5}
 
     # loop mirrored, its sensing heads up, centred under the CH3 pair
     centre = snap((g2["C3P"] + g2["C3N"] + TRACK) / 2)
@@ -460,15 +460,38 @@ def main(path):
         sheet.rect(last.layer(name), last.box.right, y1, load.edge("RSSI" if name == "OUT" else "VDD", "west")[2], y2)
 
     # ------------------------------------------------------------------------
+    # Line driver
+    # ------------------------------------------------------------------------
+    # inputs from the output risers, SPEED and DRVEN from theirs, NB from the
+    # CH3 tap's NB feed, which passes the driver's NB pin
+    sources = {"INP": g3["OUTP"], "INN": g3["OUTN"], "SPEED": g3["SPEED"], "DRVEN": g3["DRVEN"],
+               "NB": g3["FEEDS"] + FEEDS.index("NB") * RISER}
+    for pin, x in sources.items():
+        y1, y2, x_drv = driver.edge(pin, "west")
+        low = channel.y(pin)[0] if pin in ("SPEED", "DRVEN") else y1
+        straps.corner((y1, y2, x, x_drv), (x, x + TRACK, low, y2))
+    channel.meet("DRVEN", g3["DRVEN"])
+    for pin in ("DOUTP", "DOUTN"):
+        y1, y2, x_drv = driver.edge(pin, "east")
+        sheet.label("met2", pin, x_drv - 0.2, (y1 + y2) / 2)
+
+    # ------------------------------------------------------------------------
     # Supplies
     # ------------------------------------------------------------------------
     signal = [inp, chain, out]
     landing = db.Region()
     for block in signal:
         landing += block.net("VSS")
+    landing += driver.net("VSS")
+
+    # The line driver's return runs from the pin along the south edge and
+    # up beyond the indicator's load, apart from the amplifier's strap.
+    driver_rail = driver.net("VSS").bbox().to_dtype(layout.dbu)
     vss = region((inp.box.left, row_y, out.box.right, row_y + VSS_BAND),
                  (middle - PIN_STRAP / 2, 0, middle + PIN_STRAP / 2, row_y),
-                 (middle - PIN_STRAP / 2, 0, loop.box.right, LOWER_VSS))
+                 (middle - PIN_STRAP / 2, 0, driver.box.right, LOWER_VSS),
+                 (load.box.right + MIM_CLEAR, 0, driver.box.right, driver_rail.top),
+                 (driver.box.left, driver_rail.bottom, driver.box.right, driver_rail.top))
 
     # loop's tap ring down into the south strap
     ring = (loop.box.left + 1.0, 1.0, loop.box.right - 1.0, LOWER_VSS - 0.5)
@@ -484,11 +507,13 @@ def main(path):
     landing = db.Region()
     for block in signal:
         landing += block.net("VDD")
-    rails = {block: block.net("VDD").bbox().to_dtype(layout.dbu).bottom for block in signal}
+    landing += driver.net("VDD")
+    rails = {block: block.net("VDD").bbox().to_dtype(layout.dbu).bottom for block in signal + [driver]}
     vdd = region((inp.box.left, rails[inp], inp.box.right, height),
                  (out.box.left, rails[out], out.box.right, out.box.top),
                  (out.box.right, rails[out], driver_x, height),
-                 (inp.box.left, height - VDD_BAND, driver_x, height))
+                 (inp.box.left, height - VDD_BAND, driver_x, height),
+                 (driver.box.left, rails[driver], driver.box.right, height))
     supply_strap(sheet, vdd, landing)
 
     # indicator's VDD track up to the VDD strap
@@ -507,8 +532,8 @@ def main(path):
     for net in ("INP", "INN"):
         y1, y2, x_inp = inp.edge(net, "west")
         sheet.label("met2", net, x_inp + 0.2, (y1 + y2) / 2)
-    for net, x in (("SPEED", bias.box.left - 6.0), ("IREF", bias.box.left - 3.0)):
-        track = "SPEED" if net == "SPEED" else "NB"
+    for net, x in (("DRVEN", bias.box.left - 9.0), ("SPEED", bias.box.left - 6.0), ("IREF", bias.box.left - 3.0)):
+        track = "NB" if net == "IREF" else net
         sheet.rect("met3", x, 0, x + TRACK, channel.y(track)[1])
         channel.meet(track, x)
         sheet.label("met3", net, x + TRACK / 2, 0.3)
@@ -519,7 +544,7 @@ def main(path):
 
     channel.draw(straps)
 
-    width = driver_x + DRIVER
+    width = driver.box.right
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(path)
     print(f"aarhop: {width:.2f} x {height:.2f} um, {width * height / 1e6:.4f} mm2, {path}")
