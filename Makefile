@@ -13,6 +13,8 @@ TOP_OWN        := build/extracted/aarhop.own.spice
 TOP_CELLS      := cells/aarhop.spice cells/aarhop_core.spice cells/bias.spice cells/input_stage.spice \
                   cells/ch_chain.spice cells/ch_stage.spice cells/output_stage.spice \
                   cells/offset_loop.spice cells/line_driver.spice cells/rssi.spice cells/rectifier.spice
+TOP_LEF        := build/lef/aarhop.lef
+MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS         := input_stage output_stage bias offset_loop rssi line_driver
 # blocks with transistors, whose fingers take their schematic names
 RENAMED        := input_stage output_stage bias line_driver
@@ -61,6 +63,13 @@ layout: layout-packages
 	  echo "$(KLAYOUT_PYTHON) layout/$$block.py build/gds/$$block.gds"; \
 	  $(KLAYOUT_PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; \
 	done
+	$(KLAYOUT_PYTHON) layout/aarhop.py $(TOP_GDS)
+	@# the top's abstract: every label a pin, all other metal obstruction
+	@mkdir -p $(dir $(TOP_LEF))
+	@rm -f $(TOP_LEF)
+	printf 'gds read %s\nload aarhop\nselect top cell\nport makeall\nlef write %s -hide\nquit -noprompt\n' \
+	  $(TOP_GDS) $(TOP_LEF) | magic -dnull -noconsole -rcfile $(MAGICRC) > build/lef/magic.log 2>&1
+	@test -s $(TOP_LEF) || { echo "no LEF written, see build/lef/magic.log"; exit 1; }
 
 # Magic's netlists. The chain gets its well junctions and role names ("own"
 # left empty makes signoff write Magic's netlist, not the project's); the
@@ -88,6 +97,7 @@ layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(CHAIN_GDS) doc/ch_chain_layout.png
 	$(KLAYOUT_PYTHON) layout/plot.py --row doc/blocks_layout.png build/gds/input_stage.gds \
 	  $(CHAIN_GDS) build/gds/output_stage.gds build/gds/bias.gds build/gds/offset_loop.gds
+	$(KLAYOUT_PYTHON) layout/plot.py $(TOP_GDS) doc/aarhop_layout.png
 
 # behavioural model for ngspice
 model: $(MODEL_OSDI)

@@ -295,6 +295,18 @@ def narrow_resistor(sheet, x, y, size):
 
 
 # ----------------------------------------------------------------------------
+# Substrate tap without metal
+# ----------------------------------------------------------------------------
+def substrate_tap(sheet, x1, y1, x2, y2):
+    """A contacted p tap strip with li only. It reaches VSS through the
+    substrate, so met1 strips of any net may cross it."""
+    sheet.rect("tap", x1, y1, x2, y2)
+    sheet.rect("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    sheet.rect("li", x1, y1, x2, y2)
+    sheet.cuts("licon", x1, y1, x2, y2, 0.12, 0.06)
+
+
+# ----------------------------------------------------------------------------
 # Fingers with gate contacts of their own
 # ----------------------------------------------------------------------------
 def finger_row(sheet, x0, y0, wf, length, strips, reach, down=None, up=None, lvt=True):
@@ -332,13 +344,47 @@ def gate_contact(sheet, x1, y1, x2, y2):
     sheet.cuts("licon", x1, y1, x2, y2, 0.05, 0.08)
 
 
+
 # ----------------------------------------------------------------------------
-# Substrate tap without metal
+# Upper metals
 # ----------------------------------------------------------------------------
-def substrate_tap(sheet, x1, y1, x2, y2):
-    """A contacted p tap strip with li only. It reaches VSS through the
-    substrate, so met1 strips of any net may cross it."""
-    sheet.rect("tap", x1, y1, x2, y2)
-    sheet.rect("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    sheet.rect("li", x1, y1, x2, y2)
-    sheet.cuts("licon", x1, y1, x2, y2, 0.12, 0.06)
+LAYERS.update({"via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20)})
+TEXT.update({"met4": (71, 5), "met5": (72, 5)})
+CUTS.update({"via3": (0.20, 0.20), "via4": (0.80, 0.80)})
+METALS += ["met4", "met5"]
+STACK.update({"met4": ("via3", 0.09), "met5": ("via4", 0.31)})
+
+# Margins that keep two cut arrays drawn in touching boxes a cut space apart
+CUT_HALF_SPACE = {"via1": 0.085, "via2": 0.10, "via3": 0.10, "via4": 0.40}
+
+
+def boxes(region):
+    """Rectangles (um) that tile a Manhattan region."""
+    pieces = []
+    for polygon in region.merged().each():
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = piece.bbox()
+            pieces.append((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000))
+    return pieces
+
+
+def cut_region(sheet, layer, region):
+    """Cuts over every rectangle of a region, kept a half space inside each
+    one; a rectangle too small for one cut is left without."""
+    for box in boxes(region):
+        try:
+            sheet.cuts(layer, *box, CUT_HALF_SPACE[layer])
+        except ValueError:
+            pass
+
+
+def supply_strap(sheet, region, landing=None, holes=None):
+    """Met4 and met5 over a region joined by via4, with via3 down onto the
+    landing region of met3 where one is given. Holes are kept out of met4
+    only, for straps that cross under met5."""
+    lower = region - holes if holes is not None else region
+    sheet.shapes("met4").insert(lower)
+    sheet.shapes("met5").insert(region)
+    cut_region(sheet, "via4", lower)
+    if landing is not None:
+        cut_region(sheet, "via3", landing & lower)
