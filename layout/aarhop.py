@@ -14,7 +14,7 @@ GDS = Path("build/gds")
 # ----------------------------------------------------------------------------
 # Floorplan (um)
 # ----------------------------------------------------------------------------
-LOWER_VSS  = 12.0       # the line driver's VSS strap along the south edge
+LOWER_VSS  = 20.0       # the line driver's VSS strap along the south edge
 LOWER_GAP  = 1.5
 TRACK      = 0.6        # every signal and bias strap
 PITCH      = 1.4        # channel tracks
@@ -25,8 +25,9 @@ G2         = 7.5        # chain to output stage: NBS and the CH3 pair
 G3         = 13.5       # output stage to line driver
 VSS_BAND   = 14.0       # holds 1 mV from the chain's middle to either end
 VDD_BAND   = 10.0
+DRIVER_BAND = 12.0      # the line driver's VSS strap over its rail, below its MIMs
 PIN_STRAP  = 12.0       # VSS pin to the signal row
-MASTER     = 1.0        # master's source strap, IREF only
+MASTER     = 2.0        # master's source strap, IREF only
 STUB_NB    = 20.0       # heights of the input stage's NB and NBS stubs
 STUB_NBS   = 22.0
 CELL_GAP   = 1.0        # between indicator cells
@@ -490,8 +491,8 @@ def main(path):
     vss = region((inp.box.left, row_y, out.box.right, row_y + VSS_BAND),
                  (middle - PIN_STRAP / 2, 0, middle + PIN_STRAP / 2, row_y),
                  (middle - PIN_STRAP / 2, 0, driver.box.right, LOWER_VSS),
-                 (load.box.right + MIM_CLEAR, 0, driver.box.right, driver_rail.top),
-                 (driver.box.left, driver_rail.bottom, driver.box.right, driver_rail.top))
+                 (load.box.right + MIM_CLEAR, 0, driver.box.right, driver_rail.bottom + DRIVER_BAND),
+                 (driver.box.left, driver_rail.bottom, driver.box.right, driver_rail.bottom + DRIVER_BAND))
 
     # loop's tap ring down into the south strap
     ring = (loop.box.left + 1.0, 1.0, loop.box.right - 1.0, LOWER_VSS - 0.5)
