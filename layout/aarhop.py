@@ -14,26 +14,26 @@ GDS = Path("build/gds")
 # ----------------------------------------------------------------------------
 # Floorplan (um)
 # ----------------------------------------------------------------------------
-LOWER_VSS  = 20.0       # the line driver's VSS strap along the south edge
-LOWER_GAP  = 1.5
-TRACK      = 0.6        # every signal and bias strap
-PITCH      = 1.4        # channel tracks
-RISER      = 1.2        # risers side by side
-SPREAD     = 2.0        # a signal riser's pitch to its neighbours
-G1         = 11.5       # input stage to chain: seven risers
-G2         = 7.5        # chain to output stage: NBS and the CH3 pair
-G3         = 13.5       # output stage to line driver
-VSS_BAND   = 14.0       # holds 1 mV from the chain's middle to either end
-VDD_BAND   = 10.0
-DRIVER_BAND = 12.0      # the line driver's VSS strap over its rail, below its MIMs
-PIN_STRAP  = 12.0       # VSS pin to the signal row
-MASTER     = 2.0        # master's source strap, IREF only
-STUB_NB    = 20.0       # heights of the input stage's NB and NBS stubs
-STUB_NBS   = 22.0
-CELL_GAP   = 1.0        # between indicator cells
-TAP_SHIFT  = 12.0       # CH1 and CH2 taps west of their output labels, clear of met3
-HOLE       = 0.5        # met4 of the VSS strap kept back from a tap's drop
-MIM_CLEAR  = 2.0        # other met3 kept from a coupling cell's plates
+LOWER_VSS   = 20.0       # the line driver's VSS strap along the south edge
+LOWER_GAP   = 1.5
+TRACK       = 0.6        # every signal and bias strap
+PITCH       = 1.4        # channel tracks
+RISER       = 1.2        # risers side by side
+SPREAD      = 2.0        # a signal riser's pitch to its neighbours
+G1          = 11.5       # input stage to chain: seven risers
+G2          = 7.5        # chain to output stage: NBS and the CH3 pair
+G3          = 13.5       # output stage to line driver
+VSS_BAND    = 14.0       # holds 1 mV from the chain's middle to either end
+VDD_BAND    = 10.0
+DRIVER_BAND = 12.0       # the line driver's VSS strap over its rail, below its MIMs
+PIN_STRAP   = 12.0       # VSS pin to the signal row
+MASTER      = 2.0        # master's source strap, IREF only
+STUB_NB     = 20.0       # heights of the input stage's NB and NBS stubs
+STUB_NBS    = 22.0
+CELL_GAP    = 1.0        # between indicator cells
+TAP_SHIFT   = 12.0       # CH1 and CH2 taps west of their output labels, clear of met3
+HOLE        = 0.5        # met4 of the VSS strap kept back from a tap's drop
+MIM_CLEAR   = 2.0        # other met3 kept from a coupling cell's plates
 
 # channel tracks from the loop up; CH3's pair nearest the loop's heads
 TRACKS = ["C3", "FBP", "FBN", "T4P", "T4N", "SPEED", "NB", "NBS", "RSSI", "VDDL", "VSSL", "DRVEN"]
@@ -46,9 +46,10 @@ G1_RISERS = ["SPEED", "FBP", "FBN", "i1p", "i1n", "NB", "NBS"]
 FEEDS = ["OUT", "NB", "VDD", "VSS"]
 FEED_TRACKS = {"OUT": "RSSI", "NB": "NB", "VDD": "VDDL", "VSS": "VSSL"}
 
-LABELS = {(68, 5): (68, 20), (69, 5): (69, 20), (70, 5): (70, 20)}
-NET_LAYERS = [(68, 20), (69, 20), (70, 20)]
-NET_VIAS = [(68, 44), (69, 44)]
+# label layers, their drawing layers, and the layers joined into nets
+LABELS      = {(68, 5): (68, 20), (69, 5): (69, 20), (70, 5): (70, 20)}
+NET_LAYERS  = [(68, 20), (69, 20), (70, 20)]
+NET_VIAS    = [(68, 44), (69, 44)]
 LAYER_NAMES = {(68, 20): "met1", (69, 20): "met2", (70, 20): "met3"}
 
 
@@ -70,6 +71,7 @@ class Block:
         self.layout, self.name = layout, name
         self.cell = layout.cell(name)
         self.bbox = self.cell.dbbox()
+        self.trans, self.box = db.DTrans(), self.bbox
 
     def place(self, top, trans):
         shift = db.DVector(snap(trans.disp.x) - trans.disp.x, snap(trans.disp.y) - trans.disp.y)
@@ -231,7 +233,6 @@ def main(path):
 
     # risers in the gaps; the input-side tap pair matches the rectifier's pins
     probe = Block(layout, "rssi_rectifier")
-    probe.trans = db.DTrans()
     pin_pitch = snap(sum(probe.edge("INN", "north")[:2]) / 2 - sum(probe.edge("INP", "north")[:2]) / 2)
     g1, x = {}, inp.box.right + 0.7
     for net in G1_RISERS:
@@ -381,7 +382,6 @@ def main(path):
         """A rectifier whose INP pin's north edge starts at x_inp, or which
         is centred on centre."""
         cell = Block(layout, "rssi_rectifier")
-        cell.trans = db.DTrans()
         if centre is None:
             x = x_inp - cell.edge("INP", "north")[0]
         else:
@@ -420,7 +420,6 @@ def main(path):
     # CH3 tap over the output stage: coupling cell turned so that its tap
     # pins face the pair's two rows below it, the rectifier turned over on top
     couple = Block(layout, "rssi_coupling")
-    couple.trans = db.DTrans()
     c3_rows = {"C3P": out.box.top + 1.0, "C3N": out.box.top + 1.0 + SPREAD}
     base = out.box.top + 1.5 + SPREAD + TRACK
     third = Block(layout, "rssi_coupling").place(top, db.DTrans(
@@ -428,13 +427,10 @@ def main(path):
     for net, side in (("C3P", "P"), ("C3N", "N")):
         y = c3_rows[net]
         tab = third.net("T" + side).bbox().to_dtype(layout.dbu)
-        straps.corner((y, y + TRACK, g2[net], tab.right), (g2[net], g2[net] + TRACK, y, y + TRACK))
         straps.corner((y, y + TRACK, g2[net], tab.right), (tab.left, tab.right, y, tab.top))
-    probe_rect = Block(layout, "rssi_rectifier")
-    probe_rect.trans = db.DTrans()
+        straps.via(g2[net], y, g2[net] + TRACK, y + TRACK)
     above = Block(layout, "rssi_rectifier").place(top, db.DTrans(
-        db.DTrans.M0, snap(third.box.center().x - probe_rect.bbox.center().x),
-        third.box.top + CELL_GAP + probe_rect.bbox.top))
+        db.DTrans.M0, snap(third.box.center().x - probe.bbox.center().x), third.box.top + CELL_GAP + probe.bbox.top))
     for gate, pin in (("GP", "INP"), ("GN", "INN")):
         x1, x2, y_pin = above.edge(pin, "south")
         sheet.rect("met2", x1, third.edge(gate, "north")[2] - 0.5, x2, y_pin)
