@@ -20,9 +20,9 @@ TRACK       = 0.6        # every signal and bias strap
 PITCH       = 1.4        # channel tracks
 RISER       = 1.2        # risers side by side
 SPREAD      = 2.0        # a signal riser's pitch to its neighbours
-G1          = 11.5       # input stage to chain: seven risers
+G1          = 13.5       # input stage to chain: seven risers
 G2          = 7.5        # chain to output stage: NBS and the CH3 pair
-G3          = 13.5       # output stage to line driver
+G3          = 15.0       # output stage to line driver
 VSS_BAND    = 14.0       # holds 1 mV from the chain's middle to either end
 VDD_BAND    = 10.0
 DRIVER_BAND = 12.0       # the line driver's VSS strap over its rail, below its MIMs
@@ -231,19 +231,22 @@ def main(path):
     driver_x = driver.box.left
     height = chain.box.top
 
-    # risers in the gaps; the input-side tap pair matches the rectifier's pins
+    # risers in the gaps; each tap pair is spread wider than the rectifier's
+    # pins and turns in onto them at its foot
     probe = Block(layout, "rssi_rectifier")
     pin_pitch = snap(sum(probe.edge("INN", "north")[:2]) / 2 - sum(probe.edge("INP", "north")[:2]) / 2)
     g1, x = {}, inp.box.right + 0.7
     for net in G1_RISERS:
         g1[net] = x
-        x += pin_pitch if net == "i1p" else SPREAD if net in ("FBN", "i1n") else RISER
+        x += pin_pitch + SPREAD if net == "i1p" else SPREAD if net in ("FBN", "i1n") else RISER
     chain_west = chain.edge("INP", "west")[2]
     chain_east = chain.edge("OUTP", "east")[2]
     g2 = {"NBS": chain_east + 0.7, "C3P": chain_east + 2.3, "C3N": chain_east + 2.3 + SPREAD + TRACK}
     out_east = out.edge("OUTP", "east")[2]
-    g3 = {"SPEED": out_east + 0.7, "FEEDS": out_east + 2.9, "OUTP": out_east + 7.9, "OUTN": out_east + 9.1,
-          "VDDL": out_east + 10.3, "DRVEN": out_east + 11.5}
+    g3 = {"SPEED": out_east + 0.7, "FEEDS": out_east + 2.9, "OUTP": out_east + 7.9}
+    g3["OUTN"] = g3["OUTP"] + SPREAD + TRACK
+    g3["VDDL"] = g3["OUTN"] + RISER
+    g3["DRVEN"] = g3["VDDL"] + RISER
 
     # loop mirrored, its sensing heads up, centred under the CH3 pair
     centre = snap((g2["C3P"] + g2["C3N"] + TRACK) / 2)
@@ -406,7 +409,7 @@ def main(path):
     holes = []
     for stage in ("o1", "o2"):
         label_x = chain.label(stage + "p")[1].x / 1000
-        xp, xn = snap(label_x - TAP_SHIFT), snap(label_x - TAP_SHIFT + pin_pitch)
+        xp, xn = snap(label_x - TAP_SHIFT), snap(label_x - TAP_SHIFT + pin_pitch + SPREAD)
         cell = rectifier(xp, rect_top)
         for x, net, pin in ((xp, stage + "p", "INP"), (xn, stage + "n", "INN")):
             y1, y2, _ = chain.edge(net, "west")
@@ -415,7 +418,7 @@ def main(path):
             sheet.stack("met2", "met4", *box)
             sheet.rect("met4", x, box[1], x + TRACK, y2)
         holes.append((xp - HOLE, row_y - 1.0, xn + TRACK + HOLE, row_y + VSS_BAND + 1.0))
-        feed(cell, "east", cell.box.right + 1.0)
+        feed(cell, "east", xn + TRACK + 1.0)
 
     # CH3 tap over the output stage: coupling cell turned so that its tap
     # pins face the pair's two rows below it, the rectifier turned over on top
