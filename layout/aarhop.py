@@ -14,25 +14,26 @@ GDS = Path("build/gds")
 # ----------------------------------------------------------------------------
 # Floorplan (um)
 # ----------------------------------------------------------------------------
-LOWER_VSS  = 12.0       # the line driver's VSS strap along the south edge
-LOWER_GAP  = 1.5
-TRACK      = 0.6        # every signal and bias strap
-PITCH      = 1.4        # channel tracks
-RISER      = 1.2        # risers side by side
-SPREAD     = 2.0        # a signal riser's pitch to its neighbours
-G1         = 11.5       # input stage to chain: seven risers
-G2         = 7.5        # chain to output stage: NBS and the CH3 pair
-G3         = 13.5       # output stage to line driver
-VSS_BAND   = 14.0       # holds 1 mV from the chain's middle to either end
-VDD_BAND   = 10.0
-PIN_STRAP  = 12.0       # VSS pin to the signal row
-MASTER     = 1.0        # master's source strap, IREF only
-STUB_NB    = 20.0       # heights of the input stage's NB and NBS stubs
-STUB_NBS   = 22.0
-CELL_GAP   = 1.0        # between indicator cells
-TAP_SHIFT  = 12.0       # CH1 and CH2 taps west of their output labels, clear of met3
-HOLE       = 0.5        # met4 of the VSS strap kept back from a tap's drop
-MIM_CLEAR  = 2.0        # other met3 kept from a coupling cell's plates
+LOWER_VSS   = 20.0       # the line driver's VSS strap along the south edge
+LOWER_GAP   = 1.5
+TRACK       = 0.6        # every signal and bias strap
+PITCH       = 1.4        # channel tracks
+RISER       = 1.2        # risers side by side
+SPREAD      = 2.0        # a signal riser's pitch to its neighbours
+G1          = 13.5       # input stage to chain: seven risers
+G2          = 7.5        # chain to output stage: NBS and the CH3 pair
+G3          = 15.0       # output stage to line driver
+VSS_BAND    = 14.0       # holds 1 mV from the chain's middle to either end
+VDD_BAND    = 10.0
+DRIVER_BAND = 12.0       # the line driver's VSS strap over its rail, below its MIMs
+PIN_STRAP   = 12.0       # VSS pin to the signal row
+MASTER      = 2.0        # master's source strap, IREF only
+STUB_NB     = 20.0       # heights of the input stage's NB and NBS stubs
+STUB_NBS    = 22.0
+CELL_GAP    = 1.0        # between indicator cells
+TAP_SHIFT   = 12.0       # CH1 and CH2 taps west of their output labels, clear of met3
+HOLE        = 0.5        # met4 of the VSS strap kept back from a tap's drop
+MIM_CLEAR   = 2.0        # other met3 kept from a coupling cell's plates
 
 # channel tracks from the loop up; CH3's pair nearest the loop's heads
 TRACKS = ["C3", "FBP", "FBN", "T4P", "T4N", "SPEED", "NB", "NBS", "RSSI", "VDDL", "VSSL", "DRVEN"]
@@ -45,9 +46,10 @@ G1_RISERS = ["SPEED", "FBP", "FBN", "i1p", "i1n", "NB", "NBS"]
 FEEDS = ["OUT", "NB", "VDD", "VSS"]
 FEED_TRACKS = {"OUT": "RSSI", "NB": "NB", "VDD": "VDDL", "VSS": "VSSL"}
 
-LABELS = {(68, 5): (68, 20), (69, 5): (69, 20), (70, 5): (70, 20)}
-NET_LAYERS = [(68, 20), (69, 20), (70, 20)]
-NET_VIAS = [(68, 44), (69, 44)]
+# label layers, their drawing layers, and the layers joined into nets
+LABELS      = {(68, 5): (68, 20), (69, 5): (69, 20), (70, 5): (70, 20)}
+NET_LAYERS  = [(68, 20), (69, 20), (70, 20)]
+NET_VIAS    = [(68, 44), (69, 44)]
 LAYER_NAMES = {(68, 20): "met1", (69, 20): "met2", (70, 20): "met3"}
 
 
@@ -69,6 +71,7 @@ class Block:
         self.layout, self.name = layout, name
         self.cell = layout.cell(name)
         self.bbox = self.cell.dbbox()
+        self.trans, self.box = db.DTrans(), self.bbox
 
     def place(self, top, trans):
         shift = db.DVector(snap(trans.disp.x) - trans.disp.x, snap(trans.disp.y) - trans.disp.y)
@@ -228,20 +231,22 @@ def main(path):
     driver_x = driver.box.left
     height = chain.box.top
 
-    # risers in the gaps; the input-side tap pair matches the rectifier's pins
+    # risers in the gaps; each tap pair is spread wider than the rectifier's
+    # pins and turns in onto them at its foot
     probe = Block(layout, "rssi_rectifier")
-    probe.trans = db.DTrans()
     pin_pitch = snap(sum(probe.edge("INN", "north")[:2]) / 2 - sum(probe.edge("INP", "north")[:2]) / 2)
     g1, x = {}, inp.box.right + 0.7
     for net in G1_RISERS:
         g1[net] = x
-        x += pin_pitch if net == "i1p" else SPREAD if net in ("FBN", "i1n") else RISER
+        x += pin_pitch + SPREAD if net == "i1p" else SPREAD if net in ("FBN", "i1n") else RISER
     chain_west = chain.edge("INP", "west")[2]
     chain_east = chain.edge("OUTP", "east")[2]
     g2 = {"NBS": chain_east + 0.7, "C3P": chain_east + 2.3, "C3N": chain_east + 2.3 + SPREAD + TRACK}
     out_east = out.edge("OUTP", "east")[2]
-    g3 = {"SPEED": out_east + 0.7, "FEEDS": out_east + 2.9, "OUTP": out_east + 7.9, "OUTN": out_east + 9.1,
-          "VDDL": out_east + 10.3, "DRVEN": out_east + 11.5}
+    g3 = {"SPEED": out_east + 0.7, "FEEDS": out_east + 2.9, "OUTP": out_east + 7.9}
+    g3["OUTN"] = g3["OUTP"] + SPREAD + TRACK
+    g3["VDDL"] = g3["OUTN"] + RISER
+    g3["DRVEN"] = g3["VDDL"] + RISER
 
     # loop mirrored, its sensing heads up, centred under the CH3 pair
     centre = snap((g2["C3P"] + g2["C3N"] + TRACK) / 2)
@@ -380,7 +385,6 @@ def main(path):
         """A rectifier whose INP pin's north edge starts at x_inp, or which
         is centred on centre."""
         cell = Block(layout, "rssi_rectifier")
-        cell.trans = db.DTrans()
         if centre is None:
             x = x_inp - cell.edge("INP", "north")[0]
         else:
@@ -405,7 +409,7 @@ def main(path):
     holes = []
     for stage in ("o1", "o2"):
         label_x = chain.label(stage + "p")[1].x / 1000
-        xp, xn = snap(label_x - TAP_SHIFT), snap(label_x - TAP_SHIFT + pin_pitch)
+        xp, xn = snap(label_x - TAP_SHIFT), snap(label_x - TAP_SHIFT + pin_pitch + SPREAD)
         cell = rectifier(xp, rect_top)
         for x, net, pin in ((xp, stage + "p", "INP"), (xn, stage + "n", "INN")):
             y1, y2, _ = chain.edge(net, "west")
@@ -414,12 +418,11 @@ def main(path):
             sheet.stack("met2", "met4", *box)
             sheet.rect("met4", x, box[1], x + TRACK, y2)
         holes.append((xp - HOLE, row_y - 1.0, xn + TRACK + HOLE, row_y + VSS_BAND + 1.0))
-        feed(cell, "east", cell.box.right + 1.0)
+        feed(cell, "east", xn + TRACK + 1.0)
 
     # CH3 tap over the output stage: coupling cell turned so that its tap
     # pins face the pair's two rows below it, the rectifier turned over on top
     couple = Block(layout, "rssi_coupling")
-    couple.trans = db.DTrans()
     c3_rows = {"C3P": out.box.top + 1.0, "C3N": out.box.top + 1.0 + SPREAD}
     base = out.box.top + 1.5 + SPREAD + TRACK
     third = Block(layout, "rssi_coupling").place(top, db.DTrans(
@@ -427,13 +430,10 @@ def main(path):
     for net, side in (("C3P", "P"), ("C3N", "N")):
         y = c3_rows[net]
         tab = third.net("T" + side).bbox().to_dtype(layout.dbu)
-        straps.corner((y, y + TRACK, g2[net], tab.right), (g2[net], g2[net] + TRACK, y, y + TRACK))
         straps.corner((y, y + TRACK, g2[net], tab.right), (tab.left, tab.right, y, tab.top))
-    probe_rect = Block(layout, "rssi_rectifier")
-    probe_rect.trans = db.DTrans()
+        straps.via(g2[net], y, g2[net] + TRACK, y + TRACK)
     above = Block(layout, "rssi_rectifier").place(top, db.DTrans(
-        db.DTrans.M0, snap(third.box.center().x - probe_rect.bbox.center().x),
-        third.box.top + CELL_GAP + probe_rect.bbox.top))
+        db.DTrans.M0, snap(third.box.center().x - probe.bbox.center().x), third.box.top + CELL_GAP + probe.bbox.top))
     for gate, pin in (("GP", "INP"), ("GN", "INN")):
         x1, x2, y_pin = above.edge(pin, "south")
         sheet.rect("met2", x1, third.edge(gate, "north")[2] - 0.5, x2, y_pin)
@@ -490,8 +490,8 @@ def main(path):
     vss = region((inp.box.left, row_y, out.box.right, row_y + VSS_BAND),
                  (middle - PIN_STRAP / 2, 0, middle + PIN_STRAP / 2, row_y),
                  (middle - PIN_STRAP / 2, 0, driver.box.right, LOWER_VSS),
-                 (load.box.right + MIM_CLEAR, 0, driver.box.right, driver_rail.top),
-                 (driver.box.left, driver_rail.bottom, driver.box.right, driver_rail.top))
+                 (load.box.right + MIM_CLEAR, 0, driver.box.right, driver_rail.bottom + DRIVER_BAND),
+                 (driver.box.left, driver_rail.bottom, driver.box.right, driver_rail.bottom + DRIVER_BAND))
 
     # loop's tap ring down into the south strap
     ring = (loop.box.left + 1.0, 1.0, loop.box.right - 1.0, LOWER_VSS - 0.5)
