@@ -59,3 +59,45 @@ def test_garbled_table_fails(line):
 def test_missing_cell_fails():
     with pytest.raises(straps.StrapError, match="no subcircuit aarhop"):
         straps.place(NETLIST.replace("aarhop", "other"), TABLE)
+
+
+# ----------------------------------------------------------------------------
+# Tail currents before and after
+# ----------------------------------------------------------------------------
+import strap_check  # noqa: E402
+
+LOG = "op tt\nunit_in_fixed_ua = 85.0\nunit_out_fixed_ua = 90.0\nlevel_out = 1.2\n"
+
+
+def test_unit_currents_read_from_a_log():
+    assert strap_check.unit_currents(LOG) == {"unit_in_fixed_ua": 85.0, "unit_out_fixed_ua": 90.0}
+
+
+def test_changes_in_percent_worst_last_in_both_orders():
+    before = {"unit_in_fixed_ua": 100.0, "unit_out_fixed_ua": 80.0}
+    after = {"unit_in_fixed_ua": 97.0, "unit_out_fixed_ua": 80.8}
+    rows = strap_check.changes(before, after)
+    assert [row[0] for row in rows] == ["unit_out_fixed_ua", "unit_in_fixed_ua"]
+    assert rows[-1][3] == pytest.approx(-3.0)
+    after = {"unit_in_fixed_ua": 100.5, "unit_out_fixed_ua": 77.6}
+    assert strap_check.changes(before, after)[-1][0] == "unit_out_fixed_ua"
+
+
+def test_a_tail_in_one_run_only_fails():
+    with pytest.raises(straps.StrapError, match="unit_out_fixed_ua"):
+        strap_check.changes({"unit_in_fixed_ua": 1.0, "unit_out_fixed_ua": 1.0}, {"unit_in_fixed_ua": 1.0})
+
+
+@pytest.mark.parametrize("log", ["", "unit_in_fixed_ua = abc\n"])
+def test_missing_or_garbled_log_fails(log):
+    with pytest.raises(straps.StrapError):
+        strap_check.unit_currents(log)
+
+
+def test_tails_switched_off_are_left_out():
+    before = {"unit_in_fixed_ua": 100.0, "unit_in_switched_ua": 0.002}
+    after = {"unit_in_fixed_ua": 99.0, "unit_in_switched_ua": 0.001}
+    rows = strap_check.changes(before, after)
+    assert [row[0] for row in rows] == ["unit_in_fixed_ua"]
+    with pytest.raises(straps.StrapError, match="no tail carries current"):
+        strap_check.changes({"unit_in_switched_ua": 0.002}, {"unit_in_switched_ua": 0.001})
