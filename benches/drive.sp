@@ -2,6 +2,8 @@
 .include ../cells/aarhop_core.spice
 .include ../cells/aarhop.spice
 .include fixture.spice
+* the drawn driver's own extraction, for the copy below (make extract)
+.include ../build/extracted/line_driver.own.spice
 
 XDUT inp inn outp outn doutp doutn rssi speed drven iref vdd 0 aarhop
 
@@ -23,7 +25,8 @@ IRL doutn doutp dc 0 ac 1
 * with 1 V differential AC, its outputs on 50 ohm to VDD, the lines' input
 * impedance. The copy draws no DC current from the master line, and a
 * differential drive moves none of its common nodes, so it leaves the
-* amplifier's operating point and the return loss as they are.
+* amplifier's operating point and the return loss as they are. The top is
+* one flat cell, so the copy is the drawn driver's own extraction.
 VCP cinp 0 dc 1.5 ac 0.5
 VCN cinn 0 dc 1.5 ac 0.5 180
 XCOPY cinp cinn cdp cdn speed drven iref vdd 0 line_driver

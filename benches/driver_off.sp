@@ -1,6 +1,11 @@
 * driver_off: the line driver's own supply current with DRVEN low
 .include fixture.spice
 
+* the drawn bias and driver, each from its own extraction (make extract),
+* because the top is one flat cell
+.include ../build/extracted/bias.own.spice
+.include ../build/extracted/line_driver.own.spice
+
 * The bias cell gives the master line its level from the fixture's IREF,
 * and the driver alone hangs on it. Its VSS is a 0 V source of its own, so
 * every current it takes, from VDD, its inputs or the master line, is read

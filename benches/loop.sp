@@ -2,6 +2,17 @@
 .include ../cells/aarhop_core.spice
 .include fixture.spice
 
+* The top is drawn as one flat cell, which leaves no place to open the loop,
+* so the core is built here from each block's own extraction (make extract).
+* The top's wiring adds nothing that moves the loop's kilohertz response.
+.include ../build/extracted/bias.own.spice
+.include ../build/extracted/input_stage.own.spice
+.include ../build/extracted/ch_chain.own.spice
+.include ../build/extracted/output_stage.own.spice
+.include ../build/extracted/line_driver.own.spice
+.include ../build/extracted/rssi.spice
+.include ../build/extracted/offset_loop.spice
+
 * ----------------------------------------------------------------------------
 * Top level with the loop opened
 * ----------------------------------------------------------------------------
