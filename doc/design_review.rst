@@ -182,7 +182,7 @@ names another run.
        cell and survive extraction under those names. The ``model`` bench
        probes them in the whole amplifier with the extracted chain and fits
        each stage there.
-     - ``model_bw_fast`` and ``model_bw_slow`` at every corner, worst 1.56 and 0.89% against 10% (datasheet run S1); the planted fault ``output_pair_width_slip`` moves CH3's fitted f0 and Q.
+     - ``model_bw_fast`` and ``model_bw_slow`` at every corner, worst 1.56 and 0.89% against 10% (datasheet run S1); the planted fault on the output pair's size (then ``output_pair_width_slip``, now ``output_pair_length_slip``) moves CH3's fitted f0 and Q.
    * - C4
      - Rf1 multiplies the slow-mode T0, so the lower cutoff could pass 1 MHz
        at the low-capacitor, cold corners.

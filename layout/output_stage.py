@@ -12,6 +12,7 @@ from draw import GAP, HEAD, Sheet, fet_row, resistor_implants, resistor_row, str
 # Devices (um)
 # ----------------------------------------------------------------------------
 L_LVT    = 0.15
+L_PAIR   = 0.15
 L_TAIL   = 0.50
 WF_PAIR  = 6.0          # 4 fingers a side
 WF_TAIL  = 12.5         # 4 fingers a unit
@@ -103,9 +104,9 @@ def main(path):
     outp = (outn[1] + SPLIT, outn[1] + SPLIT + TRACK)
     pair_fingers = [""] + ["INP", "INP", "INN", "INN", "INN", "INN", "INP", "INP"] + [""]
     pair_strips = ["s1", "s1", "OUTN", "s1", "OUTP", "s1", "OUTP", "s1", "OUTN", "s1", "s1"]
-    pair_w = len(pair_fingers) * (L_LVT + 0.28) + 0.28
+    pair_w = len(pair_fingers) * (L_PAIR + 0.28) + 0.28
     pair_x = snap(centre - pair_w / 2)
-    pair_xs, pair_buses, _ = fet_row(sheet, pair_x, pair_y, WF_PAIR, L_LVT, pair_fingers, pair_strips,
+    pair_xs, pair_buses, _ = fet_row(sheet, pair_x, pair_y, WF_PAIR, L_PAIR, pair_fingers, pair_strips,
                                      {"INP": "below", "INN": "above"}, down={"s1": s1[1] - LANDING},
                                      up={"OUTN": outn[1], "OUTP": outp[1]})
     strip_vias(sheet, pair_xs, pair_strips, "s1", s1[1] - LANDING, s1[1])
