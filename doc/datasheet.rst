@@ -735,18 +735,25 @@ simulations instead.
 11. Open items
 --------------
 
-The open items are those of ``signoff/pending``, which CI prints. The speed
-change, the 400 mVppd eye, the supply current and the model are not run at
-the crossings of section 6. The speed switch changes the Cherry-Hooper
-stages' Rf1 segment only, and the stage loads, the input-stage loads and
-the output-stage loads stay unswitched, for the reasons given in that list.
-The wire loads between blocks are estimates, because no top assembly is
-drawn. The line driver and the indicator are simulated as their schematics
-and are not drawn. The indicator reads PRBS7 at 10 mVppd 3.9 dB (fast) and
-4.8 dB (slow) above a sine of the same peak-to-peak amplitude, against
-2 dB (section 14); three attempts are recorded in the design notes,
-section 3.40, and the two rows stay open with those figures. The driver
-and indicator rows are not run at the crossings.
+The open items are those of ``signoff/pending``, which CI prints. The
+400 mVppd eye and the model are not run at the crossings of section 6, nor
+are the line driver's and the indicator's own rows. At ff, 1.98 V, 85 C the
+slow mode draws 12.69 mA against the 12 mA that the specification gives at
+typical. The speed switch changes the Cherry-Hooper stages' Rf1 segment
+only, and the stage loads, the input-stage loads and the output-stage loads
+stay unswitched, for the reasons given in that list. The indicator reads
+PRBS7 at 10 mVppd 3.9 dB (fast) and 4.8 dB (slow) above a sine of the same
+peak-to-peak amplitude, against 2 dB (section 14); three attempts are
+recorded in the design notes, section 3.40, and the two rows stay open with
+those figures. The planted fault that opens the indicator's last tap cannot
+be judged on the drawn top, because the top's own extraction cannot name
+the open rectifier's devices (design notes, section 10).
+
+The top's wiring costs more bandwidth than its budget. The fast-mode upper
+-3 dB frequency at tt is 1427 MHz on the top's extraction against the
+1500 MHz stretch row, which gates nothing, and the worst corner is given in
+section 6. The wiring capacitance of every signal net is tabled in the
+design notes, section 10.
 
 12. Layout
 ----------
@@ -791,9 +798,25 @@ alone, from run S2 (extracted).
      - 13.04 kHz (ss_hot_lowrc)
      - 20 kHz max
 
-The blocks cover about 0.029 mm2. Side by side in signal order, 10 um
-apart, they take 467 by 84 um, as in the picture below (``make
-layout-png``). No top assembly is drawn.
+The line driver (177.4 x 73.4 um) and the indicator (165.0 x 36.4 um as
+one block) are drawn too, each with a configuration of its own
+(``far_swing_fast``, at least 400 mVppd at the far end, worst 447 mVppd at
+ss_hot; ``full_scale``, at most 720 mV with every tap at 400 mVppd, worst
+448.6 mV at ff_cold; runs of ``signoff run`` on each while drawing).
+
+The whole IP is one drawn cell, ``aarhop``, assembled by
+``layout/aarhop.py`` from the blocks' GDS with straps drawn from their pin
+labels, and judged by ``signoff/aarhop_top.toml`` (DRC, LVS, its LEF and
+the fast-mode bandwidth at tt). It measures 514.3 by 197.4 um, 0.1015 mm2,
+against the 0.05 to 0.07 mm2 that the plan aims at: the second row, the
+channel of twelve tracks between the rows and the line driver's own VSS
+strap along the south edge take the rest. Every row of
+``signoff/aarhop.toml`` and ``signoff/crossings.toml`` judges this cell's
+own extraction (``make extract``). The top is pictured below (``make
+layout-png``), with the signal row along the top, the offset loop and the
+indicator's last tap in the row below, and the supply straps in yellow.
+
+.. image:: aarhop_layout.png
 
 .. image:: blocks_layout.png
 

@@ -922,8 +922,9 @@ In every own extraction the parallel fingers of a device are one instance
 with m (3.33). The ``op`` bench prints each tail's current as that of one
 50 um unit, the probed device's current over its width and multiplicity,
 so no finger count of a layout script is typed in a bench.
-The wire loads between blocks in ``aarhop_core`` stay as estimates. The
-blocks' sizes are given in the following table.
+The wire loads between blocks are gone from ``aarhop_core``, since the
+top is drawn (section 10). The blocks' sizes are given in the following
+table.
 
 .. list-table:: Drawn blocks
    :header-rows: 1
@@ -946,6 +947,12 @@ blocks' sizes are given in the following table.
    * - ``offset_loop``
      - 98.1 x 74.7
      - ``f_rc``, the filter's differential corner, at most 20 kHz
+   * - ``line_driver``
+     - 177.4 x 73.4
+     - ``far_swing_fast``, far-end swing into the lines, at least 400 mVppd
+   * - ``rssi``
+     - 165.0 x 36.4
+     - ``full_scale``, the reading with every tap at 400 mVppd, at most 720 mV
 
 The blocks cover 29,000 um2 in all. Set side by side in signal order with
 10 um between them, as in ``doc/blocks_layout.png`` (``make layout-png``),
@@ -1089,3 +1096,213 @@ which lifts the input stage's gain there and the whole slow-mode
 bandwidth with it. In the fast mode the same units carry current in both
 designs, and the switches' drop costs the 2.7 % of fast bandwidth. The
 offset loop's and the input stage's drawings added 1 % each.
+
+10. Top assembly
+----------------
+
+The top, ``aarhop``, places the seven blocks' GDS in two rows
+(``layout/aarhop.py``). The signal row holds the input stage, the chain,
+the output stage and the line driver, west to east. The row below holds the
+bias under the chain's middle, the offset loop under CH3's outputs, the
+first three rectifiers under their taps and the last tap's coupling cell,
+rectifier and the indicator's load east of the loop. CH3's own tap sits in
+the signal row over the output stage, because the loop takes the place
+under CH3's pair. A channel of twelve met2 tracks runs between the rows;
+vertical straps are met3. The cell is 514.3 by 197.4 um, 0.1015 mm2,
+against 0.05 to 0.07 mm2 in the plan.
+
+Supply straps
+~~~~~~~~~~~~~
+
+The supply straps are stacks of met4 and met5 (17.7 mohm/sq, Magic's
+sky130A sheet resistances of 47 and 29 mohm/sq in parallel) except the
+master's, which is met3. Each is given in the following table at the
+fast-mode current with the driver on.
+
+.. list-table:: Supply straps
+   :header-rows: 1
+
+   * - Strap
+     - Net, from and to
+     - Length x width (um)
+     - Squares
+     - R (mohm)
+     - Current (mA)
+   * - S1 west
+     - VSS, chain's middle to the input stage
+     - 167.6 x 14
+     - 11.97
+     - 212
+     - 7.8
+   * - S1 east
+     - VSS, chain's middle to the output stage
+     - 152 x 14
+     - 10.86
+     - 193
+     - 5.8
+   * - S2
+     - VSS pin to the chain's middle
+     - 115.3 x 12
+     - 9.60
+     - 170
+     - 13.6
+   * - S3
+     - the master's source to the chain's middle (met3)
+     - 38.3 x 2
+     - 19.2
+     - 900
+     - 0.1
+   * - S4, S5, S6
+     - the driver's VSS, pin to its tails
+     - 239 x 20, 115 x 106, 63 x 12
+     - 18.3
+     - 326
+     - 9.2
+   * - S7
+     - VDD pin to the amplifier's blocks
+     - 74 x 10, then 171 x 10
+     - 24.5
+     - 434
+     - 13.6 falling to 3.6
+   * - S8
+     - VDD pin to the line driver
+     - 177.7 x 11.7
+     - 15.2
+     - 270
+     - 9.2
+
+The master's source and every tail's source differ by at most 0.75 mV (the
+input stage's west end), within the 1 mV that the plan allows; the driver's
+tails sit 0.09 to 0.25 mV below the master, because S2 lifts the master by
+2.40 mV and S4 to S6 lift the driver's tails by 2.14 to 2.31 mV. VDD falls
+by 4.15 mV from the pin to the input stage. The drops inside the blocks'
+own rails are not included.
+
+Only capacitance is extracted, so the ``op`` bench was run again on a copy
+of the top's netlist with the VSS straps placed in it
+(``layout/straps.txt``, ``layout/straps.py``, ``layout/strap_check.py`` on
+the run folders of ``signoff sim signoff/aarhop.toml op`` at tt, at
+ss_hot_lowrc moved to -40 C and at ff_cold moved to 85 C and 1.62 V, both
+modes). Every tail that carries current stays within 1.15 % of its current
+without the straps (the input stage's fixed units at ss, -40 C, low
+resistors, fast mode), against 3 %. The VDD straps were not placed in the
+copy. The slow-mode gain and swing at ff, 1.62 V, 85 C on that copy are
+31.93 dB and 361.9 mVppd, against 31.91 dB and 361.5 mVppd without the
+straps (``signoff sim signoff/crossings.toml ac`` and ``eye --corner
+ff_hot --at speed=0``, run again with the straps).
+
+Electromigration
+~~~~~~~~~~~~~~~~
+
+The kit's Iavg limits at 90 C (``sky130_fd_sc_hd__nom.tlef``), which cover
+85 C, are 2.8 mA/um for met1 and met2, 6.8 mA/um for met3 and met4,
+10.17 mA/um for met5, 0.29, 0.48, 0.48 and 2.49 mA a cut for via1 to via4.
+No check of the sign-off covers them. The worst loads are given in the
+following table, at ff_cold with one side of the driver fully on for the
+driver's metal.
+
+.. list-table:: Current density against the limit
+   :header-rows: 1
+
+   * - Metal
+     - Width
+     - Current
+     - Share of the limit
+   * - S2, S7 (met5 share)
+     - 12 and 10 um
+     - 13.6 mA
+     - 8 %
+   * - every other supply strap
+     -
+     -
+     - under 5 %
+   * - driver's pair drain and source strips, met1
+     - 0.39 um
+     - 1.02 mA
+     - 94 %
+   * - driver's tail bus ``sm``, met2
+     - 3.0 um
+     - 5.1 mA a side of the pair
+     - 61 %
+   * - DOUTP/DOUTN, met2 and met3
+     - 1.6 + 1.6 um
+     - 10.15 mA
+     - 66 %
+   * - back-termination heads, met1
+     - 5.69 um, 85 via1
+     - 1.27 mA each
+     - 8 %
+   * - driver's rails, met1 to met3
+     - 3.0 um each
+     - 10.8 mA
+     - 29 %
+
+Wiring capacitance
+~~~~~~~~~~~~~~~~~~
+
+``make extract`` prints each signal net's capacitance in the top's
+extraction, less that of the blocks' own extractions on the ports it
+joins, against the wire load that ``aarhop_core`` carried before, as given
+in the following table (commit 6884141).
+
+.. list-table:: Wiring capacitance of the top (fF)
+   :header-rows: 1
+
+   * - Net
+     - Top
+     - Blocks' own
+     - Wiring
+     - Old estimate
+   * - i1p / i1n
+     - 50.4 / 48.8
+     - 38.3 / 37.1
+     - 12.1 / 11.8
+     - 15
+   * - C3P / C3N
+     - 55.6 / 55.5
+     - 35.1 / 35.6
+     - 20.6 / 19.8
+     - 15
+   * - FBP / FBN
+     - 88.1 / 89.9
+     - 54.6 / 53.4
+     - 33.5 / 36.5
+     - 5
+   * - o1p / o1n, o2p / o2n
+     - 44.4 / 46.2
+     - 34.7 / 36.0
+     - 9.7 / 10.2
+     - 2
+   * - OUTP / OUTN
+     - 37.6 / 39.1
+     - 16.4 / 17.1
+     - 21.3 / 22.0
+     - 5
+
+Part of each figure is the coupling between the two sides of a pair, which
+counts twice for a differential signal: the top adds 4.7 fF between o1p
+and o1n, 4.3 fF between C3P and C3N, 7.0 fF between i1p and i1n and
+8.9 fF between OUTP and OUTN. FBP and FBN are quiet and sit on 7.5 pF.
+
+The fast-mode bandwidth at tt fell from 1611 MHz (run S3, blocks extracted
+apart with the old estimates) to 1427 MHz on the top's extraction, below
+the 1500 MHz stretch row. With the wiring placed as grounded loads on the
+blocks' netlists, taking the OUTP/OUTN, o1/o2 and C3 loads back to the old
+estimates one at a time gave back 54, 34 and 28 MHz at tt (``signoff sim
+signoff/aarhop.toml ac --corner tt`` on scratch copies). Wider channel
+tracks (pitch 2.2 um, not 1.4) gave 1417 MHz, because the risers grew
+longer. The straps that carry OUTP/OUTN to the north edge and down to the
+last tap, the CH1 and CH2 taps' drops and the CH3 pair's run to the loop's
+heads are where the bandwidth went; shortening them means moving the last
+tap's cells under the output stage and the north pins beside it, which was
+not done.
+
+The indicator's open-tap fault (``rectifier_tap_open``) builds and
+matches on the top, but signoff's extraction of the patched top names the
+last rectifier's two gate nets by position, because with the coupling
+capacitors gone the two sides of that rectifier cannot be told apart, so
+``layout/extract_top.py`` stops with no schematic device for its fingers.
+The fault stays listed in ``signoff/pending``. The output pair's and the
+back-terminations' faults now slip a length and a width that keep each
+block's outline, because a slip that grows a block moves its rails off the
+top's straps.

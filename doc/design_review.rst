@@ -14,7 +14,8 @@ specification was built, with source-switched tail halves, every block
 drawn, the line driver and the signal-strength indicator, was reviewed by
 hand and with single-device runs (D1 to D5). The plan with its top assembly
 was reviewed once every block was drawn, and the landing after that (E1 to
-E4; the top's own findings wait for the top). Every finding that held
+E4), and the drawn top against the findings on the plan's top assembly
+(E5, E6). Every finding that held
 is listed below with its failing case, severity, fix and the test or run
 that covers it. Figures are from ``signoff run
 signoff/aarhop.toml`` of 2026-12-22 with the extracted chain unless a row
@@ -281,3 +282,26 @@ names another run.
        neither offset reaches them. The feedback pair was left as it is.
      - ``rssi_low_end_mismatch_*``: 30 samples at tt in both modes, mean
        plus 3 sigma of the low end (run S3).
+   * - E5
+     - The bias master read a different VSS strap from the tails: 2.8 to
+       3.6 mV between them would take 8 to 11 % off the far tails.
+     - medium
+     - The master's source runs on its own met3 strap, which carries only
+       IREF, to the signal row's VSS at the chain's middle, where the VSS
+       pin's strap lands too.
+     - The strap table of the design notes, section 10 (at most 0.75 mV
+       between the master's and any tail's source); the ``op`` bench on a
+       netlist copy with the VSS straps (``layout/strap_check.py``) at tt,
+       ss -40 C low resistors and ff 1.62 V 85 C, both modes, every tail
+       within 1.15 %; the slow gain and swing at ff 1.62 V 85 C on that
+       copy (31.93 dB, 361.9 mVppd).
+   * - E6
+     - The top's wiring would cost the fast bandwidth about 10 %,
+       mostly on CH3's sense straps and the taps.
+     - medium
+     - The loop's heads sit under CH3's outputs and the long straps carry
+       FBP/FBN; each rectifier sits beside its tap.
+     - Every row of ``signoff/aarhop.toml`` on the top's own extraction
+       and the wiring table of the design notes, section 10. Not met in
+       full: 1427 MHz at tt against the 1500 MHz stretch row, because
+       OUTP/OUTN and the CH1 to CH3 taps carry 10 to 22 fF of wiring a side.

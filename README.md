@@ -21,17 +21,18 @@ own resistor-fed branch of the master line, so no bit is lost either way.
 A CML line driver carries the data into 50 ohm lines (DOUTP/DOUTN, turned
 off by DRVEN), and a signal-strength indicator reads the swing at five
 points of the chain by successive detection (RSSI, referred to VDD). The
-five blocks of the amplifier are drawn, clean in DRC and LVS, and simulated
-extracted; the line driver and the indicator are simulated as their
-schematics.
+whole IP is one drawn cell, `aarhop` (514 x 197 um, 0.10 mm2), assembled
+from its seven drawn blocks by `layout/aarhop.py`, clean in DRC and LVS, and
+every row judges its own extraction.
 
 ## Results
 
-The main figures are given below. **Extracted** is the whole amplifier with
-its five blocks as drawn (Magic's capacitance extraction, plus the isolated
-wells' junctions in the chain, `make extract`), the netlist that every row
-judges; the wire loads between blocks are estimates, and the line driver and
-the indicator are their schematics. **Model** is the Verilog-A model fitted
+The main figures are given below. **Extracted** is, for the figures of
+runs S2 and S3, the amplifier with its five blocks drawn apart (Magic's
+capacitance extraction, plus the isolated wells' junctions in the chain) and
+estimated wire loads between them; since the top is drawn every row judges
+the top's own extraction (`make extract`), whose figures are in the
+datasheet, section 12, and the design notes, section 10. **Model** is the Verilog-A model fitted
 to that netlist at each corner, or the half-circuit module. Figures marked
 S3 are from `signoff run signoff/aarhop.toml` at commit 4a80323 on
 2026-12-23, with DRVEN high; those marked S2 are from CI's `make test` at
@@ -92,7 +93,7 @@ switched tails, the drawn blocks and the design failures met, and
 
 ![Model PRBS 2^11-1 eye at 1.25 Gb/s](doc/model_eye_tt_fast.png)
 
-![The five blocks as drawn, 467 x 84 um side by side](doc/blocks_layout.png)
+![The drawn top, 514 x 197 um](doc/aarhop_layout.png)
 
 ## Cells
 
@@ -100,10 +101,10 @@ The cells are listed below.
 
 | Cell | File | Function |
 |---|---|---|
-| `aarhop` | `cells/aarhop.spice` | top level, the core closed by the offset loop (INP INN OUTP OUTN DOUTP DOUTN RSSI SPEED DRVEN IREF VDD VSS) |
-| `aarhop_core` | `cells/aarhop_core.spice` | every block but the offset loop, with the wire loads between blocks (adds C3P C3N FBP FBN) |
-| `line_driver` | `cells/line_driver.spice` | CML pre-driver and 50 ohm line driver; DRVEN opens all of its tails, SPEED half |
-| `rssi`, `rectifier` | `cells/rssi.spice`, `cells/rectifier.spice` | five full-wave rectifiers of unbalanced pairs into one load and filter |
+| `aarhop` | `cells/aarhop.spice`, drawn by `layout/aarhop.py` | top level, the core closed by the offset loop (INP INN OUTP OUTN DOUTP DOUTN RSSI SPEED DRVEN IREF VDD VSS) |
+| `aarhop_core` | `cells/aarhop_core.spice` | every block but the offset loop (adds C3P C3N FBP FBN) |
+| `line_driver` | `cells/line_driver.spice`, drawn by `layout/line_driver.py` | CML pre-driver and 50 ohm line driver; DRVEN opens all of its tails, SPEED half |
+| `rssi`, `rectifier` | `cells/rssi.spice`, `cells/rectifier.spice`, drawn by `layout/rssi.py` | five full-wave rectifiers of unbalanced pairs into one load and filter |
 | `bias` | `cells/bias.spice`, drawn by `layout/bias.py` | mirror master and the resistor-fed gate branch NBS of the switched halves |
 | `input_stage` | `cells/input_stage.spice`, drawn by `layout/input_stage.py` | degenerated lvt pair and the offset loop's feedback pair |
 | `ch_stage`, `ch_chain` | `cells/ch_stage.spice`, `cells/ch_chain.spice`, drawn by `layout/ch_chain.py` | three modified Cherry-Hooper stages; SPEED shorts Rf1 in each |
@@ -121,9 +122,9 @@ drawing helpers that every layout script uses.
 The commands below cover the work.
 
 ```
-make layout      # draw every block, build/gds/*.gds
-make extract     # Magic's netlists of every block, with the chain's well junctions
-make layout-png  # pictures of the drawn chain and of the five blocks, doc/*_layout.png
+make layout      # draw every block and the top, build/gds/*.gds, and the top's LEF
+make extract     # Magic's netlists of every block and the top, with the chain's well junctions
+make layout-png  # pictures of the drawn chain, the five amplifier blocks and the top, doc/*_layout.png
 make model       # compile the Verilog-A model, build/model/aarhop.osdi
 make eye         # typical PRBS7 eyes in both modes and at the lines' far end, doc/eye_*tt_*.png
 make ac-plot     # typical AC magnitude in both modes, doc/ac_tt.png
