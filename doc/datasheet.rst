@@ -751,7 +751,9 @@ the open rectifier's devices (design notes, section 10).
 
 The top's wiring costs more bandwidth than its budget. The fast-mode upper
 -3 dB frequency at tt is 1427 MHz on the top's extraction against the
-1500 MHz stretch row, which gates nothing, and the worst corner is given in
+1500 MHz stretch row, which gates nothing, and 1078.8 MHz at ss_hot against
+the 1000 MHz limit (CI run of commit 6884141); section 6 still gives run S3,
+before the top, in
 section 6. The wiring capacitance of every signal net is tabled in the
 design notes, section 10.
 
