@@ -1297,6 +1297,36 @@ heads are where the bandwidth went; shortening them means moving the last
 tap's cells under the output stage and the north pins beside it, which was
 not done.
 
+Data on the feedback nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first top failed the speed and DRVEN rows at tt, at ss_cold and at ss,
+1.98 V, -40 C with high resistors and low capacitors: the benches' check
+that FBP and FBN stay within 2 mV of their settled values over the
+settled window tripped, so no figure was given (CI run of commit 6884141).
+On the blocks extracted apart the same benches settled. In the speed
+bench's record at tt (``signoff sim signoff/aarhop.toml speed --corner
+tt``), FBP and FBN moved together by 2.4 mV with the sign of the output
+data, within half a bit of each edge, while FBP - FBN moved by 0.5 mV.
+The loop's 7.5 pF sits across the two nodes, so their common mode is held
+only by the 1 Mohm arms and about 90 fF each, and any unequal coupling to
+the two sides of a data pair moves it. The channel's FBP track lay next to
+CH3's row, beside C3P over 16 um, and FBN ran over C3P for 46 um and over
+C3N for 32 um: 1.95 fF from C3P against 1.28 fF from C3N, on C3's 1 Vppd
+swing. Deleting those three capacitors from a copy of the run's netlist
+took the data-following step from 2.38 mV to 0.06 mV in a 370 ns run of
+the same deck (ngspice, scratch copy).
+
+The fix puts SPEED, a quiet pin whose track spans the whole of CH3's run,
+between CH3's row and the loop's filtered nodes. C3P now couples 0.62 fF
+to the pair and C3N 0.62 fF, and the speed rows at tt settle in 7.2 ns
+(to slow) and 635.8 ns (to fast), the DRVEN rows give 95.7 % and 89 %,
+and at ss, 1.98 V, -40 C hrlc the speed change settles in 706.6 ns with
+no bit lost (``signoff sim`` of the speed and drven benches at those
+corners, after the fix). The fast-mode bandwidth at tt on the top went
+from 1427 MHz to 1422.9 MHz (``signoff run signoff/aarhop_top.toml``),
+because C3P and C3N now run beside SPEED, a lower-impedance neighbour.
+
 The indicator's open-tap fault (``rectifier_tap_open``) builds and
 matches on the top, but signoff's extraction of the patched top names the
 last rectifier's two gate nets by position, because with the coupling

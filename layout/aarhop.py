@@ -35,8 +35,11 @@ TAP_SHIFT   = 12.0       # CH1 and CH2 taps west of their output labels, clear o
 HOLE        = 0.5        # met4 of the VSS strap kept back from a tap's drop
 MIM_CLEAR   = 2.0        # other met3 kept from a coupling cell's plates
 
-# channel tracks from the loop up; CH3's pair nearest the loop's heads
-TRACKS = ["C3", "FBP", "FBN", "T4P", "T4N", "SPEED", "NB", "NBS", "RSSI", "VDDL", "VSSL", "DRVEN"]
+# channel tracks from the loop up; CH3's pair nearest the loop's heads. SPEED,
+# a quiet pin over the whole of CH3's run, lies between it and the loop's
+# filtered nodes: next to them, C3P ran beside FBP and under FBN further than
+# C3N did, and the data moved their common mode by 2.4 mV (design notes, 10)
+TRACKS = ["C3", "SPEED", "FBP", "FBN", "T4P", "T4N", "NB", "NBS", "RSSI", "VDDL", "VSSL", "DRVEN"]
 CHANNEL = 1.1 + len(TRACKS) * PITCH + 0.9
 
 # risers between the input stage and the chain, west to east
