@@ -1,4 +1,4 @@
-* rssi: indicator reading against a 300 MHz sine stepped from 1 to 256 mVppd
+* rssi: indicator reading against a 300 MHz sine stepped from 0.25 to 256 mVppd
 .include ../cells/aarhop_core.spice
 .include ../cells/aarhop.spice
 .include fixture.spice
@@ -8,15 +8,16 @@ XDUT inp inn outp outn doutp doutn rssi speed drven iref vdd 0 aarhop
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
-* The amplitude doubles every hold, starting at 1 mVppd after the idle
-* stretch. Both stretches are whole periods, so each step falls on a zero
+* The amplitude doubles every hold, starting at 0.25 mVppd after the idle
+* stretch, two octaves under the low end at tt, so that the sweep shows
+* where the reading leaves its line over mismatch too. Both stretches are whole periods, so each step falls on a zero
 * crossing of the sine; 27 periods hold a level for five time constants of
 * the filter.
 .param freq = 300meg
 .param idle = {6/freq}
 .param hold = {27/freq}
 VCM cm 0 0.9
-BENV env 0 v = time < idle ? 0 : 1m*pwr(2, floor((time - idle)/hold))
+BENV env 0 v = time < idle ? 0 : 0.25m*pwr(2, floor((time - idle)/hold))
 BSP sp cm v = v(env)/4*sin(2*pi*freq*time)
 BSN sn cm v = -v(env)/4*sin(2*pi*freq*time)
 
@@ -25,7 +26,7 @@ VPERIOD period_node 0 {1/freq}
 VIDLE idle_node 0 {idle}
 VHOLD hold_node 0 {hold}
 
-.tran 50p {idle + 9*hold}
+.tran 50p {idle + 11*hold}
 
 .control
 set num_threads=1
@@ -48,16 +49,16 @@ meas tran idle_avg avg reading from=0 to=$&idle
 let reading_idle_mv = idle_avg*1e3
 echo "reading_idle_mv = $&reading_idle_mv"
 
-let amp_list = vector(9)
-let reading_list = vector(9)
+let amp_list = vector(11)
+let reading_list = vector(11)
 let k = 0
-foreach amp 1 2 4 8 16 32 64 128 256
+foreach tag 0p25 0p5 1 2 4 8 16 32 64 128 256
   let stop = idle + (k + 1)*hold
   let start = stop - window
   meas tran level_avg avg reading from=$&start to=$&stop
   let level_mv = level_avg*1e3
-  echo "reading_{$amp}mvppd_mv = $&level_mv"
-  let amp_list[k] = $amp
+  echo "reading_{$tag}mvppd_mv = $&level_mv"
+  let amp_list[k] = 0.25*2^k
   let reading_list[k] = level_mv
   let k = k + 1
 end

@@ -913,7 +913,7 @@ with SPEED and draws 24 uA. An AC deck run while designing, not a row,
 gave 2.8 fF a side on each direct tap and 4.6 fF on the two coupled taps at
 tt, 1 GHz.
 
-A 300 MHz sine is stepped from 1 to 256 mVppd in 6 dB steps. The range is
+A 300 MHz sine is stepped from 0.25 to 256 mVppd in 6 dB steps. The range is
 the widest run of steps over which the reading stays within 2 dB of its own
 straight line (``aarhop.rssi_fit``). The figures are given in the following
 table, from run S3 (extracted amplifier, schematic indicator), fast / slow.

@@ -1327,6 +1327,16 @@ corners, after the fix). The fast-mode bandwidth at tt on the top went
 from 1427 MHz to 1422.9 MHz (``signoff run signoff/aarhop_top.toml``),
 because C3P and C3N now run beside SPEED, a lower-impedance neighbour.
 
+The indicator's mismatch row gave no figure on the first top: its sweep
+began at 1 mVppd, the low end at tt, so every one of the 30 samples read
+the sweep's first step and signoff refused a spread of zero (CI run of
+commit 6884141). The sweep now begins two octaves lower, at 0.25 mVppd,
+where the reading sits on the floor (230.2 mV against 228.0 mV idle at
+tt). Over the 30 samples at tt, fast mode, the low end reads 0.5 or
+1 mVppd, 1.54 mVppd at mean plus 3 sigma (``signoff sim signoff/aarhop.toml
+rssi --corner tt --at speed=1 --samples 30``; the slow mode was not run
+then). Each run takes 42 s in place of 34 s.
+
 The indicator's open-tap fault (``rectifier_tap_open``) builds and
 matches on the top, but signoff's extraction of the patched top names the
 last rectifier's two gate nets by position, because with the coupling
