@@ -1339,10 +1339,16 @@ then). Each run takes 42 s in place of 34 s.
 
 The indicator's open-tap fault (``rectifier_tap_open``) builds and
 matches on the top, but signoff's extraction of the patched top names the
-last rectifier's two gate nets by position, because with the coupling
-capacitors gone the two sides of that rectifier cannot be told apart, so
-``layout/extract_top.py`` stops with no schematic device for its fingers.
-The fault stays listed in ``signoff/pending``. The output pair's and the
+last rectifier's two gate nets and its two source nets by position, because
+with the coupling capacitors gone the two sides of that rectifier cannot be
+told apart, and ``layout/extract_top.py`` first stopped with no schematic
+device for its fingers. ``layout/rename.py`` now gives each net that the
+extraction names by position the schematic net that it names nowhere and
+that puts every transistor on it on a schematic device, the two sides of
+a symmetric pair taken in the order of the first device's name. On the
+patched top the row then reads a low end of 8 mVppd at ss_hot_lowrc, slow
+mode, against 5 (``signoff sim signoff/aarhop.toml rssi --corner
+ss_hot_lowrc --at speed=0`` on a patched copy). The output pair's and the
 back-terminations' faults now slip a length and a width that keep each
 block's outline, because a slip that grows a block moves its rails off the
 top's straps.

@@ -146,13 +146,20 @@ def flat_devices(text, top):
 def rename(schematic_text, extracted_text, devices=None):
     """Fingers named after the schematic's devices, by the block's own
     schematic or by the signatures given (flat_devices). Nets compare in lower
-    case, as signoff writes a block's inner nets."""
+    case, as signoff writes a block's inner nets. In a flat extraction, nets
+    that Magic names by position are first given their schematic names
+    (unnamed_nets)."""
     flat = devices is not None
     devices = devices if flat else schematic_devices(schematic_text)
+    lines = extracted_text.splitlines()
+    names = unnamed_nets(lines, devices) if flat else {}
     counts = {}
     out = []
-    for line in extracted_text.splitlines():
+    for line in lines:
         fields = line.split()
+        if names and fields and not fields[0].startswith("*"):
+            fields = [names.get(field.lower(), field) for field in fields]
+            line = " ".join(fields)
         parsed = transistor(fields)
         if parsed is None:
             out.append(line)
@@ -176,6 +183,64 @@ def rename(schematic_text, extracted_text, devices=None):
     if missing:
         raise RenameError("schematic devices not found in the layout: " + ", ".join(missing))
     return "\n".join(out) + "\n", counts
+
+
+# Where LVS matches but cannot tell two nets apart, as with both sides of a
+# pair left floating, signoff's extraction names them by position
+# (net_345_01_64_56). Each such net takes the schematic net that the
+# extraction names nowhere and that puts its transistors on schematic
+# devices. The most constrained transistor goes first; where two nets could
+# swap, as the two sides of a symmetric pair can, the first device by name
+# decides, and any later transistor that then fits no device fails.
+def unnamed_nets(lines, devices):
+    """Extracted net (lower case) to schematic net, for the nets that the
+    schematic does not hold."""
+    parsed = []
+    for line in lines:
+        found = transistor(line.split())
+        if found is not None and not (found[0][0] == found[0][1] == found[0][2]):
+            parsed.append((line.split()[0], [net.lower() for net in found[0]], found[1]))
+    known = {net for key in devices for net in (key[1], key[3], *key[2])}
+    named = {net for _, nets, _ in parsed for net in nets}
+    free = known - named
+    names = {}
+
+    def matches(nets, model):
+        """Every assignment of the unnamed nets that puts the transistor on a device."""
+        drain, gate, source, body = nets
+        found = []
+        for key, (device, _, _) in sorted(devices.items(), key=lambda item: item[1][0]):
+            if key[0] != model:
+                continue
+            pairs = sorted(key[2]) if len(key[2]) == 2 else [next(iter(key[2]))] * 2
+            for d, s in {(pairs[0], pairs[1]), (pairs[1], pairs[0])}:
+                assigned, fits = {}, True
+                for net, target in ((gate, key[1]), (body, key[3]), (drain, d), (source, s)):
+                    if net in known:
+                        fits = net == target
+                    elif net in names or net in assigned:
+                        fits = names.get(net, assigned.get(net)) == target
+                    else:
+                        taken = target in names.values() or target in assigned.values()
+                        fits = target in free and not taken
+                        assigned[net] = target
+                    if not fits:
+                        break
+                if fits and assigned not in found:
+                    found.append(assigned)
+        return found
+
+    waiting = [item for item in parsed if any(net not in known for net in item[1])]
+    while waiting:
+        options = [(item, matches(item[1], item[2])) for item in waiting]
+        item, found = min(options, key=lambda option: len(option[1]))
+        if not found:
+            name, nets, model = item
+            raise RenameError(f"{name} ({' '.join(nets)} {model}) has no schematic device")
+        names.update(found[0])
+        waiting = [other for other in waiting
+                   if any(net not in known and net not in names for net in other[1])]
+    return names
 
 
 # ----------------------------------------------------------------------------

@@ -212,3 +212,81 @@ def test_nets_compare_in_any_case():
     lines, counts = rename.rename(SCHEMATIC.replace(" s ", " S "), EXTRACTED)
     assert counts["XMP"] == 2
     assert lines.count("XTS1 s NBS z VSS") == 1
+
+
+# ----------------------------------------------------------------------------
+# Nets the flat extraction names by position
+# ----------------------------------------------------------------------------
+# A rectifier of two unbalanced pairs with its gates left floating: LVS
+# matches it, but the two sides cannot be told apart.
+RECTIFIER = """
+.subckt top GP GN OUT NB VDD VSS
+XREC GP GN OUT NB VDD VSS rec
+.ends top
+.subckt rec INP INN OUT NB VDD VSS
+XMA1 VDD INP sa VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XMA2 OUT INN sa VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XMB1 OUT INP sb VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XMB2 VDD INN sb VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XTA sa NB VSS VSS sky130_fd_pr__nfet_01v8 W=1.25 L=0.5
+XTB sb NB VSS VSS sky130_fd_pr__nfet_01v8 W=1.25 L=0.5
+.ends rec
+"""
+FLOATING = """.subckt top GP GN OUT NB VDD VSS
+X0 OUT net_2_1 net_9_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 VDD net_1_1 net_9_4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X2 net_8_4 net_2_1 VDD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X3 OUT net_1_1 net_8_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X4 net_9_4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5
+X5 VSS NB net_8_4 VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5
+C0 net_1_1 VSS 2f
+C1 net_2_1 net_9_4 1f
+.ends
+"""
+REC_NETS = {"xrec_sa", "xrec_sb"}
+
+
+def floating_renamed(text=FLOATING):
+    devices = rename.flat_devices(RECTIFIER, "top")
+    out, counts = rename.rename(None, text, devices)
+    return {line.split()[0]: line.split() for line in out.splitlines() if line.strip()}, counts
+
+
+def test_positional_nets_take_schematic_names_consistently():
+    lines, counts = floating_renamed()
+    assert counts == {name: 1 for name in ("xrec_xma1", "xrec_xma2", "xrec_xmb1", "xrec_xmb2",
+                                           "xrec_xta", "xrec_xtb")}
+    # every finger on its device's nets, whichever way round the two sides went
+    gate = {name: lines[name][2] for name in counts}
+    source = {name: lines[name][3] for name in counts}
+    assert gate["xrec_xma1"] == gate["xrec_xmb1"] != gate["xrec_xma2"] == gate["xrec_xmb2"]
+    assert {gate["xrec_xma1"], gate["xrec_xma2"]} == {"gp", "gn"}
+    assert source["xrec_xma1"] == source["xrec_xma2"] == lines["xrec_xta"][1]
+    assert source["xrec_xmb1"] == source["xrec_xmb2"] == lines["xrec_xtb"][1]
+    assert {source["xrec_xma1"], source["xrec_xmb1"]} == REC_NETS
+    # other lines follow the same names; no positional name is left
+    assert lines["C0"][1] == gate["xrec_xma1"] or lines["C0"][1] == gate["xrec_xmb1"]
+    assert lines["C1"][1:3] == [gate["xrec_xma2"], source["xrec_xma2"]]
+    assert not any(field.startswith("net_") for fields in lines.values() for field in fields)
+
+
+def test_positional_nets_resolve_in_either_line_order():
+    swapped = FLOATING.replace("X0 OUT", "X9 OUT", 1)
+    first = [line for line in swapped.splitlines() if line.startswith(("X1 ", "X3 "))]
+    rest = [line for line in swapped.splitlines() if not line.startswith(("X1 ", "X3 "))]
+    text = "\n".join([rest[0], *first[::-1], *rest[1:]]) + "\n"
+    lines, counts = floating_renamed(text)
+    assert len(counts) == 6
+    assert {lines["xrec_xma1"][3], lines["xrec_xmb1"][3]} == REC_NETS
+
+
+def test_positional_net_on_no_device_fails():
+    # the tail's drain on OUT fits no device, whatever the positional names take
+    with pytest.raises(rename.RenameError, match="X4 .*no schematic device"):
+        floating_renamed(FLOATING.replace("X4 net_9_4 NB VSS", "X4 net_9_4 NB OUT"))
+
+
+def test_one_net_split_in_two_fails():
+    # two positional nets cannot both become the one schematic net sa
+    with pytest.raises(rename.RenameError, match="no schematic device"):
+        floating_renamed(FLOATING.replace("X4 net_9_4 NB", "X4 net_7_7 NB"))
