@@ -31,7 +31,7 @@ RSSI_CORNERS   := tt ss_cold ff_cold
 PIP_INSTALL    := -m pip install --quiet --disable-pip-version-check
 PIP            := $(PYTHON) $(PIP_INSTALL)
 
-.PHONY: test pytest layout layout-png extract model signoff pending eye ac-plot model-eye \
+.PHONY: test pytest layout lef layout-png extract model signoff pending eye ac-plot model-eye \
         speed-plot rssi-plot stimulus clean test-packages plot-packages layout-packages
 
 test: pytest signoff pending
@@ -64,7 +64,9 @@ layout: layout-packages
 	  $(KLAYOUT_PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; \
 	done
 	$(KLAYOUT_PYTHON) layout/aarhop.py $(TOP_GDS)
-	@# the top's abstract: every label a pin, all other metal obstruction
+
+# the top's abstract: every label a pin, all other metal obstruction
+lef: layout
 	@mkdir -p $(dir $(TOP_LEF))
 	@rm -f $(TOP_LEF)
 	printf 'gds read %s\nload aarhop\nselect top cell\nport makeall\nlef write %s -hide\nquit -noprompt\n' \
@@ -107,14 +109,15 @@ $(MODEL_OSDI): $(MODEL_VA)
 	openvaf $(MODEL_VA) -o $@
 
 # every configuration, whole; SIGNOFF OPEN (exit 0) leaves only pending rows.
+# -k runs every configuration even after one fails, so that all report.
 # The configurations run SIGNOFF_JOBS at a time, the whole amplifier's first,
 # because the blocks' DRC and LVS run on one core each while its benches
 # fill the rest; each one's output is printed when it ends.
 SIGNOFF_JOBS   ?= 3
 SIGNOFF_ORDER  := signoff/aarhop.toml signoff/crossings.toml $(filter-out signoff/aarhop.toml signoff/crossings.toml,$(CONFIGS))
 
-signoff: extract model
-	@$(MAKE) --no-print-directory -j$(SIGNOFF_JOBS) --output-sync=target \
+signoff: extract lef model
+	@$(MAKE) --no-print-directory -k -j$(SIGNOFF_JOBS) --output-sync=target \
 	  $(patsubst signoff/%.toml,signoff-%,$(SIGNOFF_ORDER))
 
 signoff-%:

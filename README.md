@@ -122,7 +122,8 @@ drawing helpers that every layout script uses.
 The commands below cover the work.
 
 ```
-make layout      # draw every block and the top, build/gds/*.gds, and the top's LEF
+make layout      # draw every block and the top, build/gds/*.gds
+make lef         # the top's LEF abstract, build/lef/aarhop.lef (Magic)
 make extract     # Magic's netlists of every block and the top, with the chain's well junctions
 make layout-png  # pictures of the drawn chain, the five amplifier blocks and the top, doc/*_layout.png
 make model       # compile the Verilog-A model, build/model/aarhop.osdi
