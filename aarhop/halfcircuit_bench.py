@@ -14,6 +14,7 @@ import numpy as np
 
 from aarhop.halfcircuit import (HALF_POWER, HalfCircuitError, Stage, crossing_frequency,
                                 feedback_resistance, node_x_gain, predict, read_values, require)
+from aarhop.netlist import joined_lines
 from aarhop.ngspice import BenchError, run_deck
 from aarhop.spice_number import SpiceNumberError, spice_number as parse_number
 
@@ -76,16 +77,8 @@ def spice_number(text):
 
 def subckt_elements(text, cell):
     """X and C elements of one subcircuit, lower case, continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-
     elements, inside, closed = [], False, False
-    for line in lines:
+    for line in joined_lines(text):
         words = line.lower().split()
         if words[0] == ".subckt":
             inside = len(words) > 1 and words[1] == cell

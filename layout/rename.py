@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from aarhop.netlist import joined_lines  # noqa: E402
 from aarhop.spice_number import SpiceNumberError, spice_number  # noqa: E402
 
 # Magic numbers every finger X0, X1 and so on, and may list a drain as source.
@@ -80,15 +81,8 @@ def schematic_devices(text):
 # @m.xdut.xcore_xin_xt1an1 where it probed @m.xdut.xcore.xin.xt1an1.
 def subcircuits(text):
     """Name to (ports, element lines) of every subcircuit, continuations joined."""
-    joined = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if stripped.startswith("+") and joined:
-            joined[-1] += " " + stripped[1:]
-        elif stripped and not stripped.startswith("*"):
-            joined.append(stripped)
     cells, current = {}, None
-    for line in joined:
+    for line in joined_lines(text):
         fields = line.split()
         head = fields[0].lower()
         if head == ".subckt":
