@@ -80,18 +80,13 @@ class Sheet:
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
-def fet_row(sheet, x0, y0, wf, length, fingers, strips, bars, down=None, up=None, lvt=True):
-    """A row of fingers on one diffusion. fingers holds each gate's net ("" for a
-    dummy), strips each diffusion strip's net, bars the side of each gate's bar.
-    down and up give the far end of a strip's met1. Returns strip centres and the
-    met2 bus over each gate bar."""
-    down, up = down or {}, up or {}
+def diffusion_row(sheet, x0, y0, wf, length, count, strips, down, up, lvt):
+    """The diffusion, implants and contacted strips of a row of count fingers.
+    Returns the strip centres, each gate's left edge and the row's width."""
     pitch = length + SD
-    width = len(fingers) * pitch + SD
-    xs = [x0 + SD / 2 + k * pitch for k in range(len(fingers) + 1)]
-    gates = [x0 + SD + k * pitch for k in range(len(fingers))]
-    below = (y0 - BAR[1], y0 - BAR[0])
-    above = (y0 + wf + BAR[0], y0 + wf + BAR[1])
+    width = count * pitch + SD
+    xs = [x0 + SD / 2 + k * pitch for k in range(count + 1)]
+    gates = [x0 + SD + k * pitch for k in range(count)]
 
     sheet.rect("diff", x0, y0, x0 + width, y0 + wf)
     sheet.rect("nsdm", x0 - 0.125, y0 - 0.125, x0 + width + 0.125, y0 + wf + 0.125)
@@ -104,6 +99,18 @@ def fet_row(sheet, x0, y0, wf, length, fingers, strips, bars, down=None, up=None
         sheet.cuts("licon", x - 0.085, y0, x + 0.085, y0 + wf, 0, 0.12)
         sheet.cuts("mcon", x - 0.085, y0, x + 0.085, y0 + wf, 0, 0.12)
         sheet.rect("met1", x - 0.13, down.get(net, y0), x + 0.13, up.get(net, y0 + wf))
+    return xs, gates, width
+
+
+def fet_row(sheet, x0, y0, wf, length, fingers, strips, bars, down=None, up=None, lvt=True):
+    """A row of fingers on one diffusion. fingers holds each gate's net ("" for a
+    dummy), strips each diffusion strip's net, bars the side of each gate's bar.
+    down and up give the far end of a strip's met1. Returns strip centres and the
+    met2 bus over each gate bar."""
+    down, up = down or {}, up or {}
+    xs, gates, width = diffusion_row(sheet, x0, y0, wf, length, len(fingers), strips, down, up, lvt)
+    below = (y0 - BAR[1], y0 - BAR[0])
+    above = (y0 + wf + BAR[0], y0 + wf + BAR[1])
 
     # gate fingers; a dummy's gate and both ends share one net, so LVS drops it
     for k, (gx, net) in enumerate(zip(gates, fingers)):
@@ -315,22 +322,7 @@ def finger_row(sheet, x0, y0, wf, length, strips, reach, down=None, up=None, lvt
     its own contact. strips, down and up as in fet_row(). Returns the strip
     centres and each gate's left edge."""
     down, up = down or {}, up or {}
-    pitch = length + SD
-    width = len(reach) * pitch + SD
-    xs = [x0 + SD / 2 + k * pitch for k in range(len(reach) + 1)]
-    gates = [x0 + SD + k * pitch for k in range(len(reach))]
-
-    sheet.rect("diff", x0, y0, x0 + width, y0 + wf)
-    sheet.rect("nsdm", x0 - 0.125, y0 - 0.125, x0 + width + 0.125, y0 + wf + 0.125)
-    if lvt:
-        sheet.rect("lvtn", gates[0] - 0.18, y0 - 0.18, gates[-1] + length + 0.18, y0 + wf + 0.18)
-
-    for x, net in zip(xs, strips):
-        sheet.rect("li", x - 0.085, y0, x + 0.085, y0 + wf)
-        sheet.cuts("licon", x - 0.085, y0, x + 0.085, y0 + wf, 0, 0.12)
-        sheet.cuts("mcon", x - 0.085, y0, x + 0.085, y0 + wf, 0, 0.12)
-        sheet.rect("met1", x - 0.13, down.get(net, y0), x + 0.13, up.get(net, y0 + wf))
-
+    xs, gates, width = diffusion_row(sheet, x0, y0, wf, length, len(reach), strips, down, up, lvt)
     for gx, (y1, y2) in zip(gates, reach):
         sheet.rect("poly", gx, min(y1, y0 - 0.13), gx + length, max(y2, y0 + wf + 0.13))
     return xs, gates, width
