@@ -20,9 +20,7 @@ TRACK       = 0.6        # every signal and bias strap
 PITCH       = 1.4        # channel tracks
 RISER       = 1.2        # risers side by side
 SPREAD      = 2.0        # a signal riser's pitch to its neighbours
-G1          = 13.5       # input stage to chain: seven risers
-G2          = 7.5        # chain to output stage: NBS and the CH3 pair
-G3          = 15.0       # output stage to line driver
+GAP         = 2.0        # a signal strap's gap to its pair and its neighbours
 VSS_BAND    = 14.0       # holds 1 mV from the chain's middle to either end
 VDD_BAND    = 10.0
 DRIVER_BAND = 12.0       # the line driver's VSS strap over its rail, below its MIMs
@@ -227,29 +225,42 @@ def main(path):
     channel = Channel(sheet, loop_top)
     row_y = loop_top + CHANNEL
 
+    # risers in the gaps, each signal strap GAP from its neighbours; each tap
+    # pair is spread wider than the rectifier's pins and turns in onto them
+    # at its foot
+    probe = Block(layout, "rssi_rectifier")
+    pin_pitch = snap(sum(probe.edge("INN", "north")[:2]) / 2 - sum(probe.edge("INP", "north")[:2]) / 2)
+    tap_pitch = max(pin_pitch + SPREAD, TRACK + GAP)
+    step = {"FBN": TRACK + GAP, "i1p": tap_pitch, "i1n": TRACK + GAP}
+    o1, x = {}, 0.7
+    for net in G1_RISERS:
+        o1[net] = x
+        x += step.get(net, RISER)
+    g1_gap = snap(o1["NBS"] + TRACK + 0.7)
+    o2 = {"NBS": 0.7}
+    o2["C3P"] = o2["NBS"] + TRACK + GAP
+    o2["C3N"] = o2["C3P"] + TRACK + GAP
+    g2_gap = snap(o2["C3N"] + TRACK + 2.0)
+    o3 = {"SPEED": 0.7, "FEEDS": 2.9}
+    o3["OUTP"] = o3["FEEDS"] + (len(FEEDS) - 1) * RISER + TRACK + GAP
+    o3["OUTN"] = o3["OUTP"] + TRACK + GAP
+    o3["VDDL"] = o3["OUTN"] + TRACK + GAP
+    o3["DRVEN"] = o3["VDDL"] + RISER
+    g3_gap = snap(o3["DRVEN"] + TRACK + 1.5)
+
     inp.place(top, db.DTrans(-inp.bbox.left, row_y))
-    chain.place(top, db.DTrans(inp.box.right + G1 - chain.bbox.left, row_y))
-    out.place(top, db.DTrans(chain.box.right + G2 - out.bbox.left, row_y))
-    driver.place(top, db.DTrans(out.box.right + G3 - driver.bbox.left, row_y))
+    chain.place(top, db.DTrans(inp.box.right + g1_gap - chain.bbox.left, row_y))
+    out.place(top, db.DTrans(chain.box.right + g2_gap - out.bbox.left, row_y))
+    driver.place(top, db.DTrans(out.box.right + g3_gap - driver.bbox.left, row_y))
     driver_x = driver.box.left
     height = chain.box.top
 
-    # risers in the gaps; each tap pair is spread wider than the rectifier's
-    # pins and turns in onto them at its foot
-    probe = Block(layout, "rssi_rectifier")
-    pin_pitch = snap(sum(probe.edge("INN", "north")[:2]) / 2 - sum(probe.edge("INP", "north")[:2]) / 2)
-    g1, x = {}, inp.box.right + 0.7
-    for net in G1_RISERS:
-        g1[net] = x
-        x += pin_pitch + SPREAD if net == "i1p" else SPREAD if net in ("FBN", "i1n") else RISER
+    g1 = {net: inp.box.right + x for net, x in o1.items()}
     chain_west = chain.edge("INP", "west")[2]
     chain_east = chain.edge("OUTP", "east")[2]
-    g2 = {"NBS": chain_east + 0.7, "C3P": chain_east + 2.3, "C3N": chain_east + 2.3 + SPREAD + TRACK}
+    g2 = {net: chain_east + x for net, x in o2.items()}
     out_east = out.edge("OUTP", "east")[2]
-    g3 = {"SPEED": out_east + 0.7, "FEEDS": out_east + 2.9, "OUTP": out_east + 7.9}
-    g3["OUTN"] = g3["OUTP"] + SPREAD + TRACK
-    g3["VDDL"] = g3["OUTN"] + RISER
-    g3["DRVEN"] = g3["VDDL"] + RISER
+    g3 = {net: out_east + x for net, x in o3.items()}
 
     # loop mirrored, its sensing heads up, centred under the CH3 pair
     centre = snap((g2["C3P"] + g2["C3N"] + TRACK) / 2)
@@ -412,7 +423,7 @@ def main(path):
     holes = []
     for stage in ("o1", "o2"):
         label_x = chain.label(stage + "p")[1].x / 1000
-        xp, xn = snap(label_x - TAP_SHIFT), snap(label_x - TAP_SHIFT + pin_pitch + SPREAD)
+        xp, xn = snap(label_x - TAP_SHIFT), snap(label_x - TAP_SHIFT + tap_pitch)
         cell = rectifier(xp, rect_top)
         for x, net, pin in ((xp, stage + "p", "INP"), (xn, stage + "n", "INN")):
             y1, y2, _ = chain.edge(net, "west")
@@ -543,7 +554,7 @@ def main(path):
     sheet.rect("met3", feeds_x - TRACK, 0, feeds_x, last.edge("OUT", "west")[1])
     sheet.label("met3", "RSSI", feeds_x - TRACK / 2, 0.3)
     sheet.label("met4", "VSS", middle, 1.0)
-    sheet.label("met4", "VDD", driver_x - G3 / 2, height - 1.0)
+    sheet.label("met4", "VDD", driver_x - g3_gap / 2, height - 1.0)
 
     channel.draw(straps)
 
