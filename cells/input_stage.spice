@@ -14,6 +14,12 @@ XMIN OUTP INN sb VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=1 ad=23.2 as=23.
 * Rdeg 125 ohm, near 2.5/gm: sets the stage gain and holds it when the slow
 * mode halves gm; the split tails carry no DC current through it
 XRDEG sa sb VSS sky130_fd_pr__res_high_po w=5.73 l=0.92
+* Cdeg 0.29 pF across Rdeg: its zero at 4.4 GHz lifts the fast-mode bandwidth
+* that the drawn top's wiring took (1423 to 1648 MHz at tt on the top),
+* with no peaking. Two plates, each with its top plate on the other side, so
+* sa and sb carry the same bottom-plate parasitic.
+XCDEG1 sb sa sky130_fd_pr__cap_mim_m3_1 w=13.25 l=5.24
+XCDEG2 sa sb sky130_fd_pr__cap_mim_m3_1 w=13.25 l=5.24
 
 * ----------------------------------------------------------------------------
 * Offset-loop feedback pair

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from draw import (BAR, GAP, HEAD, R_SPACE, SD, Sheet, fet_row, resistor, resistor_implants,
-                  resistor_row, strip_vias, tap)
+from draw import (BAR, CAPM_M3, GAP, HEAD, R_SPACE, SD, Sheet, fet_row, mim, mim_rect, resistor,
+                  resistor_implants, resistor_row, strip_vias, tap, via3)
 
 # ----------------------------------------------------------------------------
 # Devices (um)
@@ -30,6 +30,9 @@ EDGE_GAP   = 0.4
 SWITCH_GAP = 1.0        # between a switch island and the tail island
 PAIR_GAP   = 0.8        # between the islands of the input quad
 FB_GAP     = 1.5
+CDEG       = (13.25, 5.24)  # each of the two plates across Rdeg, 0.145 pF
+PLATE_GAP  = 1.4        # between the two bottom plates, over the kit's 1.2
+MIM_CLEAR  = 1.36       # a plate's top to the VDD strap's met3, over the kit's 1.34
 RISER      = 1.2        # met3 risers of sa, sb and s2
 
 # Tail periods, two NB and two NBS fingers each. A and B feed sa and sb in
@@ -289,6 +292,41 @@ def main(path):
         top.rect(layer, 0, vdd[0], width, vdd[1])
     top.cuts("via1", 0, vdd[0], width, vdd[1], 0.3)
     top.cuts("via2", 0, vdd[0], width, vdd[1], 0.3)
+
+    # ------------------------------------------------------------------------
+    # Cdeg: two plates east of R_D, between the OUTP line and the VDD strap
+    # ------------------------------------------------------------------------
+    # XCDEG1 (west) has its bottom plate on sa and its top plate on sb, XCDEG2
+    # the other way. sa rises from its line straight into the first bottom
+    # plate; sb rises beside it and runs east, between the feedback lines and
+    # the output lines, to the second. Each top plate reaches the other net's
+    # met3 by a met4 drop. The plates keep the kit's 1.34 um from the VDD
+    # strap's met3.
+    plate_y = lines["OUTP"][1] + 0.3 + CAPM_M3
+    assert plate_y + CDEG[1] <= vdd[0] - MIM_CLEAR + 1e-6
+    sa_x, sb_x = quad[1] - 3.84, quad[1] - 2.04
+    cdeg1_x = sa_x - 0.4
+    cdeg2_x = cdeg1_x + CDEG[0] + 2 * CAPM_M3 + PLATE_GAP
+    sb_run = (lines["sb"][1] + 4.2, lines["sb"][1] + 4.8)
+    sa_run = (lines["sb"][1] + 2.8, lines["sb"][1] + 3.6)
+    bottom1 = mim(top, cdeg1_x, plate_y, CDEG)
+    bottom2 = mim(top, cdeg2_x, plate_y, CDEG)
+    for x, net in ((sa_x, "sa"), (sb_x, "sb")):
+        top.cuts("via2", x, lines[net][0], x + TRACK, lines[net][1], 0.065, 0.085)
+    top.rect("met3", sa_x, lines["sa"][0], sa_x + TRACK, bottom1[1] + 0.1)
+    top.rect("met3", sb_x, lines["sb"][0], sb_x + TRACK, sb_run[1])
+    sb_up = cdeg2_x + 2.0
+    top.rect("met3", sb_x, sb_run[0], sb_up + TRACK, sb_run[1])
+    top.rect("met3", sb_up, sb_run[0], sb_up + TRACK, bottom2[1] + 0.1)
+    # first top plate (sb) down onto the sb run
+    drop1 = cdeg1_x + 5.0
+    mim_rect(top, "met4", drop1, sb_run[0], drop1 + 1.0, plate_y + 0.2)
+    via3(top, drop1, sb_run[0], drop1 + 1.0, sb_run[1])
+    # second top plate (sa) down and west onto the sa riser
+    drop2 = cdeg2_x + 4.0
+    mim_rect(top, "met4", drop2, sa_run[0], drop2 + 1.0, plate_y + 0.2)
+    mim_rect(top, "met4", sa_x, sa_run[0], drop2 + 1.0, sa_run[1])
+    via3(top, sa_x, sa_run[0], sa_x + TRACK, sa_run[1])
 
     # ------------------------------------------------------------------------
     # Ports and inner nets
