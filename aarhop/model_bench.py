@@ -216,6 +216,7 @@ def model_card(setting, fit):
     for stage, section, limit in zip(STAGES, fit.sections, fit.limits):
         values += [(f"gain_{stage}", section.gain), (f"f0_{stage}", section.f0),
                    (f"q_{stage}", section.q), (f"limit_{stage}", limit)]
+    values += [("tz_in", fit.sections[0].tz)]
     values += [("loop_gain", fit.loop.t0), ("loop_fc", fit.loop.fc), ("out_drop", fit.out_drop)]
     lines = [f"* fitted at {setting.corner}, speed = {setting.speed:g}",
              ".model aarhop_fit aarhop_va"]
@@ -331,7 +332,9 @@ def fit_transistors(setting):
 
     # sections over the band, then the loop from what the first leaves
     ratios = model_fit.stage_ratios([probes[stage] for stage in STAGES])
-    sections = [model_fit.fit_section(freq, ratio, model_fit.MIDBAND_HZ, top) for ratio in ratios]
+    # the input stage's Cdeg puts a zero in its section; the others have none
+    sections = [model_fit.fit_section(freq, ratio, model_fit.MIDBAND_HZ, top, zero=stage == "in")
+                for stage, ratio in zip(STAGES, ratios)]
     residual = max(model_fit.worst_departure(freq[band], section.response(freq[band]), ratio[band])
                    for section, ratio in zip(sections, ratios))
     loop = model_fit.fit_loop(freq, ratios[0] / sections[0].response(freq))
@@ -355,6 +358,7 @@ def run(setting):
     for stage, section, limit in zip(STAGES, fit.sections, fit.limits):
         figures += [(f"{stage}_gain", section.gain, 4), (f"{stage}_f0_ghz", section.f0 / 1e9, 4),
                     (f"{stage}_q", section.q, 4), (f"{stage}_limit_mv", limit * 1e3, 1)]
+    figures += [("in_tz_ps", fit.sections[0].tz * 1e12, 4)]
     figures += [("loop_t0", fit.loop.t0, 3), ("loop_fc_khz", fit.loop.fc / 1e3, 3),
                 ("fit_residual_pct", fit.residual * 100, 3)]
 

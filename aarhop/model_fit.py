@@ -26,14 +26,16 @@ class FitError(Exception):
 
 @dataclass(frozen=True)
 class Section:
-    """Second-order low-pass, gain / (1 + s / (w0 Q) + s^2 / w0^2)."""
+    """Second-order low-pass with a zero, gain (1 + s tz) / (1 + s / (w0 Q) + s^2 / w0^2)."""
     gain: float
     f0:   float
     q:    float
+    tz:   float = 0.0
 
     def response(self, freq):
-        s = 1j * np.asarray(freq, dtype=float) / self.f0
-        return self.gain / (1.0 + s / self.q + s * s)
+        freq = np.asarray(freq, dtype=float)
+        s = 1j * freq / self.f0
+        return self.gain * (1.0 + 2j * np.pi * freq * self.tz) / (1.0 + s / self.q + s * s)
 
 
 @dataclass(frozen=True)
@@ -180,8 +182,9 @@ def _solve(matrix, target):
     return solution
 
 
-def fit_section(freq, response, low, high):
-    """Second-order section fitted to a complex response between low and high.
+def fit_section(freq, response, low, high, zero=False):
+    """Second-order section fitted to a complex response between low and high,
+    with a zero in its numerator when zero is set (tz, of either sign).
 
     Weighted linear least squares (Sanathanan-Koerner iteration) on the
     relative error, so every point of the band counts alike.
@@ -201,10 +204,11 @@ def fit_section(freq, response, low, high):
     previous = None
     for _ in range(ITERATIONS):
         weight = 1.0 / np.abs(denominator * h)
-        matrix = np.column_stack([np.ones_like(s), -s * h, -s * s * h]) * weight[:, None]
-        gain, a1, a2 = _solve(matrix, h * weight)
+        columns = [np.ones_like(s)] + ([s] if zero else []) + [-s * h, -s * s * h]
+        solution = _solve(np.column_stack(columns) * weight[:, None], h * weight)
+        gain, b1, a1, a2 = solution if zero else (solution[0], 0.0, *solution[1:])
         denominator = 1.0 + a1 * s + a2 * s * s
-        current = np.array([gain, a1, a2])
+        current = np.array([gain, b1, a1, a2])
         if previous is not None and np.all(np.abs(current - previous)
                                            <= CONVERGED * np.maximum(np.abs(current), 1e-30)):
             break
@@ -213,7 +217,8 @@ def fit_section(freq, response, low, high):
     if a1 <= 0 or a2 <= 0:
         raise FitError(f"no stable second-order fit (a1 {a1:.3g}, a2 {a2:.3g})")
     w0 = 1.0 / np.sqrt(a2)
-    return Section(gain=float(gain), f0=float(w0 * high), q=float(np.sqrt(a2) / a1))
+    tz = b1 / gain / (2 * np.pi * high)
+    return Section(gain=float(gain), f0=float(w0 * high), q=float(np.sqrt(a2) / a1), tz=float(tz))
 
 
 def stage_ratios(outputs):

@@ -20,6 +20,8 @@ module aarhop_va(inp, inn, outp, outn, vdd, vss);
     parameter real f0_in     = 9.986e9 from (0:inf);
     parameter real q_in      = 0.625   from (0:inf);
     parameter real limit_in  = 1.143   from (0:inf);
+    // zero of Cdeg across Rdeg, as a time constant; 0 leaves it out
+    parameter real tz_in     = 0       from (-inf:inf);
 
     // Cherry-Hooper stages, i1 to o1, o1 to o2, o2 to c3
     parameter real gain_ch1  = 3.543   from (0:inf);
@@ -46,7 +48,7 @@ module aarhop_va(inp, inn, outp, outn, vdd, vss);
     parameter real loop_fc   = 9.880e3 from (0:inf);
     parameter real out_drop  = 0.291   from [0:inf);
 
-    real w_in, w_ch1, w_ch2, w_ch3, w_out, feedback;
+    real w_in, w_ch1, w_ch2, w_ch3, w_out, feedback, x_in;
 
     analog begin
         w_in  = `M_TWO_PI * f0_in;
@@ -61,10 +63,12 @@ module aarhop_va(inp, inn, outp, outn, vdd, vss);
         // --------------------------------------------------------------------
         // Stages: y + y' / (w0 Q) + y'' / w0^2 = limit tanh(gain x / limit)
         // --------------------------------------------------------------------
-        // input stage, offset correction subtracted at its input
+        // input stage, offset correction subtracted at its input, and the
+        // zero of its degeneration ahead of the limit: x + tz x'
+        x_in = V(inp, inn) - feedback * V(lowpass);
         I(z_in) <+ V(z_in) - ddt(V(y_in)) / w_in;
         I(y_in) <+ V(y_in) + V(z_in) / q_in + ddt(V(z_in)) / w_in
-                 - limit_in * tanh(gain_in * (V(inp, inn) - feedback * V(lowpass)) / limit_in);
+                 - limit_in * tanh(gain_in * (x_in + tz_in * ddt(x_in)) / limit_in);
 
         // Cherry-Hooper stages
         I(z_ch1) <+ V(z_ch1) - ddt(V(y_ch1)) / w_ch1;

@@ -122,13 +122,15 @@ def test_eye_deck_covers_the_pattern(tmp_path):
 
 
 def test_card_holds_every_parameter_once(tmp_path):
-    sections = [Section(2.0 + k, 1e9 * (k + 1), 0.5 + k / 10) for k in range(5)]
+    sections = [Section(2.0 + k, 1e9 * (k + 1), 0.5 + k / 10, 1e-12 * (k + 3)) for k in range(5)]
     fit = Fit(freq=np.array([1.0]), band=np.array([True]), sections=sections,
               limits=[0.1, 0.2, 0.3, 0.4, 0.5], loop=Loop(t0=20.0, fc=1e4), out_drop=0.29,
               bw=1e9, lf_cutoff=2e5, residual=0.0)
     card = model_bench.model_card(setting(tmp_path), fit)
     values = dict(re.findall(r"^\+ (\w+)\s+= (\S+)$", card, re.M))
-    assert len(values) == 23
+    assert len(values) == 24
+    # the input stage's zero only; the others have none in the model
+    assert float(values["tz_in"]) == pytest.approx(3e-12)
     assert float(values["gain_ch1"]) == 3.0
     assert float(values["f0_ch3"]) == 4e9
     assert float(values["q_out"]) == pytest.approx(0.9)

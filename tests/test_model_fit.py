@@ -53,6 +53,25 @@ def test_section_known_answer(expected):
     assert_section(fitted, expected)
 
 
+@pytest.mark.parametrize("expected", [Section(2.4, 9.9e9, 0.62, 36e-12), Section(3.5, 4.0e9, 0.6, -8e-12)])
+def test_section_zero_known_answer(expected):
+    fitted = model_fit.fit_section(FREQ, expected.response(FREQ), LOW, HIGH, zero=True)
+    assert_section(fitted, expected)
+    assert fitted.tz == pytest.approx(expected.tz, rel=1e-6)
+
+
+def test_section_without_zero_leaves_tz_out():
+    fitted = model_fit.fit_section(FREQ, CHAIN[1].response(FREQ), LOW, HIGH, zero=True)
+    assert fitted.tz == pytest.approx(0.0, abs=1e-18)
+    assert model_fit.fit_section(FREQ, CHAIN[1].response(FREQ), LOW, HIGH).tz == 0.0
+
+
+def test_section_zero_at_its_time_constant():
+    # the zero alone lifts the gain by sqrt(2) at 1 / (2 pi tz)
+    section = Section(1.0, 1e15, 0.7, 1e-10)
+    assert abs(section.response([1 / (2 * np.pi * 1e-10)])[0]) == pytest.approx(np.sqrt(2), rel=1e-6)
+
+
 def test_section_response_at_f0():
     section = Section(2.0, 1e9, 0.7)
     assert section.response([1e9])[0] == pytest.approx(-2.0j * 0.7)

@@ -17,7 +17,7 @@ MODEL_VA = ROOT / "model" / "aarhop.va"
 STAGES   = ("in", "ch1", "ch2", "ch3", "out")
 
 # distinct figures in every stage, so a lost or swapped section shows
-SECTIONS = dict(zip(STAGES, [Section(2.4, 9.9e9, 0.62), Section(3.5, 4.3e9, 0.57),
+SECTIONS = dict(zip(STAGES, [Section(2.4, 9.9e9, 0.62, 31e-12), Section(3.5, 4.3e9, 0.57),
                              Section(3.1, 3.6e9, 0.75), Section(3.6, 2.9e9, 0.50),
                              Section(2.6, 27.0e9, 0.26)]))
 LIMITS   = dict(zip(STAGES, [1.1, 1.2, 0.9, 0.8, 0.62]))
@@ -41,6 +41,7 @@ def card(loop_gain=LOOP.t0):
         section = SECTIONS[stage]
         values += [f"gain_{stage}={section.gain}", f"f0_{stage}={section.f0}",
                    f"q_{stage}={section.q}", f"limit_{stage}={LIMITS[stage]}"]
+    values += [f"tz_in={SECTIONS['in'].tz}"]
     values += [f"loop_gain={loop_gain}", f"loop_fc={LOOP.fc}", f"out_drop={OUT_DROP}"]
     return ".model amp aarhop_va " + " ".join(values)
 
