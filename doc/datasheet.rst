@@ -10,7 +10,8 @@ stage and drives a CML sampler at 1.25 Gb/s, or at 622 Mb/s on half the
 current. The gain stages are three NMOS-only modified Cherry-Hooper stages
 with source-follower feedback (Holdenried, Lynch and Haslett, Modified CMOS
 Cherry-Hooper Amplifiers with Source Follower Feedback in 0.35 um Technology,
-section 2), between a degenerated input pair and an output pair. An RC
+section 2), between a degenerated input pair, with a capacitor across its
+degeneration that holds the fast-mode bandwidth, and an output pair. An RC
 low-pass around the chain cancels the offset. Half of every tail is switched
 at its sources by SPEED, which may change while data flows. The circuit uses
 nfet_01v8, nfet_01v8_lvt, res_high_po and cap_mim_m3_1 only, with no PMOS
@@ -103,9 +104,10 @@ them are listed in the following table.
      - the whole amplifier with every block of the signal path and the bias
        as drawn: Magic's capacitance extraction, plus the isolated wells'
        junctions in the chain (``make extract``), the netlist that every row
-       of ``signoff/aarhop.toml`` and ``signoff/crossings.toml`` judges; the
-       wire loads between blocks are estimates, and from run S3 on the line
-       driver and the indicator are their schematics
+       of ``signoff/aarhop.toml`` and ``signoff/crossings.toml`` judges; up
+       to run S3 the wire loads between blocks are estimates and, in run
+       S3, the line driver and the indicator their schematics; from run S4
+       the whole IP is one drawn cell, ``aarhop``, with its own extraction
    * - schematic
      - the whole amplifier with every block from its schematic, with
        estimated wire loads and well junctions
@@ -118,6 +120,12 @@ them are listed in the following table.
 
    * - Run
      - Command
+   * - S4
+     - ``.ci/run`` (``make test``) on a clean clone with an empty HOME at
+       commit 715aea4, 2026-12-23, the whole IP drawn and judged on the
+       top's own extraction: SIGNOFF PASS on every configuration but
+       ``aarhop`` and ``crossings``, which are SIGNOFF OPEN with only their
+       pending rows failing; 860 s wall
    * - S3
      - ``signoff run signoff/aarhop.toml`` at commit 4a80323, 2026-12-23,
        with the line driver and the indicator: every row met but the two
@@ -137,8 +145,8 @@ them are listed in the following table.
 ----------------------
 
 The figures at tt (1.8 V, 27 C) are given in the following table, from run
-S3 with DRVEN high (extracted unless marked; the model's figures are from
-run S2, before the line driver and the indicator were added).
+S4 with DRVEN high (the whole IP drawn, the top's own extraction; the model
+fitted to it).
 
 .. list-table:: Typical performance
    :header-rows: 1
@@ -154,23 +162,23 @@ run S2, before the line driver and the indicator were added).
      - 30 min
      - extracted
    * - Upper -3 dB frequency (MHz)
-     - 1611
+     - 1648
      - 1126
      - 1000 / 450 min
      - extracted
    * - Upper -3 dB frequency (MHz)
-     - 1692
-     - 1144
+     - 1671
+     - 1137
      - within 10% of extracted
      - model
    * - Lower -3 dB frequency (kHz)
      - 237
-     - 120
+     - 119
      - 1000 max
      - extracted
    * - Peaking (dB)
-     - 0.061
-     - 0.087
+     - 0.058
+     - 0.083
      - 1 max
      - extracted
    * - Offset-loop phase margin (deg)
@@ -184,13 +192,13 @@ run S2, before the line driver and the indicator were added).
      -
      - extracted
    * - Output swing, 10 mVppd PRBS7 (mVppd)
-     - 1166
+     - 1167
      - 603
      - 300 min
      - extracted
    * - Vertical eye opening (%)
-     - 97.4
-     - 99.3
+     - 97.3
+     - 99.2
      - 70 min
      - extracted
    * - Peak-to-peak jitter, PRBS7 (UI)
@@ -209,13 +217,13 @@ run S2, before the line driver and the indicator were added).
      - 0
      - extracted
    * - Input-referred noise, 10 kHz to 1 GHz (uVrms)
-     - 151
-     - 167
+     - 148
+     - 163
      - 300 max
      - extracted
    * - Offset, mean +/- 3 sigma, 30 samples (mV)
-     - -0.58 to 0.73
-     - -1.06 to 1.26
+     - -0.49 to 0.51
+     - -0.87 to 0.91
      - +/-3 max
      - extracted
    * - Supply current (mA)
@@ -225,9 +233,12 @@ run S2, before the line driver and the indicator were added).
      - extracted
 
 With DRVEN low the supply current at tt is 11.7 mA fast and 6.3 mA slow,
-and the upper -3 dB frequency 1624 and 1132 MHz (run S3). The pre-driver and
-the indicator's taps cost 75 MHz of the fast-mode bandwidth at tt against
-run S2 (1686 MHz).
+and the upper -3 dB frequency 1660 and 1133 MHz (run S4). In run S3, with
+the blocks extracted apart and estimated wire loads, the fast mode reached
+1611 MHz at tt; the drawn top's wiring took it to 1427 MHz, and the
+capacitor across the input stage's degeneration (Cdeg, design notes,
+section 10) brought it to 1648 MHz. The input-referred noise reads 148
+uVrms fast against 151 in run S3; what moved it was not traced.
 
 Run S1, with only the chain drawn and the tails switched at their gates,
 gave 48.8 / 40.6 dB, 1718 / 1071 MHz, 155 / 172 uVrms and 12.1 / 6.3 mA for
@@ -256,7 +267,8 @@ The PRBS7 eyes at tt, 10 mVppd, are plotted below (``make eye``, extracted).
 ---------------------------
 
 The worst figure of each row over the five corners is given in the following
-table, from run S3 with DRVEN high (extracted; the model's rows from run S2).
+table, from run S4 with DRVEN high (the top's own extraction; the model
+fitted to it).
 
 .. list-table:: Worst case over corners, extracted
    :header-rows: 1
@@ -268,22 +280,22 @@ table, from run S3 with DRVEN high (extracted; the model's rows from run S2).
      - 43.6 / 35.0
      - ss_hot_lowrc
    * - Upper -3 dB frequency (MHz)
-     - 1209 / 821
+     - 1234 / 824
      - ss_hot
    * - Lower -3 dB frequency (kHz)
-     - 301 / 163
+     - 300 / 162
      - ss_cold, ff_cold
    * - Peaking (dB)
-     - 0.090 / 0.110
+     - 0.087 / 0.107
      - ss_hot
    * - Offset-loop phase margin (deg)
      - 90.4 / 92.3
      - ss_cold
    * - Output swing (mVppd)
-     - 1039 / 465
+     - 1041 / 466
      - ss_hot_lowrc
    * - Eye opening (%)
-     - 96.7 / 98.2
+     - 96.0 / 98.1
      - ss_hot, ss_cold
    * - Jitter (UI)
      - 0.011 / 0.005
@@ -292,7 +304,7 @@ table, from run S3 with DRVEN high (extracted; the model's rows from run S2).
      - 0 / 0
      - every corner
    * - Noise (uVrms)
-     - 178 / 206
+     - 174 / 201
      - ss_hot
    * - Saturation margin (mV)
      - 44 / 104
@@ -307,7 +319,7 @@ table, from run S3 with DRVEN high (extracted; the model's rows from run S2).
      - 40.0 / 31.9
      - crossing
    * - Model against transistors, -3 dB (%)
-     - 2.31 / 3.59
+     - 2.35 / 1.21
      - ss_cold (model)
    * - PRBS 2^11-1 jitter (UI)
      - 0.011 / 0.008
@@ -319,8 +331,8 @@ fast).
 The same rows are repeated at five supply, temperature and passive
 crossings outside the locked corners (``signoff/crossings.toml``), and the
 eye, noise and offset rows at the first two. The figures are given in the
-following table, fast / slow, from run S2 (extracted), before the line
-driver and the indicator were added. Every one meets its row.
+following table, fast / slow, from run S4 (the top's own extraction).
+Every one meets its row.
 
 .. list-table:: Crossings, extracted
    :header-rows: 1
@@ -332,27 +344,27 @@ driver and the indicator were added. Every one meets its row.
      - tt, high R and C
      - tt, low R and C
    * - Gain (dB)
-     - 40.2 / 32.1
-     - 54.3 / 47.5
-     - 41.8 / 33.7
-     - 50.2 / 42.0
-     - 46.1 / 38.9
+     - 40.0 / 31.9
+     - 54.1 / 47.3
+     - 41.6 / 33.5
+     - 50.0 / 41.8
+     - 45.9 / 38.6
    * - Upper -3 dB frequency (MHz)
-     - 1663 / 1137
-     - 1877 / 1295
-     - 1742 / 1172
-     - 1518 / 1028
-     - 1915 / 1340
+     - 1613 / 1101
+     - 1764 / 1228
+     - 1693 / 1135
+     - 1516 / 1012
+     - 1834 / 1286
    * - Lower -3 dB frequency (kHz)
-     - 136 / 69
-     - 460 / 258
-     - 159 / 80
-     - 230 / 111
-     - 255 / 138
+     - 132 / 66
+     - 446 / 249
+     - 155 / 77
+     - 223 / 107
+     - 247 / 133
    * - Offset-loop phase margin (deg)
      - 95.4 / 102.0
-     - 90.1 / 91.8
-     - 94.4 / 100.0
+     - 90.1 / 91.7
+     - 94.5 / 100.1
      - 91.1 / 93.9
      - 92.6 / 95.7
    * - Saturation margin (mV)
@@ -362,20 +374,20 @@ driver and the indicator were added. Every one meets its row.
      - 121 / 170
      - 94 / 146
    * - Output swing, 10 mVppd PRBS7 (mVppd)
-     - 884 / 369
-     - 1248 / 650
+     - 871 / 362
+     - 1241 / 642
      -
      -
      -
    * - Eye opening (%)
-     - 99.8 / 99.6
-     - 97.5 / 98.2
+     - 99.5 / 99.1
+     - 97.0 / 98.0
      -
      -
      -
    * - Jitter (UI)
      - 0.002 / 0.001
-     - 0.013 / 0.006
+     - 0.014 / 0.006
      -
      -
      -
@@ -386,20 +398,20 @@ driver and the indicator were added. Every one meets its row.
      -
      -
    * - Noise (uVrms)
-     - 168 / 196
-     - 130 / 137
+     - 166 / 194
+     - 127 / 134
      -
      -
      -
    * - Offset, mean +/- 3 sigma, 30 samples (mV)
      -
-     - -0.30 to 0.39 / -0.49 to 0.60
+     - -0.25 to 0.26 / -0.42 to 0.44
      -
      -
      -
 
-The least swing of any run is 369 mVppd, in the slow mode at ff, 1.62 V,
-85 C, against 300 mVppd. The largest lower cutoff is 460 kHz at the cold,
+The least swing of any run is 362 mVppd, in the slow mode at ff, 1.62 V,
+85 C, against 300 mVppd. The largest lower cutoff is 446 kHz at the cold,
 high-supply crossing, where T0 is largest.
 
 7. Input range
@@ -547,7 +559,9 @@ in and out. Each of the five stages is a tanh limiter, with the stage's
 small-signal gain and output level, followed by a second-order section of
 unity gain whose two states are internal nodes written with ``ddt``. The
 input and output stages are second-order sections too, and a Q below 0.5
-stands for two real poles. The offset loop is an internal low-pass node on
+stands for two real poles. Ahead of its limiter the input stage adds the
+zero of the capacitor across its degeneration, x + tz x', so that its
+section is gain (1 + s tz) / (1 + s / (w0 Q) + s^2 / w0^2). The offset loop is an internal low-pass node on
 CH3's output, subtracted at the input so that the loop gain is T0. The model
 has no SPEED or IREF pin, because each mode at each corner has its own
 parameter set. Its ports are listed in the following table.
@@ -581,6 +595,9 @@ following table.
    * - gain_X, f0_X, q_X (X is in, ch1, ch2, ch3 or out)
      - least squares on the relative complex error of the stage's transfer
        from 20 MHz to twice the whole amplifier's -3 dB frequency
+   * - tz_in
+     - fitted with gain_in, f0_in and q_in, as the numerator's time
+       constant
    * - limit_X
      - least squares of limit tanh(gain x / limit) against a DC sweep of the
        source to +/-0.8 V differential, with the loop opened for the
@@ -742,20 +759,17 @@ slow mode draws 12.69 mA against the 12 mA that the specification gives at
 typical. The speed switch changes the Cherry-Hooper stages' Rf1 segment
 only, and the stage loads, the input-stage loads and the output-stage loads
 stay unswitched, for the reasons given in that list. The indicator reads
-PRBS7 at 10 mVppd 3.9 dB (fast) and 4.8 dB (slow) above a sine of the same
-peak-to-peak amplitude, against 2 dB (section 14); three attempts are
-recorded in the design notes, section 3.40, and the two rows stay open with
-those figures. The planted fault that opens the indicator's last tap cannot
-be judged on the drawn top, because the top's own extraction cannot name
-the open rectifier's devices (design notes, section 10).
+PRBS7 at 10 mVppd 3.4 dB (fast) and 4.8 dB (slow) above a sine of the same
+peak-to-peak amplitude in run S4, against 2 dB (section 14); three attempts
+are recorded in the design notes, section 3.40, and the two rows stay open
+with those figures.
 
-The top's wiring costs more bandwidth than its budget. The fast-mode upper
--3 dB frequency at tt is 1427 MHz on the top's extraction against the
-1500 MHz stretch row, which gates nothing, and 1078.8 MHz at ss_hot against
-the 1000 MHz limit (CI run of commit 6884141); section 6 still gives run S3,
-before the top, in
-section 6. The wiring capacitance of every signal net is tabled in the
-design notes, section 10.
+The top's wiring took the fast-mode bandwidth below its budget, and the
+capacitor across the input stage's degeneration gave it back: the upper
+-3 dB frequency is 1648 MHz at tt on the top's extraction, over the
+1500 MHz stretch row, and 1234 MHz at ss_hot against the 1000 MHz limit
+and the 1150 MHz budget (run S4, tables of sections 5 and 6). The wiring
+capacitance of every signal net is tabled in the design notes, section 10.
 
 12. Layout
 ----------
@@ -809,7 +823,7 @@ ss_hot; ``full_scale``, at most 720 mV with every tap at 400 mVppd, worst
 The whole IP is one drawn cell, ``aarhop``, assembled by
 ``layout/aarhop.py`` from the blocks' GDS with straps drawn from their pin
 labels, and judged by ``signoff/aarhop_top.toml`` (DRC, LVS, its LEF and
-the fast-mode bandwidth at tt). It measures 514.3 by 197.4 um, 0.1015 mm2,
+the fast-mode bandwidth at tt). It measures 518.9 by 197.4 um, 0.1024 mm2,
 against the 0.05 to 0.07 mm2 that the plan aims at: the second row, the
 channel of twelve tracks between the rows and the line driver's own VSS
 strap along the south edge take the rest. Every row of
@@ -837,13 +851,13 @@ sources. The fixed halves' gates sit on NBD and the SPEED halves' on NBDS,
 each fed from the master line through 7.5 kohm, so a DRVEN or SPEED edge
 kicks only the branch that switches. A 1 pF capacitor from each switch's
 gate line to its branch returns most of the units' gate charge. The
-pre-driver adds 7.7 fF a side to OUTP/OUTN at tt with DRVEN high (run S3)
-and 4.4 fF with DRVEN low (``signoff sim signoff/aarhop.toml drive --corner
-tt --at drven=0``).
+pre-driver adds 8.6 fF a side to OUTP/OUTN at tt with DRVEN high (run S4)
+and 5.4 fF with DRVEN low (run S4).
 
 The testbench load is, per side, a lossless 50 ohm line of 200 ps into
-50 ohm to VDD. The figures are given in the following table, from run S3
-(extracted amplifier, schematic driver), fast / slow.
+50 ohm to VDD. The figures are given in the following table, from run S4
+(the top's own extraction; the ``drive`` bench's driver is the driver's own
+extraction), fast / slow.
 
 .. list-table:: Line driver, 10 mVppd PRBS7 at the input
    :header-rows: 1
@@ -853,42 +867,42 @@ The testbench load is, per side, a lossless 50 ohm line of 200 ps into
      - Worst over the five corners
      - Limit
    * - Far-end swing (mVppd)
-     - 526 / 237
-     - 464 / 215 (ss_hot)
+     - 526 / 241
+     - 458 / 215 (ss_hot)
      - 400 / 200 min
    * - Far-end eye opening (%)
-     - 95.8 / 95.8
-     - 95.1 / 93.9 (ss_cold)
+     - 95.6 / 95.1
+     - 93.2 / 93.2 (ss_hot, ss_cold)
      - 70 min
    * - Far-end jitter (UI)
-     - 0.038 / 0.006
-     - 0.063 / 0.013 (ss_hot)
+     - 0.057 / 0.012
+     - 0.079 / 0.021 (ss_hot)
      - 0.2 max
    * - Far-end bit errors
      - 0 / 0
      - 0 / 0
      - 0
    * - Return loss, 50 MHz to 1 GHz (dB)
-     - -18.3 / -20.4
+     - -18.2 / -20.3
      - -13.5 / -14.7 (ff_cold)
      - -10 max
    * - Driver current, idle (mA)
-     - 8.86 / 4.58
+     - 8.83 / 4.57
      - 10.8 / 5.6 (ff_cold, most)
      -
    * - Least saturation margin (mV)
-     - 459 / 584
-     - 298 / 517 (ss_cold)
+     - 461 / 588
+     - 302 / 519 (ss_cold)
      - 0 min
 
-With DRVEN low the driver draws 0.66 nA at ff_cold (limit 10 uA). DRVEN
+With DRVEN low the driver draws 0.89 nA at ff_cold (limit 10 uA). DRVEN
 changed under 1.25 Gb/s data at tt loses no bit at OUTP/OUTN; the smallest
-bit is 96.3 % of the swing after DRVEN falls and 90.1 % after it rises,
-against 80 %, and the master line steps by 15.1 mV. With SPEED changed
+bit is 95.9 % of the swing after DRVEN falls and 89.2 % after it rises,
+against 80 %, and the master line steps by 15.9 mV. With SPEED changed
 under data and DRVEN high, no bit is lost at the far end at tt or ss_cold,
-the far-end swing is within 10 % within 67 ns going slow and 236 ns going
-fast, and the smallest far-end bit is at least 94.7 % of the slow swing
-(rows ``speed_dout_*``, run S3). The supply current at tt is 20.5 mA fast
+the far-end swing is within 10 % within 178 ns going slow and 206 ns going
+fast, and the smallest far-end bit is at least 94.5 % of the slow swing
+(rows ``speed_dout_*``, run S4). The supply current at tt is 20.5 mA fast
 and 10.9 mA slow with DRVEN high, within 25 and 12 mA.
 
 The far-end eye at tt is plotted below (``make eye``, extracted amplifier,
@@ -916,7 +930,7 @@ tt, 1 GHz.
 A 300 MHz sine is stepped from 0.25 to 256 mVppd in 6 dB steps. The range is
 the widest run of steps over which the reading stays within 2 dB of its own
 straight line (``aarhop.rssi_fit``). The figures are given in the following
-table, from run S3 (extracted amplifier, schematic indicator), fast / slow.
+table, from run S4 (the top's own extraction), fast / slow.
 The intercept is the input, in dB above 1 mVppd, at which the fitted line
 reads zero.
 
@@ -931,44 +945,44 @@ reads zero.
    * - tt
      - 1 / 2
      - 48.2 / 42.1
-     - 5.58 / 6.31
-     - -45.6 / -33.0
+     - 5.74 / 6.20
+     - -43.9 / -33.5
    * - ss_cold
-     - 1 / 1
-     - 48.2 / 48.2
-     - 4.26 / 4.68
-     - -50.2 / -39.9
+     - 0.5 / 1
+     - 54.2 / 48.2
+     - 4.45 / 4.61
+     - -47.6 / -40.2
    * - ss_hot
      - 1 / 2
      - 48.2 / 42.1
-     - 5.19 / 5.84
-     - -43.7 / -30.5
+     - 5.36 / 5.68
+     - -41.5 / -31.3
    * - ss_hot_lowrc
      - 1 / 4
      - 48.2 / 36.1
-     - 5.53 / 6.50
-     - -38.1 / -23.4
+     - 5.66 / 6.39
+     - -36.9 / -23.9
    * - ff_cold
      - 1 / 2
      - 48.2 / 42.1
-     - 6.06 / 6.83
-     - -45.0 / -33.6
+     - 6.19 / 6.77
+     - -43.9 / -33.9
 
 The limits are a low end of 5 mVppd or below and a width of at least 30 dB.
-Over the corners the slope spans 4.26 to 6.83 mV/dB and the intercept
--50.2 to -23.4 dB. The slope and intercept differ between the modes,
+Over the corners the slope spans 4.45 to 6.77 mV/dB and the intercept
+-47.6 to -23.9 dB. The slope and intercept differ between the modes,
 because the chain's gain ahead of each tap changes with SPEED. Over 30
-mismatch samples at tt, the low end is at most 2.7 mVppd fast and 2.8 mVppd
-slow at mean plus 3 sigma, and the reading with no input is 237 mV
-(sigma 29 mV) fast and 236 mV (sigma 28 mV) slow.
+mismatch samples at tt, the low end is at most 2.04 mVppd fast and
+2.90 mVppd slow at mean plus 3 sigma, and the reading with no input is
+241 mV (sigma 26 mV) fast and 239 mV (sigma 25 mV) slow.
 
-At 400 mVppd, every tap limits. At ff, 1.62 V, 85 C the reading is 590 and
-576 mV, and the conducting rectifier devices keep 100 and 88 mV of
-saturation margin; at ss_cold the reading is 423 and 415 mV with 293 and
-396 mV of margin. After a 20 dB step of the input (5 to 50 mVppd and back)
-the reading settles within 10 % in 37 and 36 ns at tt.
+At 400 mVppd, every tap limits. At ff, 1.62 V, 85 C the reading is 591 and
+567 mV, and the conducting rectifier devices keep 102 and 98 mV of
+saturation margin; at ss_cold the reading is 431 and 409 mV with 319 and
+405 mV of margin. After a 20 dB step of the input (5 to 50 mVppd and back)
+the reading settles within 10 % in 49 and 46 ns at tt.
 
-PRBS7 at 10 mVppd reads 3.9 dB (fast) and 4.8 dB (slow) above a sine of
+PRBS7 at 10 mVppd reads 3.4 dB (fast) and 4.8 dB (slow) above a sine of
 the same peak-to-peak amplitude at tt, against 2 dB. The rectifiers respond
 to the mean of the rectified signal, and a square-like data signal stands
 up to 3.9 dB above a sine of the same peak there. The rows stay open

@@ -537,7 +537,9 @@ Device capacitances come from the transistor models in both cases.
 
    A peak-responding cell needs room for a hold node below the taps, which
    the fast-mode taps at 1.07 V (1.62 V, ss, -40 C) do not leave. Both rows
-   stay pending, with +3.89 dB fast and +4.76 dB slow as their best figures.
+   stay pending, with +3.89 dB fast and +4.76 dB slow as built on the
+   schematic indicator, and +3.44 dB and +4.78 dB on the drawn top (CI run
+   of commit 715aea4).
 
 3.41 Planted fault on the CH3 tap not caught
    The first fault for an open rectifier tap left CH3's coupling capacitors
@@ -1108,7 +1110,7 @@ first three rectifiers under their taps and the last tap's coupling cell,
 rectifier and the indicator's load east of the loop. CH3's own tap sits in
 the signal row over the output stage, because the loop takes the place
 under CH3's pair. A channel of twelve met2 tracks runs between the rows;
-vertical straps are met3. The cell is 514.3 by 197.4 um, 0.1015 mm2,
+vertical straps are met3. The cell is 518.9 by 197.4 um, 0.1024 mm2,
 against 0.05 to 0.07 mm2 in the plan.
 
 Supply straps
@@ -1243,7 +1245,7 @@ Wiring capacitance
 ``make extract`` prints each signal net's capacitance in the top's
 extraction, less that of the blocks' own extractions on the ports it
 joins, against the wire load that ``aarhop_core`` carried before, as given
-in the following table (commit 6884141).
+in the following table (``make extract`` at commit 715aea4).
 
 .. list-table:: Wiring capacitance of the top (fF)
    :header-rows: 1
@@ -1254,19 +1256,19 @@ in the following table (commit 6884141).
      - Wiring
      - Old estimate
    * - i1p / i1n
-     - 50.4 / 48.8
-     - 38.3 / 37.1
-     - 12.1 / 11.8
+     - 52.2 / 50.0
+     - 40.5 / 38.4
+     - 11.7 / 11.7
      - 15
    * - C3P / C3N
-     - 55.6 / 55.5
+     - 56.0 / 56.3
      - 35.1 / 35.6
-     - 20.6 / 19.8
+     - 20.9 / 20.7
      - 15
    * - FBP / FBN
-     - 88.1 / 89.9
-     - 54.6 / 53.4
-     - 33.5 / 36.5
+     - 90.3 / 89.9
+     - 54.7 / 53.7
+     - 35.6 / 36.2
      - 5
    * - o1p / o1n, o2p / o2n
      - 44.4 / 46.2
@@ -1274,15 +1276,16 @@ in the following table (commit 6884141).
      - 9.7 / 10.2
      - 2
    * - OUTP / OUTN
-     - 37.6 / 39.1
+     - 36.2 / 36.8
      - 16.4 / 17.1
-     - 21.3 / 22.0
+     - 19.8 / 19.7
      - 5
 
 Part of each figure is the coupling between the two sides of a pair, which
-counts twice for a differential signal: the top adds 4.7 fF between o1p
-and o1n, 4.3 fF between C3P and C3N, 7.0 fF between i1p and i1n and
-8.9 fF between OUTP and OUTN. FBP and FBN are quiet and sit on 7.5 pF.
+counts twice for a differential signal. In the top it is 11.8 fF for i1,
+8.0 fF for o1 and for o2, 8.6 fF for C3 and 9.1 fF for OUTP/OUTN, of which
+the blocks' own extractions hold 8.4, 5.5, 4.3 and 4.4 fF; the top's straps
+and taps add the rest. FBP and FBN are quiet and sit on 7.5 pF.
 
 The fast-mode bandwidth at tt fell from 1611 MHz (run S3, blocks extracted
 apart with the old estimates) to 1427 MHz on the top's extraction, below
@@ -1296,6 +1299,81 @@ last tap, the CH1 and CH2 taps' drops and the CH3 pair's run to the loop's
 heads are where the bandwidth went; shortening them means moving the last
 tap's cells under the output stage and the north pins beside it, which was
 not done.
+
+Bandwidth recovered: Cdeg
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stretch row (1500 MHz at tt) and the ss_hot budget (1150 MHz) were
+missed on the first top. The attempts, each run with ``signoff sim
+signoff/aarhop.toml ac`` on the top's extraction:
+
+.. list-table:: Attempts on the fast-mode bandwidth of the top
+   :header-rows: 1
+
+   * - Attempt
+     - tt (MHz)
+     - ss_hot (MHz)
+     - Area (mm2)
+   * - First top (CI run of commit 6884141)
+     - 1427
+     - 1078.8
+     - 0.1015
+   * - 1: channel pitch 2.2 um, not 1.4
+     - 1417
+     - not run
+     - larger
+   * - 2: SPEED between CH3's row and FBP/FBN
+     - 1422.9
+     - not run
+     - 0.1015
+   * - 3: pairs and their neighbours 5 um apart in the gaps, the input
+       stage's output lines 2 um apart
+     - 1445.2
+     - not run
+     - 0.1069
+   * - 4: Cdeg, 0.29 pF across the input stage's Rdeg, gaps 2 um
+     - 1647.5
+     - 1233.6
+     - 0.1024
+
+Attempt 3 showed where the capacitance that matters sits. On a copy of the
+top's netlist, deleting only the coupling between the two sides of each
+pair gave 1462.5 MHz for OUTP/OUTN (9.0 fF), 1451.2 for C3P/C3N (8.5 fF),
+1465.7 for o1 and o2 (8.0 fF each) and 1471.9 for i1 (11.7 fF), against
+1422.9 with all of it. Most of that coupling is inside the blocks: the
+input stage's two output lines alone couple 6.8 fF over 58 um at 0.3 um,
+and 2 um between them took it to 4.1 fF; the chain couples its O1 and O2
+lines by 5.5 fF and its outputs by 3.9 fF, the output stage its outputs by
+4.3 fF. Spacing every pair apart would have cost area in every block for
+some 50 MHz. The 2 um between the input stage's output lines also grew
+that block by 1.7 um, after which the ``input_load_length_slip`` fault's
+taller block no longer fitted under the top's VDD strap and the fault's
+build failed (``signoff run signoff/aarhop.toml``); the lines went back to
+0.3 um, and the gaps of the top to 2 um, which kept attempt 3's area off.
+
+Attempt 4 uses the input stage instead. Rdeg (125 ohm) sets the stage's
+gain; a capacitor across it bypasses the degeneration at high frequency,
+so the stage's gain rises towards the band edge and makes up for the
+wiring's poles further on. An ideal capacitor between sa and sb on a copy
+of the netlist gave 1565 MHz with 0.2 pF and 1641 MHz with 0.3 pF at tt,
+1163 and 1210 MHz at ss_hot, and the peaking stayed at 0.06 to 0.09 dB at
+tt, ss_hot, ss_cold and ff_cold in both modes. Cdeg is drawn as two MIM
+plates of 13.25 x 5.24 um east of R_D, each with its top plate on the
+other side, so that sa and sb carry the same bottom-plate parasitic; the
+plates keep 1.36 um from the VDD strap's met3, over the kit's 1.34 um.
+The drops that join them cross the OUTP line more often than the OUTN
+line, so i1p carries 2.1 fF more than i1n (52.2 against 50.0 fF in the
+top's extraction). The input stage's own configuration gives SIGNOFF PASS
+with Cdeg (``signoff run signoff/input_stage.toml``).
+
+With Cdeg the model's input section, a second-order low-pass, no longer
+fitted the stage: the model's bandwidth missed the transistors' by
+11.08 % at ss_cold against the 10 % limit (``signoff run
+signoff/aarhop.toml`` before the model change). The input section now
+carries the zero as a time constant ahead of its limit, gain (1 + s tz) /
+(1 + s / (w0 Q) + s^2 / w0^2), fitted with the other figures, and the
+error at ss_cold is 2.35 % (``signoff sim signoff/aarhop.toml model
+--corner ss_cold --at speed=1``).
 
 Data on the feedback nodes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -300,8 +300,10 @@ names another run.
        mostly on CH3's sense straps and the taps.
      - medium
      - The loop's heads sit under CH3's outputs and the long straps carry
-       FBP/FBN; each rectifier sits beside its tap.
-     - Every row of ``signoff/aarhop.toml`` on the top's own extraction
-       and the wiring table of the design notes, section 10. Not met in
-       full: 1427 MHz at tt against the 1500 MHz stretch row, because
-       OUTP/OUTN and the CH1 to CH3 taps carry 10 to 22 fF of wiring a side.
+       FBP/FBN, with SPEED between them and CH3's row; each rectifier sits
+       beside its tap. The wiring took the fast mode to 1427 MHz at tt, and
+       Cdeg, 0.29 pF across the input stage's Rdeg, gives it back.
+     - Every row of ``signoff/aarhop.toml`` and ``signoff/crossings.toml``
+       on the top's own extraction in CI (run S4, commit 715aea4): 1648 MHz
+       at tt against the 1500 MHz stretch row, 1234 MHz at ss_hot; the
+       wiring table and the attempts are in the design notes, section 10.
