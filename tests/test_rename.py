@@ -219,30 +219,8 @@ def test_nets_compare_in_any_case():
 # ----------------------------------------------------------------------------
 # A rectifier of two unbalanced pairs with its gates left floating: LVS
 # matches it, but the two sides cannot be told apart.
-RECTIFIER = """
-.subckt top GP GN OUT NB VDD VSS
-XREC GP GN OUT NB VDD VSS rec
-.ends top
-.subckt rec INP INN OUT NB VDD VSS
-XMA1 VDD INP sa VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
-XMA2 OUT INN sa VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
-XMB1 OUT INP sb VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
-XMB2 VDD INN sb VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
-XTA sa NB VSS VSS sky130_fd_pr__nfet_01v8 W=1.25 L=0.5
-XTB sb NB VSS VSS sky130_fd_pr__nfet_01v8 W=1.25 L=0.5
-.ends rec
-"""
-FLOATING = """.subckt top GP GN OUT NB VDD VSS
-X0 OUT net_2_1 net_9_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-X1 VDD net_1_1 net_9_4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
-X2 net_8_4 net_2_1 VDD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
-X3 OUT net_1_1 net_8_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-X4 net_9_4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5
-X5 VSS NB net_8_4 VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5
-C0 net_1_1 VSS 2f
-C1 net_2_1 net_9_4 1f
-.ends
-"""
+RECTIFIER = (CASES / "floating_schematic.spice").read_text()
+FLOATING = (CASES / "floating_extracted.spice").read_text()
 REC_NETS = {"xrec_sa", "xrec_sb"}
 
 
@@ -274,7 +252,8 @@ def test_positional_nets_resolve_in_either_line_order():
     swapped = FLOATING.replace("X0 OUT", "X9 OUT", 1)
     first = [line for line in swapped.splitlines() if line.startswith(("X1 ", "X3 "))]
     rest = [line for line in swapped.splitlines() if not line.startswith(("X1 ", "X3 "))]
-    text = "\n".join([rest[0], *first[::-1], *rest[1:]]) + "\n"
+    head = next(k for k, line in enumerate(rest) if line.startswith(".subckt")) + 1
+    text = "\n".join([*rest[:head], *first[::-1], *rest[head:]]) + "\n"
     lines, counts = floating_renamed(text)
     assert len(counts) == 6
     assert {lines["xrec_xma1"][3], lines["xrec_xmb1"][3]} == REC_NETS
