@@ -303,7 +303,9 @@ def main(path):
     # met3 by a met4 drop. The plates keep the kit's 1.34 um from the VDD
     # strap's met3.
     plate_y = lines["OUTP"][1] + 0.3 + CAPM_M3
-    assert plate_y + CDEG[1] <= vdd[0] - MIM_CLEAR + 1e-6
+    if plate_y + CDEG[1] > vdd[0] - MIM_CLEAR + 1e-6:
+        raise ValueError(f"Cdeg's plates reach {plate_y + CDEG[1]:.3f} um, within "
+                         f"{MIM_CLEAR} um of the VDD strap at {vdd[0]:.3f} um")
     sa_x, sb_x = quad[1] - 3.84, quad[1] - 2.04
     cdeg1_x = sa_x - 0.4
     cdeg2_x = cdeg1_x + CDEG[0] + 2 * CAPM_M3 + PLATE_GAP
