@@ -138,7 +138,7 @@ eye: plot-packages extract
 	  --title "tt, 1.25 Gb/s, 10 mVppd PRBS7 (extracted)"
 	$(PYTHON) -m aarhop.plot $(EYE_RUN)/tt_speed_1.0/eye_dout.txt doc/eye_dout_tt_fast.png \
 	  --ylabel "v(far P) - v(far N) (mV)" \
-	  --title "tt, 1.25 Gb/s, far end of the lines (driver schematic)"
+	  --title "tt, 1.25 Gb/s, far end of the lines (extracted)"
 	@# the far-end rows of the fast mode miss at speed=0; the eye is all that is read
 	$(SIGNOFF) sim signoff/aarhop.toml eye --corner tt --at speed=0 || \
 	  test -s $(EYE_RUN)/tt_speed_0.0/eye.txt
@@ -179,7 +179,7 @@ rssi-plot: plot-packages extract
 	done
 	$(PYTHON) -m aarhop.plot_rssi doc/rssi_fast.png \
 	  $(foreach corner,$(RSSI_CORNERS),--curve $(corner) build/plots/rssi_$(corner).txt) \
-	  --title "Reading against a 300 MHz sine, 1.25 Gb/s (schematic indicator)"
+	  --title "Reading against a 300 MHz sine, 1.25 Gb/s (extracted)"
 
 # the PWL stimulus is generated; this rewrites it
 stimulus:

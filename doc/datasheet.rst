@@ -905,8 +905,8 @@ fast, and the smallest far-end bit is at least 94.5 % of the slow swing
 (rows ``speed_dout_*``, run S4). The supply current at tt is 20.5 mA fast
 and 10.9 mA slow with DRVEN high, within 25 and 12 mA.
 
-The far-end eye at tt is plotted below (``make eye``, extracted amplifier,
-schematic driver).
+The far-end eye at tt is plotted below (``make eye``, the top's own
+extraction).
 
 .. image:: eye_dout_tt_fast.png
 
@@ -989,6 +989,6 @@ up to 3.9 dB above a sine of the same peak there. The rows stay open
 (section 11).
 
 The reading at tt, ss_cold and ff_cold in the fast mode is plotted below
-(``make rssi-plot``, extracted amplifier, schematic indicator).
+(``make rssi-plot``, the top's own extraction).
 
 .. image:: rssi_fast.png
