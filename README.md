@@ -27,59 +27,56 @@ every row judges its own extraction.
 
 ## Results
 
-The main figures are given below. **Extracted** is, for the figures of
-runs S2 and S3, the amplifier with its five blocks drawn apart (Magic's
-capacitance extraction, plus the isolated wells' junctions in the chain) and
-estimated wire loads between them; since the top is drawn every row judges
-the top's own extraction (`make extract`), whose figures are in the
-datasheet, section 12, and the design notes, section 10. **Model** is the Verilog-A model fitted
-to that netlist at each corner, or the half-circuit module. Figures marked
-S3 are from `signoff run signoff/aarhop.toml` at commit 4a80323 on
-2026-12-23, with DRVEN high; those marked S2 are from CI's `make test` at
-commit def8ba4, before the line driver and the indicator were added. Worst
-is the worst of the five corners.
+The main figures are given below, from run S4: CI's `make test` on a clean
+clone at commit 715aea4 on 2026-12-23, with DRVEN high. **Extracted** is the
+whole IP as one drawn cell, `aarhop`, with its own extraction (Magic's
+capacitance extraction of the top, plus the isolated wells' junctions in
+the chain, `make extract`), the netlist that every row judges. **Model** is
+the Verilog-A model fitted to that netlist at each corner, or the
+half-circuit module. Worst is the worst of the five corners.
 
 | Figure | 1.25 Gb/s, tt | 1.25 Gb/s, worst | 622 Mb/s, tt | 622 Mb/s, worst | Limit | Source |
 |---|---|---|---|---|---|---|
-| Differential gain | 48.2 dB | 43.6 dB | 40.4 dB | 35.0 dB | at least 30 dB | extracted, S3 |
-| Upper -3 dB frequency | 1611 MHz | 1209 MHz | 1126 MHz | 821 MHz | at least 1000 / 450 MHz | extracted, S3 |
-| Lower -3 dB frequency | 237 kHz | 301 kHz | 120 kHz | 163 kHz | at most 1000 kHz | extracted, S3 |
-| Output swing, 10 mVppd PRBS7 | 1166 mVppd | 1039 mVppd | 603 mVppd | 465 mVppd | at least 300 mVppd | extracted, S3 |
-| Eye opening | 97.4 % | 96.7 % | 99.3 % | 98.2 % | at least 70 % | extracted, S3 |
-| Jitter, peak to peak | 0.003 UI | 0.011 UI | 0.003 UI | 0.005 UI | at most 0.2 UI | extracted, S3 |
-| Bit errors, one PRBS7 period | 0 | 0 | 0 | 0 | 0 | extracted, S3 |
-| Eye at 400 mVppd: errors, opening, jitter | 0, 98.5 %, 0.081 UI | not run | 0, 98.6 %, 0.083 UI | not run | 0, 70 %, 0.2 UI | extracted, S3 |
-| Input-referred noise, 10 kHz to 1 GHz | 151 uVrms | 178 uVrms | 167 uVrms | 206 uVrms | at most 300 uVrms | extracted, S3 |
-| Offset, mean +/- 3 sigma, 30 samples | -0.58 to 0.73 mV | tt only | -1.06 to 1.26 mV | tt only | within +/-3 mV | extracted, S3 |
-| Supply current, DRVEN high | 20.5 mA | tt only | 10.9 mA | tt only | at most 25 / 12 mA | extracted, S3 |
-| Far-end swing, 50 ohm lines | 526 mVppd | 464 mVppd | 237 mVppd | 215 mVppd | at least 400 / 200 mVppd | extracted, S3 |
-| Far-end eye: opening, jitter, errors | 95.8 %, 0.038 UI, 0 | 95.1 %, 0.063 UI, 0 | 95.8 %, 0.006 UI, 0 | 93.9 %, 0.013 UI, 0 | 70 %, 0.2 UI, 0 | extracted, S3 |
-| Driver return loss, 50 MHz to 1 GHz | -18.3 dB | -13.5 dB | -20.4 dB | -14.7 dB | at most -10 dB | extracted, S3 |
-| Indicator range within 2 dB: low end, width | 1 mVppd, 48.2 dB | 1 mVppd, 48.2 dB | 2 mVppd, 42.1 dB | 4 mVppd, 36.1 dB | 5 mVppd, 30 dB | extracted, S3 |
-| Indicator, PRBS7 against a sine at 10 mVppd | +3.9 dB | tt only | +4.8 dB | tt only | within +/-2 dB (open) | extracted, S3 |
-| Model -3 dB frequency against transistors | 0.41 % | 2.31 % | 1.28 % | 3.59 % | at most 10 % | model, S2 |
-| Model PRBS 2^11-1 jitter | 0.010 UI | 0.011 UI | 0.007 UI | 0.008 UI | at most 0.15 UI (stretch) | model, S2 |
-| Half-circuit -3 dB frequency against ngspice, CH2 | 7.5 % | tt only | 6.8 % | tt only | at most 15 % | model, S3 |
+| Differential gain | 48.2 dB | 43.6 dB | 40.4 dB | 35.0 dB | at least 30 dB | extracted |
+| Upper -3 dB frequency | 1648 MHz | 1234 MHz | 1126 MHz | 824 MHz | at least 1000 / 450 MHz; 1500 MHz at tt (stretch) | extracted |
+| Lower -3 dB frequency | 237 kHz | 300 kHz | 119 kHz | 162 kHz | at most 1000 kHz | extracted |
+| Output swing, 10 mVppd PRBS7 | 1167 mVppd | 1041 mVppd | 603 mVppd | 466 mVppd | at least 300 mVppd | extracted |
+| Eye opening | 97.3 % | 96.0 % | 99.2 % | 98.1 % | at least 70 % | extracted |
+| Jitter, peak to peak | 0.003 UI | 0.011 UI | 0.003 UI | 0.005 UI | at most 0.2 UI | extracted |
+| Bit errors, one PRBS7 period | 0 | 0 | 0 | 0 | 0 | extracted |
+| Eye at 400 mVppd: errors, opening, jitter | 0, 98.6 %, 0.086 UI | 0, 95.7 %, 0.128 UI | 0, 98.8 %, 0.085 UI | 0, 98.6 %, 0.122 UI | 0, 70 %, 0.2 UI | extracted |
+| Input-referred noise, 10 kHz to 1 GHz | 148 uVrms | 174 uVrms | 163 uVrms | 201 uVrms | at most 300 uVrms | extracted |
+| Offset, mean +/- 3 sigma, 30 samples | -0.49 to 0.51 mV | tt only | -0.87 to 0.91 mV | tt only | within +/-3 mV | extracted |
+| Supply current, DRVEN high | 20.5 mA | tt only | 10.9 mA | tt only | at most 25 / 12 mA | extracted |
+| Far-end swing, 50 ohm lines | 526 mVppd | 458 mVppd | 241 mVppd | 215 mVppd | at least 400 / 200 mVppd | extracted |
+| Far-end eye: opening, jitter, errors | 95.6 %, 0.057 UI, 0 | 93.2 %, 0.079 UI, 0 | 95.1 %, 0.012 UI, 0 | 93.2 %, 0.021 UI, 0 | 70 %, 0.2 UI, 0 | extracted |
+| Driver return loss, 50 MHz to 1 GHz | -18.2 dB | -13.5 dB | -20.3 dB | -14.7 dB | at most -10 dB | extracted |
+| Indicator range within 2 dB: low end, width | 1 mVppd, 48.2 dB | 1 mVppd, 48.2 dB | 2 mVppd, 42.1 dB | 4 mVppd, 36.1 dB | 5 mVppd, 30 dB | extracted |
+| Indicator, PRBS7 against a sine at 10 mVppd | +3.4 dB | tt only | +4.8 dB | tt only | within +/-2 dB (open) | extracted |
+| Model -3 dB frequency against transistors | 1.47 % | 2.35 % | 0.93 % | 1.21 % | at most 10 % | model |
+| Model PRBS 2^11-1 jitter | 0.010 UI | 0.011 UI | 0.007 UI | 0.008 UI | at most 0.15 UI (stretch) | model |
+| Half-circuit -3 dB frequency against ngspice, CH2 | 10.7 % | tt only | 2.8 % | tt only | at most 15 % | model |
 
 A change of SPEED under 622 Mb/s data, run at tt and ss_cold with the
 driver on, loses no bit at OUTP/OUTN or at the far end of the lines (rows
-`speed_*` and `speed_dout_*`, run S3). At OUTP/OUTN the swing is within
-10 % within 158 ns going slow and 691 ns going fast, and the smallest bit
-is at least 90.0 % of the slow swing, against 1 us and 80 %. A change of
-DRVEN under 1.25 Gb/s data at tt loses no bit at OUTP/OUTN, with the
-smallest bit at 90.1 % of the swing (rows `drven_*`, run S3).
+`speed_*` and `speed_dout_*`). At OUTP/OUTN the swing is within 10 % within
+7.2 ns going slow and 699 ns going fast, and the smallest bit is at least
+91.8 % of the slow swing, against 1 us and 80 %. A change of DRVEN under
+1.25 Gb/s data at tt loses no bit at OUTP/OUTN, with the smallest bit at
+89.2 % of the swing (rows `drven_*`).
 
 The same small-signal, loop and headroom rows hold at five crossings outside
 the locked corners, and the eye, noise and offset rows at ff, 1.62 V, 85 C
 and at ss, 1.98 V, -40 C with high resistors and low capacitors
-(`signoff/crossings.toml`, run S2). The input common-mode range that holds
-every device in saturation at every corner is 0.85 to 1.0 V. The datasheet,
-`doc/datasheet.rst`, holds the ports, the worst cases, the crossings, the
-input range, the speed change, the model, the half-circuit module, the
-layout, the line driver and the indicator. The design notes
-(`doc/design_notes.rst`) hold the level plan, node capacitances, the
-switched tails, the drawn blocks and the design failures met, and
-`doc/design_review.rst` the review findings.
+(`signoff/crossings.toml`); the slow mode's supply current at ff, 1.98 V,
+85 C, 12.69 mA against 12 mA, is on the pending list. The input common-mode
+range that holds every device in saturation at every corner is 0.85 to
+1.0 V. The datasheet, `doc/datasheet.rst`, holds the ports, the worst cases,
+the crossings, the input range, the speed change, the model, the
+half-circuit module, the layout, the line driver and the indicator. The
+design notes (`doc/design_notes.rst`) hold the level plan, node
+capacitances, the switched tails, the drawn blocks, the top's assembly and
+the design failures met, and `doc/design_review.rst` the review findings.
 
 ![AC magnitude at tt, extracted](doc/ac_tt.png)
 
@@ -87,13 +84,13 @@ switched tails, the drawn blocks and the design failures met, and
 
 ![SPEED changed under data at tt, extracted](doc/speed_toggle_tt.png)
 
-![Far-end eye at 1.25 Gb/s behind the line driver, extracted amplifier](doc/eye_dout_tt_fast.png)
+![Far-end eye at 1.25 Gb/s behind the line driver, extracted](doc/eye_dout_tt_fast.png)
 
 ![Indicator reading at three corners, 1.25 Gb/s](doc/rssi_fast.png)
 
 ![Model PRBS 2^11-1 eye at 1.25 Gb/s](doc/model_eye_tt_fast.png)
 
-![The drawn top, 514 x 197 um](doc/aarhop_layout.png)
+![The drawn top, 519 x 197 um](doc/aarhop_layout.png)
 
 ## Cells
 
@@ -140,17 +137,18 @@ fails: numpy and matplotlib for the plots, numpy, pytest and klayout for
 `make test`, and klayout for the layout commands. The layout scripts run on
 `PYTHON_EXE` when it is set, otherwise on `PYTHON` (default `python3`).
 `make test` is what CI runs (`.ci/run`, which also installs make and patch).
-The last clean-clone run of `.ci/run` on 2026-12-23, at commit 61992b2,
-with an empty HOME beside the shared folder, took 996 s of wall time on
-8 cores: 297 pytest tests passed, six configurations gave SIGNOFF PASS and
-`signoff/aarhop.toml` gave SIGNOFF OPEN, with 107 of its 109 rows met, all
-seven planted faults caught and only the indicator's two PRBS rows open, as
-`signoff/pending` lists them. The run before it, at 98cd39a, put the
-model's -3 dB frequency within 1.49 % (fast) and 2.98 % (slow) of the
-transistors at every corner. On the 61992b2 clone, with an empty HOME,
-`make eye` and `make rssi-plot` took 4.5 minutes together, and their plots
-came out byte for byte equal to the committed ones; `make ac-plot` was run
-on the working tree only.
+The last clean-clone run of `.ci/run` on 2026-12-23, at commit 715aea4
+(run S4), with an empty HOME, took 860 s of wall time on 8 cores: 364
+pytest tests passed, eight configurations gave SIGNOFF PASS, and
+`signoff/aarhop.toml` (107 of its 109 rows met, all seven planted faults
+caught) and `signoff/crossings.toml` (37 of 38) gave SIGNOFF OPEN, with only
+the rows that `signoff/pending` lists failing. On that clone, with an empty
+HOME, `make ac-plot`, `make eye`, `make layout-png`, `make speed-plot` and
+`make rssi-plot` ran and wrote the committed plots; two titles were
+corrected after it, so the indicator's plot was redrawn from that clone's
+sweeps and the far-end eye from a fresh `signoff sim signoff/aarhop.toml
+eye --corner tt --at speed=1` on the working tree, where `make model-eye`
+was run too.
 
 ## Tools
 
@@ -162,4 +160,5 @@ verdict, and only **SIGNOFF PASS** is signed off. The open items that stay
 are in `signoff/pending`, which CI prints. The locked limits are copied
 unchanged in `signoff/aarhop.limits.toml` and `signoff/ch_chain.limits.toml`.
 The other configurations (`crossings`, `input_stage`, `output_stage`,
-`bias`, `offset_loop`) hold rows of the project's own.
+`bias`, `offset_loop`, `line_driver`, `rssi`, `aarhop_top`) hold rows of the
+project's own.
