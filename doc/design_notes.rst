@@ -1193,6 +1193,13 @@ copy. The slow-mode gain and swing at ff, 1.62 V, 85 C on that copy are
 straps (``signoff sim signoff/crossings.toml ac`` and ``eye --corner
 ff_hot --at speed=0``, run again with the straps).
 
+The strap table, ``layout/straps.txt`` and the strap check above come from
+the top at 514.3 um wide (commit 6884141). The 2 um gaps around the signal
+straps (section 10, attempts on the bandwidth) widened the signal row by
+2.2 um between the input stage and the output stage and the whole top by
+4.6 um, about 0.7 % of S1's length; the table was not recomputed and the
+strap check was not run again on the wider top.
+
 Electromigration
 ~~~~~~~~~~~~~~~~
 
