@@ -972,7 +972,8 @@ both ends. The input pair is a quad of four islands in A B B A order, each
 eight fingers of 5 um with a dummy at both ends, and the feedback pair one
 ABBA island beside it. Rdeg is centred under the quad, and the four R_D
 pieces (two a side, w = 1.41 um, l = 1.98 um) are interdigitated P N N P
-under the VDD strap. The inner nets sa, sb, s2, za, zb and z2 are labelled.
+under the VDD strap. Cdeg's two MIM plates sit east of R_D under the same
+strap (section 10). The inner nets sa, sb, s2, za, zb and z2 are labelled.
 
 The output stage holds its 8 + 8 tail units in one row of 12.5 um fingers,
 interleaved ABBA four times, with each unit's drains outermost, so that a
