@@ -717,9 +717,10 @@ one had (0.70 fast, 1.05 slow, against 0.62 and 0.53 in run S1).
 ``aarhop/halfcircuit.py`` evaluates equation (2) of the paper cited in
 section 1 in its differential form. The ``halfcircuit`` bench takes the
 small-signal values of CH2 from the operating point of the whole amplifier
-at tt, with every block extracted, and compares the module's -3 dB frequency
-with ngspice's AC of that stage, v(o2p, o2n) over v(o1p, o1n). The results
-are given in the following table, from run S2 (model against extracted).
+at tt, on the top's own extraction, and compares the module's -3 dB
+frequency with ngspice's AC of that stage, v(o2p, o2n) over v(o1p, o1n).
+The results are given in the following table, from run S4 (model against
+extracted).
 
 .. list-table:: Half-circuit module against ngspice, CH2 at tt
    :header-rows: 1
@@ -733,19 +734,29 @@ are given in the following table, from run S2 (model against extracted).
      - 12.3 / 9.7
      -
    * - -3 dB frequency, module / ngspice (MHz)
-     - 2997 / 3304
-     - 2205 / 2097
+     - 2753 / 3081
+     - 2039 / 1983
      -
    * - Error of the -3 dB frequency (%)
-     - 9.3
-     - 5.2
+     - 10.7
+     - 2.8
      - 15 max
+
+The fast-mode error was 9.3 % in run S2, with the blocks extracted apart
+and estimated wire loads. On the top, CH2's nodes carry their extracted
+wiring (o1 and o2 about 10 fF a side, section 10 of the design notes):
+ngspice's -3 dB frequency fell from 3304 to 3081 MHz and the module's
+from 2997 to 2753 MHz, so the module's shortfall grew from 307 to
+328 MHz. A nodal solution of the same operating point, which keeps the
+output conductances and F's capacitance, reads 3128 MHz, within 1.5 % of
+ngspice (run S4).
 
 Equation (2) leaves out the output conductances and the capacitance at the
 follower's source, F, which carries the isolated well's junction. The two
 omissions cancel in part. With both taken in, a nodal solution of the same
-operating point comes within 1.7 and 1.2% of ngspice in run S2 (1.8 and
-1.2 % in the design notes, section 6, from run S1). The module therefore
+operating point came within 1.7 and 1.2% of ngspice in run S2 (1.8 and
+1.2 % in the design notes, section 6, from run S1), and within 1.5 and
+1.0 % in run S4. The module therefore
 serves sizing, and the Verilog-A model takes its parameters from the stage
 simulations instead.
 
