@@ -191,9 +191,10 @@ def unnamed_nets(lines, devices):
     schematic does not hold."""
     parsed = []
     for line in lines:
-        found = transistor(line.split())
+        fields = line.split()
+        found = transistor(fields)
         if found is not None and not (found[0][0] == found[0][1] == found[0][2]):
-            parsed.append((line.split()[0], [net.lower() for net in found[0]], found[1]))
+            parsed.append((fields[0], [net.lower() for net in found[0]], found[1]))
     known = {net for key in devices for net in (key[1], key[3], *key[2])}
     named = {net for _, nets, _ in parsed for net in nets}
     free = known - named
