@@ -10,9 +10,9 @@ XDUT inp inn outp outn doutp doutn rssi speed drven iref vdd 0 aarhop
 * ----------------------------------------------------------------------------
 * The amplitude doubles every hold, starting at 0.25 mVppd after the idle
 * stretch, two octaves under the low end at tt, so that the sweep shows
-* where the reading leaves its line over mismatch too. Both stretches are whole periods, so each step falls on a zero
-* crossing of the sine; 27 periods hold a level for five time constants of
-* the filter.
+* where the reading leaves its line over mismatch too. Both stretches are
+* whole periods, so each step falls on a zero crossing of the sine; 27
+* periods hold a level for five time constants of the filter.
 .param freq = 300meg
 .param idle = {6/freq}
 .param hold = {27/freq}
