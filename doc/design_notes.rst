@@ -1369,8 +1369,13 @@ tt, ss_hot, ss_cold and ff_cold in both modes. Cdeg is drawn as two MIM
 plates of 13.25 x 5.24 um east of R_D, each with its top plate on the
 other side, so that sa and sb carry the same bottom-plate parasitic; the
 plates keep 1.36 um from the VDD strap's met3, over the kit's 1.34 um.
-The drops that join them cross the OUTP line more often than the OUTN
-line, so i1p carries 2.1 fF more than i1n (52.2 against 50.0 fF in the
+The first drawing of the plates failed DRC, with a plate 0.5 um from the
+VDD strap's met3 and the first plate's tab 0.84 um from the second plate,
+against the kit's 1.34 um (capm.11) and 1.2 um (capm.2b_a); the tab went,
+and the plates were made lower and wider. The next failed LVS, because the
+second plate's met4 drop crossed the first's; the sa run was moved below
+the sb run. The drops that join them cross the OUTP line more often than
+the OUTN line, so i1p carries 2.1 fF more than i1n (52.2 against 50.0 fF in the
 top's extraction). The input stage's own configuration gives SIGNOFF PASS
 with Cdeg (``signoff run signoff/input_stage.toml``).
 
