@@ -418,33 +418,43 @@ high-supply crossing, where T0 is largest.
 --------------
 
 The largest input that has been run is 400 mVppd. A PRBS7 eye at that level
-is kept as a set of project rows at tt (``eye_range`` bench, rows
-``range_*``), and the results are given in the following table, from run S2
-(extracted).
+is kept as a set of project rows (``eye_range`` bench, rows ``range_*``),
+run at each of the five corners. The results are given in the following
+table, from run S4 (extracted), at tt and as the worst of the five corners.
 
-.. list-table:: PRBS7 at 400 mVppd, tt
+.. list-table:: PRBS7 at 400 mVppd, first period, run S4
    :header-rows: 1
 
    * - Figure
-     - 1.25 Gb/s
-     - 622 Mb/s
+     - 1.25 Gb/s, tt
+     - 1.25 Gb/s, worst
+     - 622 Mb/s, tt
+     - 622 Mb/s, worst
      - Limit
    * - Bit errors over one PRBS7 period
      - 0
      - 0
      - 0
+     - 0
+     - 0
    * - Vertical eye opening (%)
-     - 98.5
-     - 98.3
+     - 98.6
+     - 95.7
+     - 98.8
+     - 98.6
      - 70 min
    * - Peak-to-peak jitter (UI)
-     - 0.080
      - 0.086
+     - 0.128
+     - 0.085
+     - 0.122
      - 0.2 max
 
 The jitter is larger than at 10 mVppd because the input stage switches fully
-and the offset loop then sees the largest swing at CH3. The corners other
-than tt were not run at 400 mVppd.
+and the offset loop then sees the largest swing at CH3. The jitter is read
+over the first PRBS7 period after the start from the operating point, on 63
+of its 64 crossings, without the one that ends the run of seven ones. It is
+not a settled figure, and later periods read more.
 
 The ``op`` bench repeats its saturation check with the input common mode at
 0.85 V and 1.0 V, at every corner and in both modes (rows ``cm_low_*`` and

@@ -15,9 +15,9 @@ drawn, the line driver and the signal-strength indicator, was reviewed by
 hand and with single-device runs (D1 to D5). The plan with its top assembly
 was reviewed once every block was drawn, and the landing after that (E1 to
 E4), and the drawn top against the findings on the plan's top assembly
-(E5, E6). Every finding that held
-is listed below with its failing case, severity, fix and the test or run
-that covers it. Figures are from ``signoff run
+(E5, E6). The 400 mVppd eye's reading was checked on a repeated pattern
+(F1). Every finding that held is listed below with its failing case,
+severity, fix and the test or run that covers it. Figures are from ``signoff run
 signoff/aarhop.toml`` of 2026-12-22 with the extracted chain unless a row
 names another run.
 
@@ -307,3 +307,9 @@ names another run.
        on the top's own extraction in CI (run S4, commit 715aea4): 1648 MHz
        at tt against the 1500 MHz stretch row, 1234 MHz at ss_hot; the
        wiring table and the attempts are in the design notes, section 10.
+   * - F1
+     - The 400 mVppd jitter reads the first period without its latest
+       crossing, about 11 % below the third period.
+     - low
+     - Stated in the datasheet, section 7.
+     - ``eye_range`` with three periods, 1.25 Gb/s, tt and ss_hot.

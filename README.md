@@ -44,7 +44,7 @@ half-circuit module. Worst is the worst of the five corners.
 | Eye opening | 97.3 % | 96.0 % | 99.2 % | 98.1 % | at least 70 % | extracted |
 | Jitter, peak to peak | 0.003 UI | 0.011 UI | 0.003 UI | 0.005 UI | at most 0.2 UI | extracted |
 | Bit errors, one PRBS7 period | 0 | 0 | 0 | 0 | 0 | extracted |
-| Eye at 400 mVppd: errors, opening, jitter | 0, 98.6 %, 0.086 UI | 0, 95.7 %, 0.128 UI | 0, 98.8 %, 0.085 UI | 0, 98.6 %, 0.122 UI | 0, 70 %, 0.2 UI | extracted |
+| Eye at 400 mVppd, first period, not settled: errors, opening, jitter | 0, 98.6 %, 0.086 UI | 0, 95.7 %, 0.128 UI | 0, 98.8 %, 0.085 UI | 0, 98.6 %, 0.122 UI | 0, 70 %, 0.2 UI | extracted |
 | Input-referred noise, 10 kHz to 1 GHz | 148 uVrms | 174 uVrms | 163 uVrms | 201 uVrms | at most 300 uVrms | extracted |
 | Offset, mean +/- 3 sigma, 30 samples | -0.49 to 0.51 mV | tt only | -0.87 to 0.91 mV | tt only | within +/-3 mV | extracted |
 | Supply current, DRVEN high | 20.5 mA | tt only | 10.9 mA | tt only | at most 25 / 12 mA | extracted |
