@@ -454,7 +454,7 @@ The jitter is larger than at 10 mVppd because the input stage switches fully
 and the offset loop then sees the largest swing at CH3. The jitter is read
 over the first PRBS7 period after the start from the operating point, on 63
 of its 64 crossings, without the one that ends the run of seven ones. It is
-not a settled figure, and later periods read more.
+not a settled figure, and later periods, run at 1.25 Gb/s only, read more.
 
 The ``op`` bench repeats its saturation check with the input common mode at
 0.85 V and 1.0 V, at every corner and in both modes (rows ``cm_low_*`` and

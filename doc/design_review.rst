@@ -17,9 +17,9 @@ was reviewed once every block was drawn, and the landing after that (E1 to
 E4), and the drawn top against the findings on the plan's top assembly
 (E5, E6). The 400 mVppd eye's reading was checked on a repeated pattern
 (F1). Every finding that held is listed below with its failing case,
-severity, fix and the test or run that covers it. Figures are from ``signoff run
-signoff/aarhop.toml`` of 2026-12-22 with the extracted chain unless a row
-names another run.
+severity, fix and the test or run that covers it. Figures are from
+``signoff run signoff/aarhop.toml`` of 2026-12-22 with the extracted chain
+unless a row names another run.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -312,4 +312,5 @@ names another run.
        crossing, about 11 % below the third period.
      - low
      - Stated in the datasheet, section 7.
-     - ``eye_range`` with three periods, 1.25 Gb/s, tt and ss_hot.
+     - A copy of ``eye_range`` with three periods, run once at 1.25 Gb/s,
+       tt and ss_hot.
